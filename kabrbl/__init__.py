@@ -1,0 +1,1 @@
+"""kabrbl measurements, margins and model."""
