@@ -11,10 +11,25 @@ XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschem
 
 BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
 
-.PHONY: all netlists clean
+.PHONY: all netlists stimuli clean
 all: netlists
 
-netlists: $(BLOCKS:%=$(NETLIST)/%.spice)
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN WE D PRE_N SCLK
+
+netlists: $(BLOCKS:%=$(NETLIST)/%.spice) $(NETLIST)/kabrbl_ctrl.spice stimuli
+
+# Type out the regular sources: tile schematic, bench decks, input sequences
+xschem/kabrbl_tile.sch: xschem/gen_tile.py $(wildcard xschem/*.sym)
+	$(PYTHON) xschem/gen_tile.py
+
+benches/macro.sp benches/march.sp &: benches/gen_benches.py
+	$(PYTHON) benches/gen_benches.py
+
+stimuli: $(BUILD)/stimulus/macro.sp $(BUILD)/stimulus/march.sp
+
+$(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py
+	$(PYTHON) -m kabrbl.stimulus $* $@
 
 # Netlist in sequence: parallel xschem runs can cut a hierarchical netlist short
 .NOTPARALLEL:
@@ -22,6 +37,13 @@ netlists: $(BLOCKS:%=$(NETLIST)/%.spice)
 $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch) xschem/xschemrc | $(NETLIST) $(HOME)/.xschem
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+# Synthesise the control logic and turn it into kit cells for ngspice
+$(NETLIST)/kabrbl_ctrl.json: rtl/kabrbl_ctrl.sv rtl/synth.tcl | $(NETLIST)
+	LIBERTY=$(LIBERTY) OUT=$(NETLIST)/kabrbl_ctrl TMPDIR=/tmp yosys -q -l $(NETLIST)/kabrbl_ctrl.yosys.log -c rtl/synth.tcl
+
+$(NETLIST)/kabrbl_ctrl.spice: $(NETLIST)/kabrbl_ctrl.json kabrbl/netlist.py
+	$(PYTHON) -m kabrbl.netlist $< $@ --top kabrbl_ctrl --ports $(CTRL_PORTS)
 
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
