@@ -23,6 +23,10 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sch) xschem/xs
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# Regenerate the decoder slice from its script
+xschem/kabrbl_rowdec.sch: xschem/gen_rowdec.py
+	$(PYTHON) xschem/gen_rowdec.py $@
+
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
 
