@@ -2,7 +2,9 @@
 .include ../build/netlist/kabrbl_rowdec.spice
 
 * Gate and wire load of one row of 16 cells
-* Source and drain sit at the rail that gives each gate its largest capacitance once the line is high.
+* NMOS source and drain sit at VSS, for the largest gate capacitance once the line is high, and RP
+* sits at VDD as in the cell. The 80 um of Metal2 adds about 40 ohm, negligible beside a driver, so
+* the load is lumped and the driver output stands for the far cell.
 .subckt row_load wl rwl vddc vdd vss
 xpg vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u m=32
 xra vss rwl vss vss sg13_lv_nmos w=0.5u l=0.5u m=16
