@@ -8,28 +8,16 @@ PYTHON ?= python3
 BUILD := build
 NETLIST := $(BUILD)/netlist
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
-
-BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
-
-.PHONY: all netlists stimuli clean
-all: netlists
-
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN WE D PRE_N SCLK
 
+BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
+GENERATED := xschem/kabrbl_rowdec.sch xschem/kabrbl_tile.sch benches/macro.sp benches/march.sp benches/leak.sp
+
+.PHONY: all netlists stimuli generated clean
+all: netlists
+
 netlists: $(BLOCKS:%=$(NETLIST)/%.spice) $(NETLIST)/kabrbl_ctrl.spice stimuli
-
-# Type out the regular sources: tile schematic, bench decks, input sequences
-xschem/kabrbl_tile.sch: xschem/gen_tile.py $(wildcard xschem/*.sym)
-	$(PYTHON) xschem/gen_tile.py
-
-benches/macro.sp benches/march.sp &: benches/gen_benches.py
-	$(PYTHON) benches/gen_benches.py
-
-stimuli: $(BUILD)/stimulus/macro.sp $(BUILD)/stimulus/march.sp
-
-$(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py
-	$(PYTHON) -m kabrbl.stimulus $* $@
 
 # Netlist in sequence: parallel xschem runs can cut a hierarchical netlist short
 .NOTPARALLEL:
@@ -44,6 +32,18 @@ $(NETLIST)/kabrbl_ctrl.json: rtl/kabrbl_ctrl.sv rtl/synth.tcl | $(NETLIST)
 
 $(NETLIST)/kabrbl_ctrl.spice: $(NETLIST)/kabrbl_ctrl.json kabrbl/netlist.py
 	$(PYTHON) -m kabrbl.netlist $< $@ --top kabrbl_ctrl --ports $(CTRL_PORTS)
+
+# Type out the regular sources again: decoder and tile schematics, bench decks
+generated:
+	$(PYTHON) xschem/gen_rowdec.py xschem/kabrbl_rowdec.sch
+	$(PYTHON) xschem/gen_tile.py
+	$(PYTHON) benches/gen_benches.py
+
+# Write the input sequences of the macro benches
+stimuli: $(BUILD)/stimulus/macro.sp $(BUILD)/stimulus/march.sp
+
+$(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py
+	$(PYTHON) -m kabrbl.stimulus $* $@
 
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
