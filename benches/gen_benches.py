@@ -44,7 +44,9 @@ def deck(name):
         lines += ["", "* Probe the RBL capacitance, open during the transient", "iprobe 0 rbl0 dc 0 ac 1"]
         saves.append("v(rbl0)")
     lines += [""] + [".save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
-    lines += ["", ".tran 2n {tstop}", "", ".control", "run", "", "* Name the word lines for the waveform file"]
+    lines += ["", "* Start from an all-0 array and every other node at 0 V, as at power-up, to skip a costly operating point"]
+    lines += [f".ic v(xtile.xcell_{row}_{bit}.q)=0 v(xtile.xcell_{row}_{bit}.qb)={{vdd}}" for row in range(ROWS) for bit in range(BITS)]
+    lines += [".tran 1n {tstop} 0 10n uic", "", ".control", "run", "", "* Name the word lines for the waveform file"]
     lines += [f'let wl{row} = "xtile.wl[{row}]"' for row in range(ROWS)]
     vectors = ["clk", "sclk"] + [f"dout{bit}" for bit in range(BITS)] + [f"bl{bit}" for bit in range(BITS)]
     vectors += [f"wl{row}" for row in range(ROWS)] + ["i(vmacro)"]
@@ -135,9 +137,8 @@ def leak():
 
 
 if __name__ == "__main__":
-    for name in TITLES:
-        (HERE / f"{name}.sp").write_text(deck(name))
-        print(f"gen_benches: wrote benches/{name}.sp")
-    (HERE / "leak.sp").write_text(leak())
-    print("gen_benches: wrote benches/leak.sp")
-    sys.exit(0)
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    decks = {name: deck(name) for name in TITLES} | {"leak": leak()}
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        print(f"gen_benches: wrote {folder / name}.sp")

@@ -53,7 +53,264 @@ xout15 dout15_load dout15 vddio 0 sg13g2_buf_1
 .save v(bl14) v(bl15) xtile.wl[0] xtile.wl[1] xtile.wl[2] xtile.wl[3] xtile.wl[4] xtile.wl[5] xtile.wl[6] xtile.wl[7] xtile.wl[8] xtile.wl[9] xtile.wl[10] xtile.wl[11] xtile.wl[12] xtile.wl[13]
 .save xtile.wl[14] xtile.wl[15] i(vmacro)
 
-.tran 2n {tstop}
+* Start from an all-0 array and every other node at 0 V, as at power-up, to skip a costly operating point
+.ic v(xtile.xcell_0_0.q)=0 v(xtile.xcell_0_0.qb)={vdd}
+.ic v(xtile.xcell_0_1.q)=0 v(xtile.xcell_0_1.qb)={vdd}
+.ic v(xtile.xcell_0_2.q)=0 v(xtile.xcell_0_2.qb)={vdd}
+.ic v(xtile.xcell_0_3.q)=0 v(xtile.xcell_0_3.qb)={vdd}
+.ic v(xtile.xcell_0_4.q)=0 v(xtile.xcell_0_4.qb)={vdd}
+.ic v(xtile.xcell_0_5.q)=0 v(xtile.xcell_0_5.qb)={vdd}
+.ic v(xtile.xcell_0_6.q)=0 v(xtile.xcell_0_6.qb)={vdd}
+.ic v(xtile.xcell_0_7.q)=0 v(xtile.xcell_0_7.qb)={vdd}
+.ic v(xtile.xcell_0_8.q)=0 v(xtile.xcell_0_8.qb)={vdd}
+.ic v(xtile.xcell_0_9.q)=0 v(xtile.xcell_0_9.qb)={vdd}
+.ic v(xtile.xcell_0_10.q)=0 v(xtile.xcell_0_10.qb)={vdd}
+.ic v(xtile.xcell_0_11.q)=0 v(xtile.xcell_0_11.qb)={vdd}
+.ic v(xtile.xcell_0_12.q)=0 v(xtile.xcell_0_12.qb)={vdd}
+.ic v(xtile.xcell_0_13.q)=0 v(xtile.xcell_0_13.qb)={vdd}
+.ic v(xtile.xcell_0_14.q)=0 v(xtile.xcell_0_14.qb)={vdd}
+.ic v(xtile.xcell_0_15.q)=0 v(xtile.xcell_0_15.qb)={vdd}
+.ic v(xtile.xcell_1_0.q)=0 v(xtile.xcell_1_0.qb)={vdd}
+.ic v(xtile.xcell_1_1.q)=0 v(xtile.xcell_1_1.qb)={vdd}
+.ic v(xtile.xcell_1_2.q)=0 v(xtile.xcell_1_2.qb)={vdd}
+.ic v(xtile.xcell_1_3.q)=0 v(xtile.xcell_1_3.qb)={vdd}
+.ic v(xtile.xcell_1_4.q)=0 v(xtile.xcell_1_4.qb)={vdd}
+.ic v(xtile.xcell_1_5.q)=0 v(xtile.xcell_1_5.qb)={vdd}
+.ic v(xtile.xcell_1_6.q)=0 v(xtile.xcell_1_6.qb)={vdd}
+.ic v(xtile.xcell_1_7.q)=0 v(xtile.xcell_1_7.qb)={vdd}
+.ic v(xtile.xcell_1_8.q)=0 v(xtile.xcell_1_8.qb)={vdd}
+.ic v(xtile.xcell_1_9.q)=0 v(xtile.xcell_1_9.qb)={vdd}
+.ic v(xtile.xcell_1_10.q)=0 v(xtile.xcell_1_10.qb)={vdd}
+.ic v(xtile.xcell_1_11.q)=0 v(xtile.xcell_1_11.qb)={vdd}
+.ic v(xtile.xcell_1_12.q)=0 v(xtile.xcell_1_12.qb)={vdd}
+.ic v(xtile.xcell_1_13.q)=0 v(xtile.xcell_1_13.qb)={vdd}
+.ic v(xtile.xcell_1_14.q)=0 v(xtile.xcell_1_14.qb)={vdd}
+.ic v(xtile.xcell_1_15.q)=0 v(xtile.xcell_1_15.qb)={vdd}
+.ic v(xtile.xcell_2_0.q)=0 v(xtile.xcell_2_0.qb)={vdd}
+.ic v(xtile.xcell_2_1.q)=0 v(xtile.xcell_2_1.qb)={vdd}
+.ic v(xtile.xcell_2_2.q)=0 v(xtile.xcell_2_2.qb)={vdd}
+.ic v(xtile.xcell_2_3.q)=0 v(xtile.xcell_2_3.qb)={vdd}
+.ic v(xtile.xcell_2_4.q)=0 v(xtile.xcell_2_4.qb)={vdd}
+.ic v(xtile.xcell_2_5.q)=0 v(xtile.xcell_2_5.qb)={vdd}
+.ic v(xtile.xcell_2_6.q)=0 v(xtile.xcell_2_6.qb)={vdd}
+.ic v(xtile.xcell_2_7.q)=0 v(xtile.xcell_2_7.qb)={vdd}
+.ic v(xtile.xcell_2_8.q)=0 v(xtile.xcell_2_8.qb)={vdd}
+.ic v(xtile.xcell_2_9.q)=0 v(xtile.xcell_2_9.qb)={vdd}
+.ic v(xtile.xcell_2_10.q)=0 v(xtile.xcell_2_10.qb)={vdd}
+.ic v(xtile.xcell_2_11.q)=0 v(xtile.xcell_2_11.qb)={vdd}
+.ic v(xtile.xcell_2_12.q)=0 v(xtile.xcell_2_12.qb)={vdd}
+.ic v(xtile.xcell_2_13.q)=0 v(xtile.xcell_2_13.qb)={vdd}
+.ic v(xtile.xcell_2_14.q)=0 v(xtile.xcell_2_14.qb)={vdd}
+.ic v(xtile.xcell_2_15.q)=0 v(xtile.xcell_2_15.qb)={vdd}
+.ic v(xtile.xcell_3_0.q)=0 v(xtile.xcell_3_0.qb)={vdd}
+.ic v(xtile.xcell_3_1.q)=0 v(xtile.xcell_3_1.qb)={vdd}
+.ic v(xtile.xcell_3_2.q)=0 v(xtile.xcell_3_2.qb)={vdd}
+.ic v(xtile.xcell_3_3.q)=0 v(xtile.xcell_3_3.qb)={vdd}
+.ic v(xtile.xcell_3_4.q)=0 v(xtile.xcell_3_4.qb)={vdd}
+.ic v(xtile.xcell_3_5.q)=0 v(xtile.xcell_3_5.qb)={vdd}
+.ic v(xtile.xcell_3_6.q)=0 v(xtile.xcell_3_6.qb)={vdd}
+.ic v(xtile.xcell_3_7.q)=0 v(xtile.xcell_3_7.qb)={vdd}
+.ic v(xtile.xcell_3_8.q)=0 v(xtile.xcell_3_8.qb)={vdd}
+.ic v(xtile.xcell_3_9.q)=0 v(xtile.xcell_3_9.qb)={vdd}
+.ic v(xtile.xcell_3_10.q)=0 v(xtile.xcell_3_10.qb)={vdd}
+.ic v(xtile.xcell_3_11.q)=0 v(xtile.xcell_3_11.qb)={vdd}
+.ic v(xtile.xcell_3_12.q)=0 v(xtile.xcell_3_12.qb)={vdd}
+.ic v(xtile.xcell_3_13.q)=0 v(xtile.xcell_3_13.qb)={vdd}
+.ic v(xtile.xcell_3_14.q)=0 v(xtile.xcell_3_14.qb)={vdd}
+.ic v(xtile.xcell_3_15.q)=0 v(xtile.xcell_3_15.qb)={vdd}
+.ic v(xtile.xcell_4_0.q)=0 v(xtile.xcell_4_0.qb)={vdd}
+.ic v(xtile.xcell_4_1.q)=0 v(xtile.xcell_4_1.qb)={vdd}
+.ic v(xtile.xcell_4_2.q)=0 v(xtile.xcell_4_2.qb)={vdd}
+.ic v(xtile.xcell_4_3.q)=0 v(xtile.xcell_4_3.qb)={vdd}
+.ic v(xtile.xcell_4_4.q)=0 v(xtile.xcell_4_4.qb)={vdd}
+.ic v(xtile.xcell_4_5.q)=0 v(xtile.xcell_4_5.qb)={vdd}
+.ic v(xtile.xcell_4_6.q)=0 v(xtile.xcell_4_6.qb)={vdd}
+.ic v(xtile.xcell_4_7.q)=0 v(xtile.xcell_4_7.qb)={vdd}
+.ic v(xtile.xcell_4_8.q)=0 v(xtile.xcell_4_8.qb)={vdd}
+.ic v(xtile.xcell_4_9.q)=0 v(xtile.xcell_4_9.qb)={vdd}
+.ic v(xtile.xcell_4_10.q)=0 v(xtile.xcell_4_10.qb)={vdd}
+.ic v(xtile.xcell_4_11.q)=0 v(xtile.xcell_4_11.qb)={vdd}
+.ic v(xtile.xcell_4_12.q)=0 v(xtile.xcell_4_12.qb)={vdd}
+.ic v(xtile.xcell_4_13.q)=0 v(xtile.xcell_4_13.qb)={vdd}
+.ic v(xtile.xcell_4_14.q)=0 v(xtile.xcell_4_14.qb)={vdd}
+.ic v(xtile.xcell_4_15.q)=0 v(xtile.xcell_4_15.qb)={vdd}
+.ic v(xtile.xcell_5_0.q)=0 v(xtile.xcell_5_0.qb)={vdd}
+.ic v(xtile.xcell_5_1.q)=0 v(xtile.xcell_5_1.qb)={vdd}
+.ic v(xtile.xcell_5_2.q)=0 v(xtile.xcell_5_2.qb)={vdd}
+.ic v(xtile.xcell_5_3.q)=0 v(xtile.xcell_5_3.qb)={vdd}
+.ic v(xtile.xcell_5_4.q)=0 v(xtile.xcell_5_4.qb)={vdd}
+.ic v(xtile.xcell_5_5.q)=0 v(xtile.xcell_5_5.qb)={vdd}
+.ic v(xtile.xcell_5_6.q)=0 v(xtile.xcell_5_6.qb)={vdd}
+.ic v(xtile.xcell_5_7.q)=0 v(xtile.xcell_5_7.qb)={vdd}
+.ic v(xtile.xcell_5_8.q)=0 v(xtile.xcell_5_8.qb)={vdd}
+.ic v(xtile.xcell_5_9.q)=0 v(xtile.xcell_5_9.qb)={vdd}
+.ic v(xtile.xcell_5_10.q)=0 v(xtile.xcell_5_10.qb)={vdd}
+.ic v(xtile.xcell_5_11.q)=0 v(xtile.xcell_5_11.qb)={vdd}
+.ic v(xtile.xcell_5_12.q)=0 v(xtile.xcell_5_12.qb)={vdd}
+.ic v(xtile.xcell_5_13.q)=0 v(xtile.xcell_5_13.qb)={vdd}
+.ic v(xtile.xcell_5_14.q)=0 v(xtile.xcell_5_14.qb)={vdd}
+.ic v(xtile.xcell_5_15.q)=0 v(xtile.xcell_5_15.qb)={vdd}
+.ic v(xtile.xcell_6_0.q)=0 v(xtile.xcell_6_0.qb)={vdd}
+.ic v(xtile.xcell_6_1.q)=0 v(xtile.xcell_6_1.qb)={vdd}
+.ic v(xtile.xcell_6_2.q)=0 v(xtile.xcell_6_2.qb)={vdd}
+.ic v(xtile.xcell_6_3.q)=0 v(xtile.xcell_6_3.qb)={vdd}
+.ic v(xtile.xcell_6_4.q)=0 v(xtile.xcell_6_4.qb)={vdd}
+.ic v(xtile.xcell_6_5.q)=0 v(xtile.xcell_6_5.qb)={vdd}
+.ic v(xtile.xcell_6_6.q)=0 v(xtile.xcell_6_6.qb)={vdd}
+.ic v(xtile.xcell_6_7.q)=0 v(xtile.xcell_6_7.qb)={vdd}
+.ic v(xtile.xcell_6_8.q)=0 v(xtile.xcell_6_8.qb)={vdd}
+.ic v(xtile.xcell_6_9.q)=0 v(xtile.xcell_6_9.qb)={vdd}
+.ic v(xtile.xcell_6_10.q)=0 v(xtile.xcell_6_10.qb)={vdd}
+.ic v(xtile.xcell_6_11.q)=0 v(xtile.xcell_6_11.qb)={vdd}
+.ic v(xtile.xcell_6_12.q)=0 v(xtile.xcell_6_12.qb)={vdd}
+.ic v(xtile.xcell_6_13.q)=0 v(xtile.xcell_6_13.qb)={vdd}
+.ic v(xtile.xcell_6_14.q)=0 v(xtile.xcell_6_14.qb)={vdd}
+.ic v(xtile.xcell_6_15.q)=0 v(xtile.xcell_6_15.qb)={vdd}
+.ic v(xtile.xcell_7_0.q)=0 v(xtile.xcell_7_0.qb)={vdd}
+.ic v(xtile.xcell_7_1.q)=0 v(xtile.xcell_7_1.qb)={vdd}
+.ic v(xtile.xcell_7_2.q)=0 v(xtile.xcell_7_2.qb)={vdd}
+.ic v(xtile.xcell_7_3.q)=0 v(xtile.xcell_7_3.qb)={vdd}
+.ic v(xtile.xcell_7_4.q)=0 v(xtile.xcell_7_4.qb)={vdd}
+.ic v(xtile.xcell_7_5.q)=0 v(xtile.xcell_7_5.qb)={vdd}
+.ic v(xtile.xcell_7_6.q)=0 v(xtile.xcell_7_6.qb)={vdd}
+.ic v(xtile.xcell_7_7.q)=0 v(xtile.xcell_7_7.qb)={vdd}
+.ic v(xtile.xcell_7_8.q)=0 v(xtile.xcell_7_8.qb)={vdd}
+.ic v(xtile.xcell_7_9.q)=0 v(xtile.xcell_7_9.qb)={vdd}
+.ic v(xtile.xcell_7_10.q)=0 v(xtile.xcell_7_10.qb)={vdd}
+.ic v(xtile.xcell_7_11.q)=0 v(xtile.xcell_7_11.qb)={vdd}
+.ic v(xtile.xcell_7_12.q)=0 v(xtile.xcell_7_12.qb)={vdd}
+.ic v(xtile.xcell_7_13.q)=0 v(xtile.xcell_7_13.qb)={vdd}
+.ic v(xtile.xcell_7_14.q)=0 v(xtile.xcell_7_14.qb)={vdd}
+.ic v(xtile.xcell_7_15.q)=0 v(xtile.xcell_7_15.qb)={vdd}
+.ic v(xtile.xcell_8_0.q)=0 v(xtile.xcell_8_0.qb)={vdd}
+.ic v(xtile.xcell_8_1.q)=0 v(xtile.xcell_8_1.qb)={vdd}
+.ic v(xtile.xcell_8_2.q)=0 v(xtile.xcell_8_2.qb)={vdd}
+.ic v(xtile.xcell_8_3.q)=0 v(xtile.xcell_8_3.qb)={vdd}
+.ic v(xtile.xcell_8_4.q)=0 v(xtile.xcell_8_4.qb)={vdd}
+.ic v(xtile.xcell_8_5.q)=0 v(xtile.xcell_8_5.qb)={vdd}
+.ic v(xtile.xcell_8_6.q)=0 v(xtile.xcell_8_6.qb)={vdd}
+.ic v(xtile.xcell_8_7.q)=0 v(xtile.xcell_8_7.qb)={vdd}
+.ic v(xtile.xcell_8_8.q)=0 v(xtile.xcell_8_8.qb)={vdd}
+.ic v(xtile.xcell_8_9.q)=0 v(xtile.xcell_8_9.qb)={vdd}
+.ic v(xtile.xcell_8_10.q)=0 v(xtile.xcell_8_10.qb)={vdd}
+.ic v(xtile.xcell_8_11.q)=0 v(xtile.xcell_8_11.qb)={vdd}
+.ic v(xtile.xcell_8_12.q)=0 v(xtile.xcell_8_12.qb)={vdd}
+.ic v(xtile.xcell_8_13.q)=0 v(xtile.xcell_8_13.qb)={vdd}
+.ic v(xtile.xcell_8_14.q)=0 v(xtile.xcell_8_14.qb)={vdd}
+.ic v(xtile.xcell_8_15.q)=0 v(xtile.xcell_8_15.qb)={vdd}
+.ic v(xtile.xcell_9_0.q)=0 v(xtile.xcell_9_0.qb)={vdd}
+.ic v(xtile.xcell_9_1.q)=0 v(xtile.xcell_9_1.qb)={vdd}
+.ic v(xtile.xcell_9_2.q)=0 v(xtile.xcell_9_2.qb)={vdd}
+.ic v(xtile.xcell_9_3.q)=0 v(xtile.xcell_9_3.qb)={vdd}
+.ic v(xtile.xcell_9_4.q)=0 v(xtile.xcell_9_4.qb)={vdd}
+.ic v(xtile.xcell_9_5.q)=0 v(xtile.xcell_9_5.qb)={vdd}
+.ic v(xtile.xcell_9_6.q)=0 v(xtile.xcell_9_6.qb)={vdd}
+.ic v(xtile.xcell_9_7.q)=0 v(xtile.xcell_9_7.qb)={vdd}
+.ic v(xtile.xcell_9_8.q)=0 v(xtile.xcell_9_8.qb)={vdd}
+.ic v(xtile.xcell_9_9.q)=0 v(xtile.xcell_9_9.qb)={vdd}
+.ic v(xtile.xcell_9_10.q)=0 v(xtile.xcell_9_10.qb)={vdd}
+.ic v(xtile.xcell_9_11.q)=0 v(xtile.xcell_9_11.qb)={vdd}
+.ic v(xtile.xcell_9_12.q)=0 v(xtile.xcell_9_12.qb)={vdd}
+.ic v(xtile.xcell_9_13.q)=0 v(xtile.xcell_9_13.qb)={vdd}
+.ic v(xtile.xcell_9_14.q)=0 v(xtile.xcell_9_14.qb)={vdd}
+.ic v(xtile.xcell_9_15.q)=0 v(xtile.xcell_9_15.qb)={vdd}
+.ic v(xtile.xcell_10_0.q)=0 v(xtile.xcell_10_0.qb)={vdd}
+.ic v(xtile.xcell_10_1.q)=0 v(xtile.xcell_10_1.qb)={vdd}
+.ic v(xtile.xcell_10_2.q)=0 v(xtile.xcell_10_2.qb)={vdd}
+.ic v(xtile.xcell_10_3.q)=0 v(xtile.xcell_10_3.qb)={vdd}
+.ic v(xtile.xcell_10_4.q)=0 v(xtile.xcell_10_4.qb)={vdd}
+.ic v(xtile.xcell_10_5.q)=0 v(xtile.xcell_10_5.qb)={vdd}
+.ic v(xtile.xcell_10_6.q)=0 v(xtile.xcell_10_6.qb)={vdd}
+.ic v(xtile.xcell_10_7.q)=0 v(xtile.xcell_10_7.qb)={vdd}
+.ic v(xtile.xcell_10_8.q)=0 v(xtile.xcell_10_8.qb)={vdd}
+.ic v(xtile.xcell_10_9.q)=0 v(xtile.xcell_10_9.qb)={vdd}
+.ic v(xtile.xcell_10_10.q)=0 v(xtile.xcell_10_10.qb)={vdd}
+.ic v(xtile.xcell_10_11.q)=0 v(xtile.xcell_10_11.qb)={vdd}
+.ic v(xtile.xcell_10_12.q)=0 v(xtile.xcell_10_12.qb)={vdd}
+.ic v(xtile.xcell_10_13.q)=0 v(xtile.xcell_10_13.qb)={vdd}
+.ic v(xtile.xcell_10_14.q)=0 v(xtile.xcell_10_14.qb)={vdd}
+.ic v(xtile.xcell_10_15.q)=0 v(xtile.xcell_10_15.qb)={vdd}
+.ic v(xtile.xcell_11_0.q)=0 v(xtile.xcell_11_0.qb)={vdd}
+.ic v(xtile.xcell_11_1.q)=0 v(xtile.xcell_11_1.qb)={vdd}
+.ic v(xtile.xcell_11_2.q)=0 v(xtile.xcell_11_2.qb)={vdd}
+.ic v(xtile.xcell_11_3.q)=0 v(xtile.xcell_11_3.qb)={vdd}
+.ic v(xtile.xcell_11_4.q)=0 v(xtile.xcell_11_4.qb)={vdd}
+.ic v(xtile.xcell_11_5.q)=0 v(xtile.xcell_11_5.qb)={vdd}
+.ic v(xtile.xcell_11_6.q)=0 v(xtile.xcell_11_6.qb)={vdd}
+.ic v(xtile.xcell_11_7.q)=0 v(xtile.xcell_11_7.qb)={vdd}
+.ic v(xtile.xcell_11_8.q)=0 v(xtile.xcell_11_8.qb)={vdd}
+.ic v(xtile.xcell_11_9.q)=0 v(xtile.xcell_11_9.qb)={vdd}
+.ic v(xtile.xcell_11_10.q)=0 v(xtile.xcell_11_10.qb)={vdd}
+.ic v(xtile.xcell_11_11.q)=0 v(xtile.xcell_11_11.qb)={vdd}
+.ic v(xtile.xcell_11_12.q)=0 v(xtile.xcell_11_12.qb)={vdd}
+.ic v(xtile.xcell_11_13.q)=0 v(xtile.xcell_11_13.qb)={vdd}
+.ic v(xtile.xcell_11_14.q)=0 v(xtile.xcell_11_14.qb)={vdd}
+.ic v(xtile.xcell_11_15.q)=0 v(xtile.xcell_11_15.qb)={vdd}
+.ic v(xtile.xcell_12_0.q)=0 v(xtile.xcell_12_0.qb)={vdd}
+.ic v(xtile.xcell_12_1.q)=0 v(xtile.xcell_12_1.qb)={vdd}
+.ic v(xtile.xcell_12_2.q)=0 v(xtile.xcell_12_2.qb)={vdd}
+.ic v(xtile.xcell_12_3.q)=0 v(xtile.xcell_12_3.qb)={vdd}
+.ic v(xtile.xcell_12_4.q)=0 v(xtile.xcell_12_4.qb)={vdd}
+.ic v(xtile.xcell_12_5.q)=0 v(xtile.xcell_12_5.qb)={vdd}
+.ic v(xtile.xcell_12_6.q)=0 v(xtile.xcell_12_6.qb)={vdd}
+.ic v(xtile.xcell_12_7.q)=0 v(xtile.xcell_12_7.qb)={vdd}
+.ic v(xtile.xcell_12_8.q)=0 v(xtile.xcell_12_8.qb)={vdd}
+.ic v(xtile.xcell_12_9.q)=0 v(xtile.xcell_12_9.qb)={vdd}
+.ic v(xtile.xcell_12_10.q)=0 v(xtile.xcell_12_10.qb)={vdd}
+.ic v(xtile.xcell_12_11.q)=0 v(xtile.xcell_12_11.qb)={vdd}
+.ic v(xtile.xcell_12_12.q)=0 v(xtile.xcell_12_12.qb)={vdd}
+.ic v(xtile.xcell_12_13.q)=0 v(xtile.xcell_12_13.qb)={vdd}
+.ic v(xtile.xcell_12_14.q)=0 v(xtile.xcell_12_14.qb)={vdd}
+.ic v(xtile.xcell_12_15.q)=0 v(xtile.xcell_12_15.qb)={vdd}
+.ic v(xtile.xcell_13_0.q)=0 v(xtile.xcell_13_0.qb)={vdd}
+.ic v(xtile.xcell_13_1.q)=0 v(xtile.xcell_13_1.qb)={vdd}
+.ic v(xtile.xcell_13_2.q)=0 v(xtile.xcell_13_2.qb)={vdd}
+.ic v(xtile.xcell_13_3.q)=0 v(xtile.xcell_13_3.qb)={vdd}
+.ic v(xtile.xcell_13_4.q)=0 v(xtile.xcell_13_4.qb)={vdd}
+.ic v(xtile.xcell_13_5.q)=0 v(xtile.xcell_13_5.qb)={vdd}
+.ic v(xtile.xcell_13_6.q)=0 v(xtile.xcell_13_6.qb)={vdd}
+.ic v(xtile.xcell_13_7.q)=0 v(xtile.xcell_13_7.qb)={vdd}
+.ic v(xtile.xcell_13_8.q)=0 v(xtile.xcell_13_8.qb)={vdd}
+.ic v(xtile.xcell_13_9.q)=0 v(xtile.xcell_13_9.qb)={vdd}
+.ic v(xtile.xcell_13_10.q)=0 v(xtile.xcell_13_10.qb)={vdd}
+.ic v(xtile.xcell_13_11.q)=0 v(xtile.xcell_13_11.qb)={vdd}
+.ic v(xtile.xcell_13_12.q)=0 v(xtile.xcell_13_12.qb)={vdd}
+.ic v(xtile.xcell_13_13.q)=0 v(xtile.xcell_13_13.qb)={vdd}
+.ic v(xtile.xcell_13_14.q)=0 v(xtile.xcell_13_14.qb)={vdd}
+.ic v(xtile.xcell_13_15.q)=0 v(xtile.xcell_13_15.qb)={vdd}
+.ic v(xtile.xcell_14_0.q)=0 v(xtile.xcell_14_0.qb)={vdd}
+.ic v(xtile.xcell_14_1.q)=0 v(xtile.xcell_14_1.qb)={vdd}
+.ic v(xtile.xcell_14_2.q)=0 v(xtile.xcell_14_2.qb)={vdd}
+.ic v(xtile.xcell_14_3.q)=0 v(xtile.xcell_14_3.qb)={vdd}
+.ic v(xtile.xcell_14_4.q)=0 v(xtile.xcell_14_4.qb)={vdd}
+.ic v(xtile.xcell_14_5.q)=0 v(xtile.xcell_14_5.qb)={vdd}
+.ic v(xtile.xcell_14_6.q)=0 v(xtile.xcell_14_6.qb)={vdd}
+.ic v(xtile.xcell_14_7.q)=0 v(xtile.xcell_14_7.qb)={vdd}
+.ic v(xtile.xcell_14_8.q)=0 v(xtile.xcell_14_8.qb)={vdd}
+.ic v(xtile.xcell_14_9.q)=0 v(xtile.xcell_14_9.qb)={vdd}
+.ic v(xtile.xcell_14_10.q)=0 v(xtile.xcell_14_10.qb)={vdd}
+.ic v(xtile.xcell_14_11.q)=0 v(xtile.xcell_14_11.qb)={vdd}
+.ic v(xtile.xcell_14_12.q)=0 v(xtile.xcell_14_12.qb)={vdd}
+.ic v(xtile.xcell_14_13.q)=0 v(xtile.xcell_14_13.qb)={vdd}
+.ic v(xtile.xcell_14_14.q)=0 v(xtile.xcell_14_14.qb)={vdd}
+.ic v(xtile.xcell_14_15.q)=0 v(xtile.xcell_14_15.qb)={vdd}
+.ic v(xtile.xcell_15_0.q)=0 v(xtile.xcell_15_0.qb)={vdd}
+.ic v(xtile.xcell_15_1.q)=0 v(xtile.xcell_15_1.qb)={vdd}
+.ic v(xtile.xcell_15_2.q)=0 v(xtile.xcell_15_2.qb)={vdd}
+.ic v(xtile.xcell_15_3.q)=0 v(xtile.xcell_15_3.qb)={vdd}
+.ic v(xtile.xcell_15_4.q)=0 v(xtile.xcell_15_4.qb)={vdd}
+.ic v(xtile.xcell_15_5.q)=0 v(xtile.xcell_15_5.qb)={vdd}
+.ic v(xtile.xcell_15_6.q)=0 v(xtile.xcell_15_6.qb)={vdd}
+.ic v(xtile.xcell_15_7.q)=0 v(xtile.xcell_15_7.qb)={vdd}
+.ic v(xtile.xcell_15_8.q)=0 v(xtile.xcell_15_8.qb)={vdd}
+.ic v(xtile.xcell_15_9.q)=0 v(xtile.xcell_15_9.qb)={vdd}
+.ic v(xtile.xcell_15_10.q)=0 v(xtile.xcell_15_10.qb)={vdd}
+.ic v(xtile.xcell_15_11.q)=0 v(xtile.xcell_15_11.qb)={vdd}
+.ic v(xtile.xcell_15_12.q)=0 v(xtile.xcell_15_12.qb)={vdd}
+.ic v(xtile.xcell_15_13.q)=0 v(xtile.xcell_15_13.qb)={vdd}
+.ic v(xtile.xcell_15_14.q)=0 v(xtile.xcell_15_14.qb)={vdd}
+.ic v(xtile.xcell_15_15.q)=0 v(xtile.xcell_15_15.qb)={vdd}
+.tran 1n {tstop} 0 10n uic
 
 .control
 run

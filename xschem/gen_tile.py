@@ -98,6 +98,6 @@ def tile():
 
 
 if __name__ == "__main__":
-    target = HERE / "kabrbl_tile.sch"
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE / "kabrbl_tile.sch"
     target.write_text(tile())
     print(f"gen_tile: wrote {target}")

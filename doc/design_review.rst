@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of kabrbl was reviewed before any circuit was drawn. The reviewers had the
+specification and the plan only, worked concrete cases by hand, and reported the faults
+that they could show. A second reading of the plan and the specification, also without
+simulation, added the last four cases. The table keeps every case that held, with the
+fix and the bench or run that now covers it.
+
+Severity is *serious* where the macro would misread, miss a binding row, or overrun the
+CI budget, and *minor* where a margin or a figure was at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The precharge was driven by the inverse of SCLK, so it pulled the RBL up while a
+       read evaluated and left it floating through the low phase. Every stored 0 read as
+       1, or a 1 after a 0 read as 0.
+     - serious
+     - PRE_N is SCLK through a buffer pair in the control logic, so the precharge stops
+       only while a read evaluates and restarts after the capture.
+     - function rows (macro bench); the rbl bench reads 1, 0, 1, so an RBL that is never
+       restored fails. The logic bench that checks PRE_N is not built yet (listed in
+       signoff/pending).
+   * - 2
+     - The sense latch was transparent while SCLK was high, so DOUT showed the precharged
+       1 before RWL rose. Reads of 0 glitched and the access figure timed the glitch.
+     - serious
+     - Master-slave capture on SCLK falling in kabrbl_sense, so DOUT changes once per
+       read. The access time includes the SCLK delay, which puts the 100 ns stretch row
+       out of reach by construction.
+     - kabrbl/readback.py fails the access figure of a read whose DOUT crosses VDD/2
+       between CLK rising and SCLK falling, and counts such a bit as a read error. Its
+       tests cover a known crossing, a glitch, an unchanged bit and a changed bit that
+       never crosses.
+   * - 3
+     - At ss_cold the RBL is near 150 fF and a stack of three short devices carries
+       about 0.5 uA. A read stack weak by 3.5 sigma missed the fixed sense time, and no
+       bench ran mismatch on the read path.
+     - serious
+     - RBL budget of 150 fF, RA and RD long (the lv threshold falls with L), RF short and
+       wider, read time budgeted at 3.5 sigma, 105 ns high phase.
+     - rbl bench, and the project row read_time_mismatch (50 samples at ss_cold and
+       sf_cold, time from CLK rising to the sense trip).
+   * - 4
+     - At sf_cold and 0.55 V a PG three times the PU gave 64 to 79 mV of nominal write
+       margin, because the PG loses about a decade of current per 100 mV of WL.
+     - serious
+     - Row write assist: the pair's PMOS sources sit on VDDC, which kabrbl_header
+       releases while WL is high. PU long and narrow, PG short.
+     - write bench at every corner, 0 C and 70 C, 50 samples; leak bench at ff_hot.
+   * - 5
+     - With all-0 data at ff_hot, a wide PG, RF with F high, PU and PD leaked 1.19 nA a
+       cell, 1.59 nA a bit with the periphery.
+     - serious
+     - Leakage budget per device in the worse data state. PG, PD and RF short, PU long.
+     - leak bench at ff_hot, which prints each block's share.
+   * - 6
+     - Five 15-minute macro corners, 1,000 mismatch runs and faults that reran the macro
+       came to 205 to 245 CPU minutes.
+     - serious
+     - 200 ns period, a CPU budget per bench, and faults on short benches only.
+     - The CPU time of every bench is recorded in the README. The macro bench misses its
+       10-minute budget (see the README and signoff/pending).
+   * - 7
+     - Checkerboard words depend only on row parity, so a NAND3 on the wrong predecode
+       line, or two swapped data bits of equal parity, passed the function rows.
+     - serious
+     - A decoder bench that checks that every address is one-hot, and a march bench with
+       a word unique by row and by column.
+     - decoder bench (row decoder_one_hot) with the planted fault
+       tests/faults/rowdec_wrong_predecode.patch, and the march bench (row march_errors).
+   * - 8
+     - With CLK stopped high after a read, the RBLs stay discharged and standby leakage
+       rises to about 1.7 nA a bit.
+     - serious
+     - Standby is CLK parked low with MEN low. The parked-high leakage is printed.
+     - leak bench (parked_high_per_bit_na).
+   * - 9
+     - WE was gated by CLK and fell through fewer gates than WL, so the written row sat in
+       a read state and new data could reach BL while WL was high.
+     - minor
+     - DIN and WE are registered on the rising edge, so BL and BLB hold the written word
+       until after WL falls.
+     - macro bench, figure wl_to_bl_ns (project row write_order, positive at every
+       corner).
+   * - 10
+     - The load was counted twice in the schematic and dropped after extraction.
+     - minor
+     - kabrbl_rowload always carries 112 rows of wire, the tile 16 until the array is
+       drawn.
+     - macro bench, figure rbl_cap_ff. The value after extraction comes with the drawn
+       array, which is not built yet.
+   * - 11
+     - With 50 samples the standard error of mean minus 3 sigma is a third of sigma, so a
+       5 mV margin fails for about one seed in four.
+     - minor
+     - Nominal hold SNM of at least 135 mV and write margin of at least 165 mV.
+     - hold and write benches. The run with a second seed outside CI is not done yet.
+   * - 12
+     - A write of one bit is the worst case for the row assist: only one PG pulls VDDC down,
+       where 16 flipping cells share it. A bench that flips the whole row overstates the
+       margin by up to a factor of 16 in PG current.
+     - serious
+     - The write bench holds the written data in the other 15 cells, so that only the
+       measured cell flips. The macro bench adds a one-bit change.
+     - write bench; macro bench cycles 65 and 66 at every corner.
+   * - 13
+     - No bench read a weak cell. A stack 40 mV slow in threshold carries about 2.5 times
+       less current and reads as 1 at ss_cold, while nominal reads pass.
+     - serious
+     - Fixed-seed mismatch on the whole read path in the rbl bench.
+     - project row read_time_mismatch. Handing its sigma to the model waits for the
+       model (signoff/pending).
+   * - 14
+     - A skewed inverter cannot trip within 0.15 V of VDD at 0.55 V, so the read budget
+       did not close for a weak cell.
+     - serious
+     - The trip is budgeted about 0.21 V below VDD, and the weak stack must carry about
+       0.65 uA.
+     - rbl bench (trip_ns, read_time_mismatch).
+   * - 15
+     - Written through the port, all-0 and all-1 data leave BL and BLB matching every
+       cell, which is the best standby state. After a last write of the inverse word both
+       PGs of most cells see full VDS.
+     - serious
+     - The leak bench holds BL and BLB at the word opposite the stored data and reports
+       the worst state. It also runs BL and BLB floating.
+     - leak bench at ff_hot.
