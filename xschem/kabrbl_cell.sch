@@ -15,9 +15,11 @@ into BL and BLB} -260 -110 0 0 0.2 0.2 {}
 T {RP holds A at VDD while RWL is low,
 so RA has no VDS on a precharged RBL} 980 -420 0 0 0.2 0.2 {}
 T {RA, RD long: the lv threshold falls with L,
-and their leakage is neutralised} 1180 -230 0 0 0.2 0.2 {}
-T {RF short and wide: the only read device
-that leaks in standby (QB high)} 980 110 0 0 0.2 0.2 {}
+and their leakage is neutralised. RA narrow:
+128 drains load the RBL, and RF limits the stack} 1180 -230 0 0 0.2 0.2 {}
+T {RF short and wide: the only read device that leaks
+in standby (QB high), 0.56 nA at ff_hot. It sets the
+read current, 1.04 uA at ss_cold with RBL at VDD - 0.21 V} 980 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=PU_L
 l=0.5u
 w=0.15u
@@ -111,7 +113,7 @@ C {lab_pin.sym} 880 -350 0 0 {name=l27 sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 940 -350 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=RA
 l=0.5u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -137,7 +139,7 @@ C {lab_pin.sym} 880 -150 0 0 {name=l35 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 940 -150 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 30 0 0 {name=RF
 l=0.13u
-w=0.8u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -9,7 +9,8 @@ T {Tri-state drivers: BL and BLB float while WE is low,
 and hold the written word after WL falls while WE is high} -300 -690 0 0 0.25 0.25 {}
 T {Stacked drivers leak little when WE parks high;
 NMOS wide enough to hold BL low against a PG and the 127 other rows} 380 -560 0 0 0.2 0.2 {}
-T {Precharge restores 150 fF of RBL within the low phase at ss_cold} 980 -560 0 0 0.2 0.2 {}
+T {Precharge restores 150 fF of RBL within the low phase at ss_cold.
+L 0.2 carries more and leaks less than L 0.13} 980 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -500 0 0 {name=P_DB
 l=0.13u
 w=0.3u
@@ -167,8 +168,8 @@ C {lab_pin.sym} 570 -120 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 530 -150 0 0 {name=l47 sig_type=std_logic lab=D}
 C {lab_pin.sym} 590 -150 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=P_PRE
-l=0.13u
-w=2u
+l=0.2u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -12,7 +12,7 @@ so the rows oppose a write of 0} 280 -560 0 0 0.2 0.2 {}
 T {112 rows of Metal2 at 3.5 um a row, 0.19 fF/um} 880 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=RA
 l=0.5u
-w=0.5u
+w=0.3u
 ng=1
 m=112
 model=sg13_lv_nmos
