@@ -5,23 +5,27 @@ V {}
 S {}
 E {}
 T {kabrbl RBL sense stage} -300 -760 0 0 0.5 0.5 {}
-T {Skewed inverter and keeper} -60 -560 0 0 0.3 0.3 {}
+T {Input stage and keeper} -60 -560 0 0 0.3 0.3 {}
 T {SCLK buffer} 540 -560 0 0 0.3 0.3 {}
 T {Master, transparent while SCLK is high} 840 -560 0 0 0.3 0.3 {}
 T {Slave, transparent while SCLK is low} 1440 -560 0 0 0.3 0.3 {}
 T {Output driver} 2040 -560 0 0 0.3 0.3 {}
-T {Wide PMOS against a three-high NMOS stack: static trip
-0.20 V below VDD at ss_cold. On a falling RBL the output
-crosses VDD/2 only about 0.4 V below VDD, where the PMOS
-reaches a few hundred nA} -260 -500 0 0 0.2 0.2 {}
+T {Input NMOS on RBL against a weak pull-up that is on only
+while SCLK is high, so the stage draws no current in standby.
+Static trip 0.12 V below VDD at the cold corners, 0.09 V with
+the NMOS 3 sigma weak. On a falling RBL at ss_cold it trips
+0.22 V below VDD, where a PMOS on RBL would still carry
+only tens of nA} -260 -540 0 0 0.2 0.2 {}
+T {The pull-up turns off after CK has closed the master} 200 200 0 0 0.2 0.2 {}
 T {Keeper weak and long (L 5 in all): at ss_cold it takes
-under 10% of a weak read stack, at ff_hot it still
-supplies over 20 times the read-1 cell's RD leakage} 340 -500 0 0 0.2 0.2 {}
+36 nA when 3 sigma strong, 6% of a weak read stack. At ff_hot
+it gives 13 nA with RBL 10 mV low, 4.5 times the RD leakage
+of the cell that reads 1} 340 -500 0 0 0.2 0.2 {}
 T {PMOS at L 0.2 to 0.3 carry more and leak less
 than at L 0.13 on this kit} 840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP_S
-l=0.2u
-w=2u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP_PU
+l=2u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -30,11 +34,11 @@ spiceprefix=X
 N 20 -400 40 -400 {lab=VDD}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l2 sig_type=std_logic lab=SO}
-C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=RBL}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 40 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MN_S1
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MN_IN
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -42,35 +46,9 @@ spiceprefix=X
 }
 N 20 -250 40 -250 {lab=VSS}
 C {lab_pin.sym} 20 -280 0 1 {name=l5 sig_type=std_logic lab=SO}
-C {lab_pin.sym} 20 -220 0 1 {name=l6 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 20 -220 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -250 0 0 {name=l7 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 40 -250 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN_S2
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 20 -100 40 -100 {lab=VSS}
-C {lab_pin.sym} 20 -130 0 1 {name=l9 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 20 -70 0 1 {name=l10 sig_type=std_logic lab=S2}
-C {lab_pin.sym} -20 -100 0 0 {name=l11 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 40 -100 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=MN_S3
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 20 50 40 50 {lab=VSS}
-C {lab_pin.sym} 20 20 0 1 {name=l13 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 20 80 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 50 0 0 {name=l15 sig_type=std_logic lab=RBL}
-C {lab_pin.sym} 40 50 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MP_KW
 l=4u
 w=0.15u
@@ -97,6 +75,32 @@ C {lab_pin.sym} 320 -280 0 1 {name=l21 sig_type=std_logic lab=KM}
 C {lab_pin.sym} 320 -220 0 1 {name=l22 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 280 -250 0 0 {name=l23 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 340 -250 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP_C3
+l=0.3u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 320 -100 340 -100 {lab=VDD}
+C {lab_pin.sym} 320 -130 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -70 0 1 {name=l10 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 280 -100 0 0 {name=l11 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 340 -100 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MN_C3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 320 50 340 50 {lab=VSS}
+C {lab_pin.sym} 320 20 0 1 {name=l13 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 320 80 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 50 0 0 {name=l15 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 340 50 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP_C1
 l=0.3u
 w=0.3u
