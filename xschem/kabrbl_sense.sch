@@ -12,9 +12,9 @@ T {Slave, transparent while SCLK is low} 1440 -560 0 0 0.3 0.3 {}
 T {Output driver} 2040 -560 0 0 0.3 0.3 {}
 T {Input NMOS on RBL against a weak pull-up that is on only
 while SCLK is high, so the stage draws no current in standby.
-Static trip 0.12 V below VDD at the cold corners, 0.09 V with
+Static trip 0.12 V below VDD at the cold corners, 0.08 V with
 the NMOS 3 sigma weak. On a falling RBL at ss_cold it trips
-0.22 V below VDD, where a PMOS on RBL would still carry
+about 0.24 V below VDD, where a PMOS on RBL would still carry
 only tens of nA} -260 -540 0 0 0.2 0.2 {}
 T {The pull-up turns off after CK has closed the master} 200 200 0 0 0.2 0.2 {}
 T {Keeper weak and long (L 5 in all): at ss_cold it takes
@@ -24,7 +24,7 @@ of the cell that reads 1} 340 -500 0 0 0.2 0.2 {}
 T {PMOS at L 0.2 to 0.3 carry more and leak less
 than at L 0.13 on this kit} 840 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP_PU
-l=2u
+l=3u
 w=0.15u
 ng=1
 m=1
@@ -38,7 +38,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 40 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MN_IN
 l=0.13u
-w=1u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
