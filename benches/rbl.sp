@@ -44,7 +44,7 @@ xdrv0 rwl0 rwlb0 vdd 0 sg13g2_inv_2
 xdec1 rwlb1 rwlen sel1 vdd vdd 0 sg13g2_nand3_1
 xdrv1 rwl1 rwlb1 vdd 0 sg13g2_inv_2
 
-* Gate load of the other 15 cells of rows 0 and 1, and 16 cells of wire
+* Gate load of the other 15 cells of rows 0 and 1 (sizes as in kabrbl_cell), and 16 cells of wire
 xra0 vdd rwl0 vdd 0 sg13_lv_nmos w=0.3u l=0.5u m=15
 xrf0 0 rwl0 0 0 sg13_lv_nmos w=0.9u l=0.13u m=15
 xrp0 vdd rwl0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15
@@ -54,7 +54,8 @@ xrf1 0 rwl1 0 0 sg13_lv_nmos w=0.9u l=0.13u m=15
 xrp1 vdd rwl1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15
 xwrwl1 rwl1 0 cparasitic C=15f
 
-* Column of 16 cells: row 0 stores 1, every other row stores 0
+* Column of 16 cells: the reads take row 0 (1), row 1 (0), row 0 (1)
+* The idle rows store 0. With A held at VDD their data does not reach the RBL.
 xc0 0 rwl0 bl blb rbl vdd vdd 0 kabrbl_cell
 xc1 0 rwl1 bl blb rbl_row1 vdd vdd 0 kabrbl_cell
 vstack rbl rbl_row1 0
