@@ -13,6 +13,7 @@ STATES = [("data0_driven", 0, 1, 0), ("data1_driven", 1, 1, 0), ("data0_floating
           ("parked_high", 0, 1, 1)]
 SETTLE = "2u"
 LINES = ("bl", "blb", "rbl")
+SHARES = ("cells", "rowdec", "columns", "sense", "logic")
 
 
 def bus(prefix, width=BITS):
@@ -118,20 +119,22 @@ def leak():
         lines += [f"let into_array = into_array + (i(v{line}{bit})[last] + abs(i(v{line}{bit})[last])) / 2"
                   for line in LINES for bit in range(BITS)]
         lines += ["let vddc = 0"] + [f"let vddc = vddc + i(vvddc{row})[last]" for row in range(ROWS)]
-        lines += [f"let {name} = vector(5)",
+        lines += [f"let {name} = vector({len(SHARES)})",
                   f"let {name}[0] = 1e9 * (-i(vcells)[last] + vddc + into_array) / 256",
                   f"let {name}[1] = 1e9 * (-i(vrowdec)[last] - vddc) / 256",
                   f"let {name}[2] = 1e9 * (-i(vcolumns)[last] - into_array) / 2048",
                   f"let {name}[3] = 1e9 * -i(vsense)[last] / 2048",
                   f"let {name}[4] = 1e9 * -i(vlogic)[last] / 2048"]
-    standby = [name for name, _, _, parked in STATES if not parked]
+    # Every run leaves its vectors in its own plot, tran1 for the first state and so on
+    plots = {name: f"tran{index + 1}.{name}" for index, (name, _, _, _) in enumerate(STATES)}
+    standby = [plots[name] for name, _, _, parked in STATES if not parked]
     lines += ["", "* Report the worst standby state with its shares, and the parked-high case", f"let worst = {standby[0]}"]
-    for name in standby[1:]:
-        lines += [f"if mean({name}) > mean(worst)", f"  let worst = {name}", "end"]
-    lines += ["let per_bit_na = 5 * mean(worst)", "let cells_per_bit_na = worst[0]", "let rowdec_per_bit_na = worst[1]",
-              "let columns_per_bit_na = worst[2]", "let sense_per_bit_na = worst[3]", "let logic_per_bit_na = worst[4]",
-              "let parked_high_per_bit_na = 5 * mean(parked_high)",
-              "print per_bit_na cells_per_bit_na rowdec_per_bit_na columns_per_bit_na sense_per_bit_na logic_per_bit_na",
+    for vector in standby[1:]:
+        lines += [f"if mean({vector}) > mean(worst)", f"  let worst = {vector}", "end"]
+    lines += [f"let per_bit_na = {len(SHARES)} * mean(worst)"]
+    lines += [f"let {share}_per_bit_na = worst[{index}]" for index, share in enumerate(SHARES)]
+    lines += [f"let parked_high_per_bit_na = {len(SHARES)} * mean({plots['parked_high']})",
+              "print per_bit_na " + " ".join(f"{share}_per_bit_na" for share in SHARES),
               "print parked_high_per_bit_na", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
