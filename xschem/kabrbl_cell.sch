@@ -9,9 +9,10 @@ T {Cross-coupled pair on the row supply VDDC} -240 -480 0 0 0.3 0.3 {}
 T {Read buffer with RBL leakage neutralisation} 760 -480 0 0 0.3 0.3 {}
 T {PU long and narrow: weak against PG,
 low PMOS leakage} 20 -420 0 0 0.2 0.2 {}
-T {PD short: lv NMOS leaks less at short L} 20 -80 0 0 0.2 0.2 {}
-T {PG short: standby leakage
-into BL and BLB} -260 -110 0 0 0.2 0.2 {}
+T {PD short: lv NMOS leaks less at short L.
+W 0.2 um leaks less than 0.15 um (narrow-width effect)} 20 -80 0 0 0.2 0.2 {}
+T {PG short and 0.2 um wide: least standby
+leakage into BL and BLB on this kit} -260 -110 0 0 0.2 0.2 {}
 T {RP holds A at VDD while RWL is low,
 so RA has no VDS on a precharged RBL} 980 -420 0 0 0.2 0.2 {}
 T {RA, RD long: the lv threshold falls with L,
@@ -19,7 +20,7 @@ and their leakage is neutralised} 1180 -230 0 0 0.2 0.2 {}
 T {RF short and wide: the only read device
 that leaks in standby (QB high)} 980 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=PU_L
-l=0.5u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -45,7 +46,7 @@ C {lab_pin.sym} 120 -120 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 -150 0 0 {name=l7 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 140 -150 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=PU_R
-l=0.5u
+l=1u
 w=0.15u
 ng=1
 m=1
