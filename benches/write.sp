@@ -83,6 +83,9 @@ xs15 dodd wl we pre_n vddc vdd vss slice
 .ic v(xs14.xcell.q)=0 v(xs14.xcell.qb)={vdd} v(xs14.bl)=0 v(xs14.blb)={vdd}
 .ic v(xs15.xcell.q)={vdd} v(xs15.xcell.qb)=0 v(xs15.bl)={vdd} v(xs15.blb)=0
 
+* Gear stopped at a flip or a WL edge in about 1 run in 170, each time at a
+* different sample; trapezoidal integration has no such stop on this deck.
+.option method=trap
 .tran 250n {tend}
 .save v(wl) v(xs0.xcell.q) v(xs0.xcell.qb)
 

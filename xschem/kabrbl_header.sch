@@ -24,7 +24,7 @@ C {lab_pin.sym} 120 -270 0 1 {name=l2 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 80 -300 0 0 {name=l3 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 140 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=CLAMP
-l=0.13u
+l=0.3u
 w=0.15u
 ng=1
 m=1
