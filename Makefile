@@ -14,7 +14,7 @@ CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN WE D PRE_N SCLK
 BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
 GENERATED := xschem/kabrbl_rowdec.sch xschem/kabrbl_tile.sch benches/macro.sp benches/march.sp benches/leak.sp
 
-.PHONY: all netlists stimuli generated clean
+.PHONY: all netlists stimuli generated clean test macro-tt
 all: netlists
 
 netlists: $(BLOCKS:%=$(NETLIST)/%.spice) $(NETLIST)/kabrbl_ctrl.spice stimuli
@@ -47,6 +47,17 @@ $(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py
 
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
+
+# Every Python test, then the whole sign-off; the open items are printed last
+JOBS ?= $(shell nproc)
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	status=0; signoff run signoff/kabrbl.toml -j $(JOBS) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The whole macro at the typical corner: write and read back, access time, energy
+macro-tt: netlists
+	signoff sim signoff/kabrbl.toml macro --corner tt --out $(BUILD)/signoff/macro-tt
 
 clean:
 	rm -rf $(BUILD)

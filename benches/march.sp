@@ -310,6 +310,9 @@ xout15 dout15_load dout15 vddio 0 sg13g2_buf_1
 .ic v(xtile.xcell_15_13.q)=0 v(xtile.xcell_15_13.qb)={vdd}
 .ic v(xtile.xcell_15_14.q)=0 v(xtile.xcell_15_14.qb)={vdd}
 .ic v(xtile.xcell_15_15.q)=0 v(xtile.xcell_15_15.qb)={vdd}
+
+* KLU takes a sixth less time than the default solver; over the first seven cycles at tt it gave the same waveforms
+.option klu
 .tran 1n {tstop} 0 10n uic
 
 .control
