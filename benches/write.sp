@@ -84,11 +84,12 @@ xs15 dodd wl we pre_n vddc vdd vss slice
 .ic v(xs15.xcell.q)={vdd} v(xs15.xcell.qb)=0 v(xs15.bl)={vdd} v(xs15.blb)=0
 
 * Gear stopped at a flip or a WL edge in about 1 run in 170, each time at a
-* different sample, and plain trapezoidal steps in 1 run in 100 at tt. Trapezoidal
-* integration, steps of at most 50 ns and 1 pS from each node to ground stopped
-* in none of the 100 runs at tt; the margin moves by under 5 mV between them.
+* different sample, and trapezoidal steps in 1 run in 100 at tt. Trapezoidal
+* steps of at most 50 ns with 1 pS from each node to ground still stopped once in
+* 500 runs, on a WL fall at ss_cold; 20 ns steps passed that run. The margin moves
+* by under 5 mV between these settings.
 .option method=trap rshunt=1e12
-.tran 250n {tend} 0 50n
+.tran 250n {tend} 0 20n
 .save v(wl) v(xs0.xcell.q) v(xs0.xcell.qb)
 
 * WL at each flip of column 0

@@ -29,8 +29,11 @@ CPU time
   which costs about 6.5 us a device for each Newton iteration, and the macro holds about
   4,900 of them with 16,000 equations. A cycle needs about 80 time points at 6 to 7
   iterations each, about 25 CPU seconds. Options tried without a useful gain: trap
-  instead of gear, maxord=2, a larger trtol, looser abstol and vntol. The budget stays
-  open in signoff/pending.
+  instead of gear, maxord=2, a larger trtol, looser abstol and vntol. Over the first
+  seven cycles at tt, reltol=1e-3 took 150 s against 231 s and stopped with "timestep
+  too small" at an input buffer once trtol was raised to 20 as well. KLU in place of the
+  default solver took 193 s and gave the same waveforms, so the macro and march benches
+  use KLU with reltol=1e-4. The budget stays open in signoff/pending.
 
 Decoder slice
 -------------
@@ -68,3 +71,21 @@ RBL capacitance from the precharge current
   between a 1 ns and a 2 ns step. The rbl bench now takes the capacitance from the
   slope of the read-0 discharge, which agrees within 1% from 0.1 ns to 5 ns steps. The
   macro bench takes it from the RBL admittance at 10 MHz.
+
+Too few steps on a fast read
+  With mismatch at ff_hot, the RBL of 2 samples in 50 fell from the upper to the lower
+  level of the capacitance window within one time step, and the rbl post script refused
+  the run. The mean current over the window is now interpolated at both ends, and a
+  test holds it to a window between two steps.
+
+Cell and row supply
+-------------------
+
+Write bench stops at a flip
+  With gear integration the write bench stopped with "timestep too small" in about one
+  run in 170, at a cell flip or a WL edge, each time at another sample. Trapezoidal
+  integration stopped once in 100 runs at tt, and trapezoidal steps of at most 50 ns with
+  1 pS from each node to ground still stopped once in 500 runs, on node VDDC at a WL fall
+  at ss_cold. The bench now limits the step to 20 ns, which passes that run. The margin
+  moves by under 5 mV between these settings, against about 60 mV of headroom over the
+  specification's limit.

@@ -111,7 +111,8 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - serious
      - The write bench holds the written data in the other 15 cells, so that only the
        measured cell flips. The macro bench adds a one-bit change.
-     - write bench; macro bench cycles 65 and 66 at every corner.
+     - write bench; the last cycles of the macro bench at every corner, which write one
+       bit of row 5, read it back and read row 4.
    * - 13
      - No bench read a weak cell. A stack 40 mV slow in threshold carries about 2.5 times
        less current and reads as 1 at ss_cold, while nominal reads pass.
@@ -123,9 +124,14 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - A skewed inverter cannot trip within 0.15 V of VDD at 0.55 V, so the read budget
        did not close for a weak cell.
      - serious
-     - The trip is budgeted about 0.21 V below VDD, and the weak stack must carry about
-       0.65 uA.
-     - rbl bench (trip_ns, read_time_mismatch).
+     - The sense stage has an NMOS on RBL against a weak pull-up that is on only while
+       SCLK is high, and trips about 0.24 V below VDD at ss_cold. The read stack carries
+       1.04 uA nominal with a sigma of 0.13 uA, so 0.58 uA at 3.5 sigma, short of the
+       0.65 uA that the case asks. The RBL is 129 fF on the schematic rather than the
+       budgeted 150 fF, and CLK to trip is 70.5 ns with a sigma of 5.3 ns, 89 ns at 3.5
+       sigma, within the 95 ns of the row.
+     - rbl bench at ss_cold, 50 samples (stack_ua, rbl_cap_ff, trip_ns); project row
+       read_time_mismatch. The RBL of the drawn array is not known yet.
    * - 15
      - Written through the port, all-0 and all-1 data leave BL and BLB matching every
        cell, which is the best standby state. After a last write of the inverse word both

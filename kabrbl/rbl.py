@@ -61,11 +61,12 @@ def value_at(time, value, when):
 
 
 def average(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise WaveformError("too few samples to average")
-    t = time[inside]
-    return float(np.trapezoid(value[inside], t) / (t[-1] - t[0]))
+    """Mean of the waveform over [start, stop], interpolated at both ends, so a fast edge with few steps still counts."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"no window from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(window, time, value), window) / (stop - start))
 
 
 def figures(wave):

@@ -154,3 +154,11 @@ def test_cli_prints_figures(tmp_path, capsys):
     lines = capsys.readouterr().out.split("\n")
     assert "errors = 0" in lines
     assert any(line.startswith("trip_ns = 78.") for line in lines)
+
+
+def test_average_interpolates_a_window_between_two_steps():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 10.0, 20.0])
+    assert rbl.average(time, value, 1.2, 1.6) == pytest.approx(14.0)
+    with pytest.raises(rbl.WaveformError):
+        rbl.average(time, value, 1.5, 2.5)
