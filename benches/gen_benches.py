@@ -48,7 +48,9 @@ def deck(name):
     lines += ["", "* Start from an all-0 array and every other node at 0 V, as at power-up, to skip a costly operating point"]
     lines += [f".ic v(xtile.xcell_{row}_{bit}.q)=0 v(xtile.xcell_{row}_{bit}.qb)={{vdd}}" for row in range(ROWS) for bit in range(BITS)]
     lines += ["", "* KLU takes a sixth less time than the default solver; over the first seven cycles at tt it gave the same waveforms",
-              ".option klu", ".tran 1n {tstop} 0 10n uic", "", ".control", "run", "", "* Name the word lines for the waveform file"]
+              "* At sf_cold the run stopped with \"timestep too small\" at the CLK input buffer as CLK fell after",
+              "* cycle 16. With 1 pS from each node to ground it passed that edge, and the shunts draw under 10 nA in all",
+              ".option klu rshunt=1e12", ".tran 1n {tstop} 0 10n uic", "", ".control", "run", "", "* Name the word lines for the waveform file"]
     lines += [f'let wl{row} = "xtile.wl[{row}]"' for row in range(ROWS)]
     vectors = ["clk", "sclk"] + [f"dout{bit}" for bit in range(BITS)] + [f"bl{bit}" for bit in range(BITS)]
     vectors += [f"wl{row}" for row in range(ROWS)] + ["i(vmacro)"]

@@ -312,7 +312,9 @@ xout15 dout15_load dout15 vddio 0 sg13g2_buf_1
 .ic v(xtile.xcell_15_15.q)=0 v(xtile.xcell_15_15.qb)={vdd}
 
 * KLU takes a sixth less time than the default solver; over the first seven cycles at tt it gave the same waveforms
-.option klu
+* At sf_cold the run stopped with "timestep too small" at the CLK input buffer as CLK fell after
+* cycle 16. With 1 pS from each node to ground it passed that edge, and the shunts draw under 10 nA in all
+.option klu rshunt=1e12
 .tran 1n {tstop} 0 10n uic
 
 .control
