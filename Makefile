@@ -48,12 +48,11 @@ $(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
 
-# Every Python test, then the whole sign-off; the open items are printed last
+# Every Python test, then the whole sign-off
 JOBS ?= $(shell nproc)
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run signoff/kabrbl.toml -j $(JOBS) || status=$$?; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run signoff/kabrbl.toml -j $(JOBS)
 
 # The whole macro at the typical corner: write and read back, access time, energy
 macro-tt: netlists

@@ -1,9 +1,10 @@
 """Row decoder one-hot check."""
 
-import os
 import sys
 
 import numpy as np
+
+from kabrbl import waveform_path
 
 ROWS = 16
 OPERATIONS = {"write": ("wlen", "wl"), "read": ("rwlen", "rwl")}
@@ -127,12 +128,8 @@ def analyse(waves, rows=ROWS):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "decoder.txt")
-    else:
+    path = waveform_path(sys.argv[1:] if argv is None else argv, "decoder.txt")
+    if path is None:
         sys.exit("usage: python3 -m kabrbl.decoder [WAVEFORMS], or set SIGNOFF_DIR")
     print(f"decoder: reading {path}")
     figures = analyse(read_waveforms(path))

@@ -1,9 +1,10 @@
 # RBL bench figures
 
-import os
 import sys
 
 import numpy as np
+
+from kabrbl import waveform_path
 
 COLUMNS = ("time", "v(vdd)", "v(clk)", "v(sclk)", "v(rbl)",
            "v(xsense.so)", "v(dout)", "i(vstack)", "i(vcol)", "i(vsense)")
@@ -143,12 +144,8 @@ def report(values):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "rbl_wave.txt")
-    else:
+    path = waveform_path(sys.argv[1:] if argv is None else argv, "rbl_wave.txt")
+    if path is None:
         print("rbl: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
