@@ -35,6 +35,15 @@ CPU time
   default solver took 193 s and gave the same waveforms, so the macro and march benches
   use KLU with reltol=1e-4. The budget stays open in signoff/pending.
 
+Control logic too slow at ss_cold
+  The first macro run at ss_cold read every 0 as 1 (273 errors). SCLK rose 62 ns after
+  CLK at the pin: a NAND3B took 35 ns, its inverter 17 ns and the SCLK buffer 9 ns, and
+  the pin also drove every register and latch. RWL rose 90 ns after CLK, and the sense
+  stage had not tripped when SCLK fell. The latched command now arms each enable while
+  CLK is low, each of WLEN, RWLEN and SCLK is one NAND2 and one inverter from the pin,
+  and the registers and latches take CLK through their own buffer. A short read run at
+  ss_cold then gave SCLK 19 ns and RWL 27 ns after CLK, and read every 0.
+
 Decoder slice
 -------------
 
@@ -86,6 +95,7 @@ Write bench stops at a flip
   run in 170, at a cell flip or a WL edge, each time at another sample. Trapezoidal
   integration stopped once in 100 runs at tt, and trapezoidal steps of at most 50 ns with
   1 pS from each node to ground still stopped once in 500 runs, on node VDDC at a WL fall
-  at ss_cold. The bench now limits the step to 20 ns, which passes that run. The margin
-  moves by under 5 mV between these settings, against about 60 mV of headroom over the
-  specification's limit.
+  at ss_cold. The bench now limits the step to 20 ns, and all 500 runs of the five
+  corners pass. The margin moves by under 5 mV between these settings, against 36 mV of
+  headroom over the specification's limit at the worst corner (ss_cold, 0 C). A run
+  takes about 11 CPU seconds, so the write row costs CI about three CPU hours.

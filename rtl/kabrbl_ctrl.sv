@@ -19,14 +19,22 @@ module kabrbl_ctrl (
     logic       wen_latched;
     logic [6:0] addr_latched;
     logic [7:0] tile_select;
-    logic       read_cycle;
-    logic       write_cycle;
-    logic       sclk_logic;
+    logic       clk_buffered;
+    logic       read_armed;
+    logic       write_armed;
+    logic [7:0] read_select;
+    logic [7:0] write_select;
+    logic [7:0] rwlen_n;
+    logic [7:0] wlen_n;
+    logic       sclk_n;
     logic       precharge_mid;
+
+    // Buffer CLK for the latches and registers, so the enable gates alone load the pin
+    (* keep *) sg13g2_buf_4 clock_buffer (.A(CLK), .X(clk_buffered));
 
     // Latch the command while CLK is low
     always_latch begin
-        if (!CLK) begin
+        if (!clk_buffered) begin
             men_latched  = MEN;
             wen_latched  = WEN;
             addr_latched = ADDR;
@@ -34,7 +42,7 @@ module kabrbl_ctrl (
     end
 
     // Register data and write enable on the rising edge
-    always_ff @(posedge CLK) begin
+    always_ff @(posedge clk_buffered) begin
         D  <= DIN;
         WE <= MEN & WEN;
     end
@@ -47,15 +55,26 @@ module kabrbl_ctrl (
 
     assign A = addr_latched[3:0];
 
-    // Gate every row enable with CLK, so the old row sees no pulse at the rising edge
-    assign write_cycle = CLK & men_latched & wen_latched;
-    assign read_cycle  = CLK & men_latched & ~wen_latched;
-    assign WLEN        = {8{write_cycle}} & tile_select;
-    assign RWLEN       = {8{read_cycle}} & tile_select;
+    // Arm the cycle while CLK is low, from the latched command
+    assign read_armed   = men_latched & ~wen_latched;
+    assign write_armed  = men_latched & wen_latched;
+    assign read_select  = {8{read_armed}} & tile_select;
+    assign write_select = {8{write_armed}} & tile_select;
+
+    // Gate every enable with CLK in one NAND2 and one inverter
+    // A kit gate takes 10 to 35 ns at 0.55 V and 0 C, so only these two stages lie
+    // between the CLK pin and WLEN, RWLEN and SCLK. The old row sees no pulse at the
+    // rising edge, because the address latch closed while CLK was low.
+    for (genvar tile = 0; tile < 8; tile++) begin : gate
+        (* keep *) sg13g2_nand2_2 read_gate (.A(CLK), .B(read_select[tile]), .Y(rwlen_n[tile]));
+        (* keep *) sg13g2_inv_4 read_driver (.A(rwlen_n[tile]), .Y(RWLEN[tile]));
+        (* keep *) sg13g2_nand2_2 write_gate (.A(CLK), .B(write_select[tile]), .Y(wlen_n[tile]));
+        (* keep *) sg13g2_inv_4 write_driver (.A(wlen_n[tile]), .Y(WLEN[tile]));
+    end
 
     // Drive the sense clock, and end the precharge only while a read evaluates
-    assign sclk_logic = read_cycle;
-    (* keep *) sg13g2_buf_4 sclk_driver (.A(sclk_logic), .X(SCLK));
+    (* keep *) sg13g2_nand2_2 sclk_gate (.A(CLK), .B(read_armed), .Y(sclk_n));
+    (* keep *) sg13g2_inv_4 sclk_driver (.A(sclk_n), .Y(SCLK));
     (* keep *) sg13g2_buf_1 precharge_delay (.A(SCLK), .X(precharge_mid));
     (* keep *) sg13g2_buf_4 precharge_driver (.A(precharge_mid), .X(PRE_N));
 
