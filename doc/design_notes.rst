@@ -42,7 +42,23 @@ Control logic too slow at ss_cold
   stage had not tripped when SCLK fell. The latched command now arms each enable while
   CLK is low, each of WLEN, RWLEN and SCLK is one NAND2 and one inverter from the pin,
   and the registers and latches take CLK through their own buffer. A short read run at
-  ss_cold then gave SCLK 19 ns and RWL 27 ns after CLK, and read every 0.
+  ss_cold then gave SCLK 19 ns and RWL 27 ns after CLK, and read every 0. The wider
+  gates raised the logic's standby share at ff_hot from 0.105 to 0.163 nA a bit, over
+  its 0.15 nA budget, and the total to 1.40 of 1.5 nA a bit.
+
+Power-up state at ss_cold
+  The bench starts with every node at 0 V. At ss_cold the kit's registers and latches
+  and the sense stages sat near their metastable points for several hundred ns, so the
+  first two writes were lost and the first reads glitched. The macro and march benches
+  now begin with three reads of row 0 whose results are not checked.
+
+One-bit write at ss_cold
+  With the new control logic the one-bit change still failed at ss_cold. WE came 44 ns
+  after CLK, and the column's NMOS stack (L 0.13 um) took BL low only 98 ns after CLK,
+  while WL fell at 144 ns. A lone flipping cell pulls VDDC down slowly, and 45 ns was not
+  enough. The stack NMOS are now 0.26 um long, which carries 3.6 times the current at
+  ss_cold. In a short run of that write, BL fell at 63 ns and the cell flipped at 81 ns.
+  Each off device leaks about 2.5 nA more at ff_hot, about 0.02 nA a bit.
 
 Decoder slice
 -------------

@@ -13,10 +13,15 @@ EDGE_NS = 1.0
 
 CHECKERBOARD = 0x5555
 
+# The benches start with every node at 0 V, so the kit's latches and registers and the
+# sense stages start at their metastable points, and at ss_cold they take a few clock
+# edges to settle. Three reads of row 0 come first, and no figure is taken from them.
+WAKE_CYCLES = 3
+
 
 @dataclass(frozen=True)
 class Cycle:
-    op: str  # "write" or "read"
+    op: str  # "write", "read", or "wake" (a read that is not checked)
     row: int
     word: int
 
@@ -34,9 +39,13 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
+def wake():
+    return [Cycle("wake", 0, 0) for _ in range(WAKE_CYCLES)]
+
+
 def macro():
     """Checkerboard rows 0 to 15 written and read, then the inverse, then a one-bit change."""
-    cycles = []
+    cycles = wake()
     for inverse in (False, True):
         cycles += [Cycle("write", row, checkerboard(row, inverse)) for row in range(ROWS)]
         cycles += [Cycle("read", row, checkerboard(row, inverse)) for row in range(ROWS)]
@@ -56,7 +65,7 @@ def march_word(row):
 
 
 def march():
-    cycles = [Cycle("write", row, march_word(row)) for row in range(ROWS)]
+    cycles = wake() + [Cycle("write", row, march_word(row)) for row in range(ROWS)]
     cycles += [Cycle("read", row, march_word(row)) for row in range(ROWS)]
     return cycles
 

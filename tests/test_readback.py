@@ -34,7 +34,10 @@ def waves(cycles, dout_delay_ns=20.0, read_power_ua=None, wl_fall_ns=110.0, bl_c
         rise, fall = pattern.rise_ns(index) * 1e-9, pattern.fall_ns(index) * 1e-9
         ramp(time, data["clk"], rise - 0.5e-9, VDD)
         ramp(time, data["clk"], fall - 0.5e-9, 0)
-        if cycle.op == "read":
+        if cycle.op == "wake":
+            for bit in range(pattern.WORD_BITS):
+                ramp(time, data[f"dout{bit}"], rise + 10e-9, VDD)
+        elif cycle.op == "read":
             ramp(time, data["sclk"], rise + 2e-9, VDD)
             ramp(time, data["sclk"], fall + 2e-9, 0)
             for bit in range(pattern.WORD_BITS):
@@ -138,3 +141,11 @@ def test_command_prints_failed_access_and_rejects_garbage(tmp_path, capsys, monk
     assert "access_ns = failed" in output
     path.write_text("time clk\n0 0\n")
     assert readback.main(["unit", "--data", str(path), "--vdd", str(VDD)]) != 0
+
+
+def test_wake_cycles_are_not_checked():
+    print("wake cycles with DOUT settling from power-up")
+    cycles = [Cycle("wake", 0, 0)] + SEQUENCE
+    data = waves(cycles, dout_delay_ns=20.0)
+    assert readback.read_errors(data, cycles, VDD) == 0
+    assert readback.access_ns(data, cycles, VDD) == pytest.approx(pattern.HIGH_NS + 20.0, abs=0.05)

@@ -18,6 +18,7 @@ def test_macro_sequence_has_both_checkerboards_and_a_one_bit_change():
     writes = [cycle for cycle in cycles if cycle.op == "write"]
     assert [cycle.word for cycle in writes[:2]] == [0x5555, 0xAAAA]
     assert [cycle.word for cycle in writes[16:18]] == [0xAAAA, 0x5555]
+    assert [cycle.op for cycle in cycles[:pattern.WAKE_CYCLES + 1]] == ["wake"] * pattern.WAKE_CYCLES + ["write"]
     flipped = writes[-1].word ^ pattern.checkerboard(writes[-1].row, inverse=True)
     assert bin(flipped).count("1") == 1
 
@@ -38,3 +39,10 @@ def test_inputs_change_at_the_falling_edge_before_their_cycle():
 def test_pwl_ramps_from_the_old_level():
     print("PWL text")
     assert stimulus.pwl([(0.0, 0), (100.0, 1)]) == "0 {vdd*0} 100n {vdd*0} 101n {vdd*1}"
+
+
+def test_wake_cycles_read_without_writing():
+    print("wake cycles")
+    waves = stimulus.levels(pattern.wake())
+    assert waves["men"][1][1] == 1
+    assert waves["wen"] == [(0.0, 0)]

@@ -9,6 +9,8 @@ T {Tri-state drivers: BL and BLB float while WE is low,
 and hold the written word after WL falls while WE is high} -300 -690 0 0 0.25 0.25 {}
 T {Stacked drivers leak little when WE parks high;
 NMOS wide enough to hold BL low against a PG and the 127 other rows} 380 -560 0 0 0.2 0.2 {}
+T {NMOS at L 0.26: at ss_cold it carries 3.6 times the
+current of L 0.13, so a lone cell's BL falls early in the write} 380 -500 0 0 0.2 0.2 {}
 T {Precharge restores 150 fF of RBL within the low phase at ss_cold.
 L 0.2 carries more and leaks less than L 0.13} 980 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -500 0 0 {name=P_DB
@@ -90,7 +92,7 @@ C {lab_pin.sym} 220 -370 0 1 {name=l22 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 180 -400 0 0 {name=l23 sig_type=std_logic lab=WEB}
 C {lab_pin.sym} 240 -400 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=N_BL_EN
-l=0.13u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -103,7 +105,7 @@ C {lab_pin.sym} 220 -220 0 1 {name=l26 sig_type=std_logic lab=BL_N}
 C {lab_pin.sym} 180 -250 0 0 {name=l27 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 240 -250 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 0 {name=N_BL
-l=0.13u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -142,7 +144,7 @@ C {lab_pin.sym} 570 -370 0 1 {name=l38 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 530 -400 0 0 {name=l39 sig_type=std_logic lab=WEB}
 C {lab_pin.sym} 590 -400 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 -250 0 0 {name=N_BLB_EN
-l=0.13u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -155,7 +157,7 @@ C {lab_pin.sym} 570 -220 0 1 {name=l42 sig_type=std_logic lab=BLB_N}
 C {lab_pin.sym} 530 -250 0 0 {name=l43 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 590 -250 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 -150 0 0 {name=N_BLB
-l=0.13u
+l=0.26u
 w=1u
 ng=1
 m=1

@@ -54,6 +54,10 @@ Run every test and the whole sign-off, on a fresh machine:
 
     bash .ci/run
 
+.ci/run installs the Debian and Python packages that are missing, then runs `make test`
+(the Python tests and `signoff run signoff/kabrbl.toml`) and prints signoff/pending. It
+needs no HOME of its own.
+
 `make netlists` builds every netlist from source: xschem writes the blocks, Yosys maps the
 control logic onto sg13g2 standard cells, and kabrbl/netlist.py turns that into a SPICE
 netlist of kit cells. `make generated` types out the regular sources again (the decoder and
