@@ -110,9 +110,11 @@ CI budget, and *minor* where a margin or a figure was at risk.
        margin by up to a factor of 16 in PG current.
      - serious
      - The write bench holds the written data in the other 15 cells, so that only the
-       measured cell flips. The macro bench adds a one-bit change.
-     - write bench; the last cycles of the macro bench at every corner, which write one
-       bit of row 5, read it back and read row 4.
+       measured cell flips. The macro bench adds a one-bit change, which at first failed
+       at ss_cold because BL fell too late in the cycle. The column's NMOS stack is now
+       0.26 um long (design notes).
+     - write bench at every corner; the last cycles of the macro bench at every corner,
+       which write one bit of row 5, read it back and read row 4.
    * - 13
      - No bench read a weak cell. A stack 40 mV slow in threshold carries about 2.5 times
        less current and reads as 1 at ss_cold, while nominal reads pass.
@@ -139,4 +141,5 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - serious
      - The leak bench holds BL and BLB at the word opposite the stored data and reports
        the worst state. It also runs BL and BLB floating.
-     - leak bench at ff_hot.
+     - leak bench at ff_hot (row standby_leakage), which prints each block's share in
+       the worst state.

@@ -32,10 +32,41 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 
 ## Results
 
-RESULTS
+All figures below come from one CI run on a clean clone of commit 0edd39a (2026-12-25,
+`bash .ci/run`, report in build/signoff/kabrbl/report.json). Later commits change only the
+documents and the wording of signoff/pending. The verdict of that run was SIGNOFF OPEN.
+Every row that has its bench is met, and the open items are listed in signoff/pending.
+
+| Row | Figure | Limit | Value | Corner | Schematic |
+|---|---|---|---|---|---|
+| function_typical | read-back errors, checkerboard, inverse and one-bit change | 0 | 0 | tt | kabrbl_tile, kabrbl_ctrl |
+| function | the same at every corner | 0 | 0 | all five | kabrbl_tile, kabrbl_ctrl |
+| read_access | CLK to DOUT | at most 150 ns | 143.7 ns | ss_cold | kabrbl_tile, kabrbl_ctrl |
+| rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.3 mV | ff_hot | kabrbl_cell, kabrbl_col, kabrbl_sense, kabrbl_rowload |
+| hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 174.3 mV | fs_hot, 70 C | kabrbl_cell |
+| write_margin | write margin on WL, mean minus 3 sigma, 50 samples | at least 55 mV | 91.0 mV | ss_cold, 0 C | kabrbl_cell, kabrbl_header, kabrbl_col |
+| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.423 nA | ff_hot | all blocks |
+| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.944 pJ | tt | kabrbl_tile, kabrbl_ctrl |
+| model_agreement | model RBL margin against transistors | at most 15 % | not built | | |
+| margin_256 (stretch) | RBL margin, 256 cells (model) | at least 50 mV | not built | | |
+| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 143.7 ns, missed | ss_cold | kabrbl_tile, kabrbl_ctrl |
+| logic_bench, logic_reset | control logic bench and reset test | 0 | not built | | |
+| flow_* | routing and slack of the control logic | 0 | not built | | |
+| decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | kabrbl_rowdec |
+| march_errors | read-back errors, word unique by row and column | 0 | 0 | tt | kabrbl_tile, kabrbl_ctrl |
+| write_order | WL falling to the next BL change | at least 0 ns | 96.6 ns | ff_hot | kabrbl_tile, kabrbl_ctrl |
+| read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 86.6 ns | ss_cold | kabrbl_cell, kabrbl_col, kabrbl_sense, kabrbl_rowload |
+
+The last four rows are the project's own. Value and corner are the worst over the corners
+that the row names. At ff_hot the standby current splits into 1.096 nA a bit for the cells,
+0.109 for the decoder, 0.043 for the columns, 0.012 for the sense stages and 0.163 for the
+logic. With CLK parked high after a read it is 3.72 nA a bit, because the RBLs stay
+discharged, so park CLK low.
 
 Every figure above comes from the schematic (transistors with estimated wire loads). Nothing
-is drawn yet, so no figure is extracted and none comes from the model. The rows that are not
+is drawn yet, so no figure is extracted and none comes from the model. The specification
+states read access on the extracted array, so read_access holds the schematic until the
+array is drawn. The rows that are not
 met, and every part of the specification that is not built yet, are listed in
 signoff/pending, which CI prints.
 
@@ -98,7 +129,23 @@ Every bench is a plain ngspice deck in benches/. Figures that Python takes from 
 (kabrbl/readback.py, rbl.py, decoder.py and butterfly.py) are product code with tests in
 tests/.
 
-CPUTIME
+Each figure is the wall time of single-threaded runs in the CI run above, with eight runs
+side by side on eight cores, which is close to their CPU time. The whole run took 45
+minutes.
+
+| Bench | Runs in CI | Time | Figures |
+|---|---|---|---|
+| macro | 5 corners | 29 to 31 min each, 152 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
+| march | tt | 14.3 min | errors |
+| write | 5 corners, 0 C and 70 C, 50 samples | 10 s each, 86 min in all | margin_mv |
+| leak | ff_hot | 9.4 min | per_bit_na and each block's share |
+| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 5 s each, 8.6 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
+| decoder | 5 corners | 0.5 min each | not_one_hot, wl_delay_ns, rwl_delay_ns |
+| hold | 5 corners, 0 C and 70 C, 50 samples | 0.2 s each, 1.7 min in all | snm_mv |
+| planted decoder fault | 5 corners | 2.1 min in all | caught by decoder_one_hot |
+
+The macro bench misses its budget of 10 CPU minutes a corner. Every device is a PSP103
+instance, and the bench holds about 4,900 of them (doc/design_notes.rst, CPU time).
 
 ## Documents
 
