@@ -63,8 +63,8 @@ module kabrbl_ctrl (
 
     // Gate every enable with CLK in one NAND2 and one inverter
     // A kit gate takes 10 to 35 ns at 0.55 V and 0 C, so only these two stages lie
-    // between the CLK pin and WLEN, RWLEN and SCLK. The old row sees no pulse at the
-    // rising edge, because the address latch closed while CLK was low.
+    // between the CLK pin and WLEN, RWLEN and SCLK. The address has settled through the
+    // open latch while CLK was low, so the rising edge enables the new row alone.
     for (genvar tile = 0; tile < 8; tile++) begin : gate
         (* keep *) sg13g2_nand2_2 read_gate (.A(CLK), .B(read_select[tile]), .Y(rwlen_n[tile]));
         (* keep *) sg13g2_inv_4 read_driver (.A(rwlen_n[tile]), .Y(RWLEN[tile]));
