@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from kabrbl import waveform_path
+from kabrbl import read_wrdata, waveform_path
 
 ROWS = 16
 OPERATIONS = {"write": ("wlen", "wl"), "read": ("rwlen", "rwl")}
@@ -13,17 +13,8 @@ STANDBY_LEAST = 100e-9
 
 
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not names or not rows:
-        raise ValueError(f"{path}: no waveforms")
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: rows do not match the {len(names)} named columns")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: a value is not a number")
+    """Columns of an ngspice wrdata file by vector name, v(x) named x."""
+    names, data = read_wrdata(path)
     waves = {}
     for name, column in zip(names, data.T):
         name = name.lower()

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from kabrbl import waveform_path
+from kabrbl import read_wrdata, waveform_path
 
 COLUMNS = ("time", "v(vdd)", "v(clk)", "v(sclk)", "v(rbl)",
            "v(xsense.so)", "v(dout)", "i(vstack)", "i(vcol)", "i(vsense)")
@@ -21,22 +21,15 @@ class WaveformError(ValueError):
 
 
 def load(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise WaveformError(f"{path}: no header line")
-        missing = [name for name in COLUMNS if name not in header]
-        if missing:
-            raise WaveformError(f"{path}: missing columns {', '.join(missing)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise WaveformError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != len(header):
-        raise WaveformError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-                            f"header has {len(header)}")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: data holds nan or inf")
+    try:
+        header, data = read_wrdata(path)
+    except ValueError as error:
+        raise WaveformError(f"unreadable data: {error}") from None
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: missing columns {', '.join(missing)}")
+    if data.shape[0] < 10:
+        raise WaveformError(f"{path}: {data.shape[0]} rows, at least 10 expected")
     wave = {name: data[:, index] for index, name in enumerate(header)}
     if np.any(np.diff(wave["time"]) <= 0):
         raise WaveformError(f"{path}: time does not increase")

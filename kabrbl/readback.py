@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kabrbl import pattern
+from kabrbl import pattern, read_wrdata
 
 BITS = pattern.WORD_BITS
 SAMPLE_BEFORE_RISE_NS = 2.0
@@ -29,16 +29,12 @@ def load(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    with path.open() as stream:
-        names = stream.readline().split()
-        try:
-            values = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {error}") from None
-    if not names or values.shape[1] != len(names) or len(values) < 2:
-        raise MeasureError(f"{path}: {len(names)} names and {values.shape[1]} columns in {len(values)} rows")
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the time column does not rise, or a value is not finite")
+    try:
+        names, values = read_wrdata(path)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    if len(values) < 2 or np.any(np.diff(values[:, 0]) <= 0):
+        raise MeasureError(f"{path}: fewer than two rows, or the time column does not rise")
     return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): values[:, index] for index, name in enumerate(names)}
 
 
