@@ -33,8 +33,9 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 ## Results
 
 All figures below come from one CI run on a clean clone of commit 0edd39a (2026-12-25,
-`bash .ci/run`, report in build/signoff/kabrbl/report.json). Later commits change only the
-documents and the wording of signoff/pending. The verdict of that run was SIGNOFF OPEN.
+`bash .ci/run`, report in build/signoff/kabrbl/report.json). A second clean-clone run on
+commit 5ffdf51, after the post scripts came to share one waveform reader, gave the same
+figures. Later commits change only documents. The verdict of both runs was SIGNOFF OPEN.
 Every row that has its bench is met, and the open items are listed in signoff/pending.
 
 | Row | Figure | Limit | Value | Corner | Schematic |
