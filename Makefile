@@ -50,9 +50,10 @@ $(NETLIST) $(HOME)/.xschem:
 
 # Every Python test, then the whole sign-off
 JOBS ?= $(shell nproc)
+CONFIGS := signoff/kabrbl.toml signoff/kabrbl_array.toml
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/kabrbl.toml -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # The whole macro at the typical corner: write and read back, access time, energy
 macro-tt: netlists
