@@ -12,10 +12,9 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN WE D PRE_N SCLK
 
 BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
-GENERATED := xschem/kabrbl_rowdec.sch xschem/kabrbl_tile.sch benches/macro.sp benches/march.sp benches/leak.sp
 
-.PHONY: all netlists stimuli generated clean test macro-tt
-all: netlists
+.PHONY: all netlists stimuli generated layout clean test macro-tt
+all: netlists layout
 
 netlists: $(BLOCKS:%=$(NETLIST)/%.spice) $(NETLIST)/kabrbl_ctrl.spice stimuli
 
@@ -33,17 +32,25 @@ $(NETLIST)/kabrbl_ctrl.json: rtl/kabrbl_ctrl.sv rtl/synth.tcl | $(NETLIST)
 $(NETLIST)/kabrbl_ctrl.spice: $(NETLIST)/kabrbl_ctrl.json kabrbl/netlist.py
 	$(PYTHON) -m kabrbl.netlist $< $@ --top kabrbl_ctrl --ports $(CTRL_PORTS)
 
-# Type out the regular sources again: decoder and tile schematics, bench decks
+# Draw the cell and the array in Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/kabrbl_array.mag
+
+$(BUILD)/layout/kabrbl_array.mag: layout/kabrbl_array.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/kabrbl_array.tcl </dev/null
+
+# Type out the regular sources again: decoder, array and periphery schematics, bench decks
 generated:
 	$(PYTHON) xschem/gen_rowdec.py xschem/kabrbl_rowdec.sch
-	$(PYTHON) xschem/gen_tile.py
+	$(PYTHON) xschem/gen_array.py
 	$(PYTHON) benches/gen_benches.py
 
 # Write the input sequences of the macro benches
-stimuli: $(BUILD)/stimulus/macro.sp $(BUILD)/stimulus/march.sp
+stimuli: $(BUILD)/stimulus/macro.sp $(BUILD)/stimulus/macro_inverse.sp $(BUILD)/stimulus/march.sp
 
-$(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py
-	$(PYTHON) -m kabrbl.stimulus $* $@
+$(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py $(NETLIST)/kabrbl_ctrl.spice
+	$(PYTHON) -m kabrbl.stimulus $* $@ --netlist $(NETLIST)/kabrbl_ctrl.spice
 
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
@@ -51,13 +58,40 @@ $(NETLIST) $(HOME)/.xschem:
 # Every Python test, then the whole sign-off
 JOBS ?= $(shell nproc)
 CONFIGS := signoff/kabrbl.toml signoff/kabrbl_array.toml
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # The whole macro at the typical corner: write and read back, access time, energy
-macro-tt: netlists
+macro-tt: netlists layout
 	signoff sim signoff/kabrbl.toml macro --corner tt --out $(BUILD)/signoff/macro-tt
 
 clean:
 	rm -rf $(BUILD)
+
+# Crossings and second seed, outside CI
+CROSSINGS := crossings/kabrbl_crossings.toml
+CROSSING_CORNERS := ss_cold_high,ss_hot,ff_hot_low,ff_cold,ff_wcs,ss_bcs
+CROSSING_JOBS ?= 3
+SECOND_SEED := 2
+.PHONY: crossings second-seed
+
+# Run the shortest bench of each block at the crossings, and the rbl bench with mismatch
+crossings: netlists layout
+	status=0; \
+	for bench in hold write rbl decoder; do \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
+			--out $(BUILD)/crossings/$$bench || status=1; \
+	done; \
+	signoff sim $(CROSSINGS) rbl --corner ff_hot_low -j $(CROSSING_JOBS) --out $(BUILD)/crossings/rbl_mismatch || status=1; \
+	signoff sim $(CROSSINGS) rbl --corner ss_cold,sf_cold,ff_hot -j $(CROSSING_JOBS) --out $(BUILD)/crossings/rbl_ci || status=1; \
+	exit $$status
+
+# Draw the mismatch samples of the hold, write and read time rows again
+second-seed: netlists layout
+	status=0; \
+	for bench in hold write rbl; do \
+		signoff sim $(CROSSINGS) $$bench --seed $(SECOND_SEED) -j $(CROSSING_JOBS) \
+			--out $(BUILD)/crossings/seed$(SECOND_SEED)_$$bench || status=1; \
+	done; \
+	exit $$status

@@ -4,9 +4,17 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-BITS = 16
-ROWS = 16
-TITLES = {"macro": "checkerboard and inverse, then a one-bit change", "march": "a word unique by row and by column"}
+sys.path.insert(0, str(HERE.parent))
+
+from kabrbl import pattern  # noqa: E402
+from kabrbl.readback import CHARGE_FARADS  # noqa: E402
+
+BITS = pattern.WORD_BITS
+ROWS = pattern.ROWS
+TITLES = {"macro": "checkerboard written and read", "macro_inverse": "the inverse written and read, then a one-bit change",
+          "march": "a word unique by row and by column"}
+CHARGE = f"{CHARGE_FARADS * 1e9:g}n"
+STARTS = {"macro": "every cell at 0", "macro_inverse": "the checkerboard", "march": "every cell at 0"}
 
 # Standby states of the leak bench: (name, stored data, BL/BLB driven with the inverse word, CLK parked high)
 STATES = [("data0_driven", 0, 1, 0), ("data1_driven", 1, 1, 0), ("data0_floating", 0, 0, 0), ("data1_floating", 1, 0, 0),
@@ -21,9 +29,12 @@ def bus(prefix, width=BITS):
 
 
 def deck(name):
+    cells = [(row, bit) for row in range(ROWS) for bit in range(BITS)]
+    stored = pattern.STORED[name]
     lines = [f"* kabrbl {name} bench: {TITLES[name]} (typed out by benches/gen_benches.py)",
              ".include ../build/netlist/kabrbl_ctrl.spice",
-             ".include ../build/netlist/kabrbl_tile.spice",
+             ".include ../build/netlist/kabrbl_array.spice",
+             ".include ../build/netlist/kabrbl_periph.spice",
              ".include ../build/netlist/kabrbl_rowload.spice",
              f".include ../build/stimulus/{name}.sp",
              "",
@@ -33,28 +44,40 @@ def deck(name):
              "",
              "* Hold the upper address bits at tile 0",
              f"xctrl clk men wen {bus('addr', 7)} {bus('din')} a3 a2 a1 a0 {bus('wlen', 8)} {bus('rwlen', 8)} we {bus('d')} pre_n sclk vdd 0 kabrbl_ctrl",
-             f"xtile a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk {bus('d')} {bus('dout')} {bus('bl')} {bus('blb')} {bus('rbl')} vdd 0 kabrbl_tile",
+             "",
+             "* Place the array at the top level, where initial conditions reach its extracted cells",
+             f"xarray {bus('wl')} {bus('rwl')} {bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} vdd 0 kabrbl_array",
+             f"xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk {bus('d')} vdd 0 {bus('dout')} {bus('wl')} {bus('rwl')} "
+             f"{bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} kabrbl_periph",
              "",
              "* Load every column with the other 112 rows"]
     lines += [f"xload{bit} bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_rowload" for bit in range(BITS)]
     lines += ["", "* Load every output with a buffer input"]
     lines += [f"xout{bit} dout{bit}_load dout{bit} vddio 0 sg13g2_buf_1" for bit in range(BITS)]
-    saves = ["v(clk)", "v(sclk)"] + [f"v(dout{bit})" for bit in range(BITS)] + [f"v(bl{bit})" for bit in range(BITS)]
-    saves += [f"xtile.wl[{row}]" for row in range(ROWS)] + ["i(vmacro)"]
+    vectors = ["clk", "sclk"] + [f"dout{bit}" for bit in range(BITS)] + [f"bl{bit}" for bit in range(BITS)]
+    vectors += [f"wl{row}" for row in range(ROWS)]
+    saves = [f"v({vector})" for vector in vectors + ["qmacro"]]
+    lines += ["", "* Integrate the supply charge in the simulator, in step with its own integration of every",
+              "* device charge. A trapezoid over the saved current moved by 1.2% with the tolerances.",
+              "fqmacro 0 qmacro vmacro 1", f"cqmacro qmacro 0 {CHARGE}"]
     if name == "macro":
         lines += ["", "* Probe the RBL capacitance, open during the transient", "iprobe 0 rbl0 dc 0 ac 1"]
         saves.append("v(rbl0)")
     lines += [""] + [".save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
-    lines += ["", "* Start from an all-0 array and every other node at 0 V, as at power-up, to skip a costly operating point"]
-    lines += [f".ic v(xtile.xcell_{row}_{bit}.q)=0 v(xtile.xcell_{row}_{bit}.qb)={{vdd}}" for row in range(ROWS) for bit in range(BITS)]
-    lines += ["", "* KLU takes a sixth less time than the default solver; over the first seven cycles at tt it gave the same waveforms",
-              "* At sf_cold the run stopped with \"timestep too small\" at the CLK input buffer as CLK fell after",
-              "* cycle 16. With 1 pS from each node to ground it passed that edge, and the shunts draw under 10 nA in all",
-              ".option klu rshunt=1e12", ".tran 1n {tstop} 0 10n uic", "", ".control", "run", "", "* Name the word lines for the waveform file"]
-    lines += [f'let wl{row} = "xtile.wl[{row}]"' for row in range(ROWS)]
-    vectors = ["clk", "sclk"] + [f"dout{bit}" for bit in range(BITS)] + [f"bl{bit}" for bit in range(BITS)]
-    vectors += [f"wl{row}" for row in range(ROWS)] + ["i(vmacro)"]
-    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(vectors)}"]
+    lines += ["", f"* Start the array with {STARTS[name]}, precharged RBLs and row supplies at VDD, to skip a costly operating point"]
+    lines += [f".ic v(xarray.xcell_{row}_{bit}.q)={{vdd*{stored(row) >> bit & 1}}} "
+              f"v(xarray.xcell_{row}_{bit}.qb)={{vdd*{1 - (stored(row) >> bit & 1)}}}" for row, bit in cells]
+    lines += [".ic v(qmacro)=0 " + " ".join(f"v(rbl{bit})={{vdd}}" for bit in range(BITS)),
+              ".ic " + " ".join(f"v(vddc{row})={{vdd}}" for row in range(ROWS))]
+    lines += ["", "* Start every sense latch holding 0"]
+    lines += [f".ic v(xperiph.xsense_{bit}.m)={{vdd}} v(xperiph.xsense_{bit}.mb)=0 v(xperiph.xsense_{bit}.s)=0 "
+              f"v(xperiph.xsense_{bit}.sb)={{vdd}}" for bit in range(BITS)]
+    lines += ["", "* Solve with KLU, a sixth faster than the default solver with the same waveforms. At sf_cold a run",
+              "* stopped with \"timestep too small\" at the CLK input buffer, and passed with 1 pS from each node to ground.",
+              "* Loosen only the truncation-error test (trtol 20), which takes a quarter to a third less time with the",
+              "* same read-back and access and energy within 0.3%. A looser reltol stopped runs at ss_cold and sf_cold.",
+              ".option klu rshunt=1e12 trtol=20", ".tran 1n {tstop} 0 25n uic", "", ".control", "set num_threads=1", "run"]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(vectors)} qmacro"]
     if name == "macro":
         lines += ["", "* Take the RBL capacitance from its admittance at 10 MHz in standby",
                   "op", "ac lin 1 10meg 10meg", "let rbl_cap_ff = 1e15*imag(1/v(rbl0))/(2*pi*1e7)", "print rbl_cap_ff"]
@@ -66,7 +89,7 @@ def leak():
     lines = ["* kabrbl leak bench: standby current of a tile by block, worst data state (typed out by benches/gen_benches.py)",
              ".include ../build/netlist/kabrbl_ctrl.spice",
              ".include ../build/netlist/kabrbl_rowdec.spice",
-             ".include ../build/netlist/kabrbl_cell.spice",
+             ".include ../build/netlist/kabrbl_array.spice",
              ".include ../build/netlist/kabrbl_col.spice",
              ".include ../build/netlist/kabrbl_sense.spice",
              ".param data=0 drive=1 parked=0",
@@ -101,19 +124,23 @@ def leak():
              "* Measure the row supply and bit-line currents into the array"]
     lines += [f"vvddc{row} vddc_dec{row} vddc{row} 0" for row in range(ROWS)]
     lines += [f"v{line}{bit} {line}{bit} {line}_array{bit} 0" for line in LINES for bit in range(BITS)]
-    lines += ["", "* Array, columns, sense stages and output loads"]
-    lines += [f"xcell_{row}_{bit} wl{row} rwl{row} bl_array{bit} blb_array{bit} rbl_array{bit} vddc{row} vdd_cells 0 kabrbl_cell"
-              for row in range(ROWS) for bit in range(BITS)]
+    lines += ["", "* Array at the top level, where initial conditions reach its extracted cells, then columns,",
+              "* sense stages and output loads",
+              f"xarray {bus('wl')} {bus('rwl')} {bus('vddc')} {bus('bl_array')} {bus('blb_array')} {bus('rbl_array')} "
+              "vdd_cells 0 kabrbl_array"]
     lines += [f"xcol_{bit} d we parked bl{bit} blb{bit} rbl{bit} vdd_columns 0 kabrbl_col" for bit in range(BITS)]
     lines += [f"xsense_{bit} rbl{bit} parked dout{bit} vdd_sense 0 kabrbl_sense" for bit in range(BITS)]
     lines += [f"xout{bit} dout{bit}_load dout{bit} vddio 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["", "* Start every cell in the stored state"]
-    lines += [f".ic v(xcell_{row}_{bit}.q)={{vdd*data}} v(xcell_{row}_{bit}.qb)={{vdd*(1-data)}}"
+    lines += [f".ic v(xarray.xcell_{row}_{bit}.q)={{vdd*data}} v(xarray.xcell_{row}_{bit}.qb)={{vdd*(1-data)}}"
               for row in range(ROWS) for bit in range(BITS)]
     saves = ["i(vcells)", "i(vrowdec)", "i(vcolumns)", "i(vsense)", "i(vlogic)"] + [f"i(vvddc{row})" for row in range(ROWS)]
     saves += [f"i(v{line}{bit})" for line in LINES for bit in range(BITS)]
     lines += [""] + [".save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
-    lines += ["", f".tran 50n {SETTLE}", "", ".control"]
+    lines += ["", "* Start each state from the initial conditions, with every other node at 0 V, and skip the operating",
+              "* point, which took four fifths of the run. The 2 us transient settles every node: the standby current",
+              "* came out 0.13 % above the run from an operating point, most of it in the sense stages' share.",
+              ".option trtol=20", f".tran 50n {SETTLE} uic", "", ".control", "set num_threads=1"]
     for index, (name, data, drive, parked) in enumerate(STATES):
         if index:
             lines += ["", f"alterparam data={data}", f"alterparam drive={drive}", f"alterparam parked={parked}", "reset"]
@@ -142,9 +169,80 @@ def leak():
     return "\n".join(lines) + "\n"
 
 
+def array_rbl():
+    # Column 0 keeps the rbl bench's net names, so that one post script reads both benches
+    def net(name, bit):
+        return name if bit == 0 else f"{name}{bit}"
+
+    rows = {0: pattern.CHECKERBOARD, 1: pattern.CHECKERBOARD ^ 0xFFFF}
+    lines = ["* kabrbl array_rbl bench: the drawn array read 1, 0, 1 on column 0 (typed out by benches/gen_benches.py)",
+             ".include ../build/netlist/kabrbl_array.spice",
+             ".include ../build/netlist/kabrbl_rowload.spice",
+             ".include ../build/netlist/kabrbl_col.spice",
+             ".include ../build/netlist/kabrbl_sense.spice",
+             ".include sg13g2_stdcell.spice",
+             "",
+             "vsupply vdd 0 {vdd}",
+             "",
+             "* Clock: 200 ns period, 105 ns high, three reads",
+             "vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 104n 200n 3)",
+             "xclk1 clk_a clk_src vdd 0 sg13g2_buf_1",
+             "xclk2 clk clk_a vdd 0 sg13g2_buf_2",
+             "",
+             "* Read enable and row selects, changed well inside the low phase",
+             "vrden rden_src 0 {vdd}",
+             "xrden rden rden_src vdd 0 sg13g2_buf_1",
+             "vsel0 sel0_src 0 pwl(0 {vdd} 170n {vdd} 171n 0 370n 0 371n {vdd})",
+             "vsel1 sel1_src 0 pwl(0 0 170n 0 171n {vdd} 370n {vdd} 371n 0)",
+             "xsel0 sel0 sel0_src vdd 0 sg13g2_buf_1",
+             "xsel1 sel1 sel1_src vdd 0 sg13g2_buf_1",
+             "",
+             "* Control stand-in: SCLK, PRE_N a buffer pair later, RWLEN",
+             "xsand sclk_a clk rden vdd 0 sg13g2_and2_1",
+             "xsbuf sclk sclk_a vdd 0 sg13g2_buf_4",
+             "xpre1 pre_a sclk vdd 0 sg13g2_buf_1",
+             "xpre2 pre_n pre_a vdd 0 sg13g2_buf_4",
+             "xrand rwlen_a clk rden vdd 0 sg13g2_and2_1",
+             "xrbuf rwlen rwlen_a vdd 0 sg13g2_buf_2",
+             f"xwsclk sclk 0 cparasitic C={BITS * 5 * 0.19:.3g}f",
+             f"xwpren pre_n 0 cparasitic C={BITS * 5 * 0.19:.3g}f",
+             "",
+             "* Decoder stand-in: NAND3 and inverter driver for rows 0 and 1; the other rows stay idle",
+             "xdec0 rwlb0 rwlen sel0 vdd vdd 0 sg13g2_nand3_1",
+             "xdrv0 rwl0 rwlb0 vdd 0 sg13g2_inv_2",
+             "xdec1 rwlb1 rwlen sel1 vdd vdd 0 sg13g2_nand3_1",
+             "xdrv1 rwl1 rwlb1 vdd 0 sg13g2_inv_2",
+             "",
+             "* Drawn array: rows 0 and 1 hold the checkerboard and its inverse, so every column reads the",
+             "* opposite of its neighbours. Row 0 holds 1 on column 0.",
+             f"xarray {' '.join(['0'] * ROWS)} {' '.join(['0'] * (ROWS - 2))} rwl1 rwl0 {' '.join(['vdd'] * ROWS)} "
+             f"{' '.join(net('bl', bit) for bit in reversed(range(BITS)))} "
+             f"{' '.join(net('blb', bit) for bit in reversed(range(BITS)))} "
+             f"{' '.join(net('rbl', bit) for bit in reversed(range(BITS)))} vdd 0 kabrbl_array",
+             "",
+             "* Every column with its periphery, its 112-row load and a buffer on its output"]
+    for bit in range(BITS):
+        bl, blb, rbl, dout = (net(name, bit) for name in ("bl", "blb", "rbl", "dout"))
+        lines += [f"xcol{net('', bit)} 0 0 pre_n {bl} {blb} {rbl} vdd 0 kabrbl_col",
+                  f"{net('xsense', bit)} {rbl} sclk {dout} vdd 0 kabrbl_sense",
+                  f"xload{net('', bit)} {bl} {blb} {rbl} vdd 0 kabrbl_rowload",
+                  f"xdout{net('', bit)} {dout}_load {dout} vdd 0 sg13g2_buf_1"]
+    lines += ["", "* Stored data, precharged RBLs, and sense latches that hold 0 before the first read"]
+    lines += [".ic " + " ".join(f"v(xarray.xcell_{row}_{bit}.q)={{vdd*{rows.get(row, 0) >> bit & 1}}} "
+                                f"v(xarray.xcell_{row}_{bit}.qb)={{vdd*{1 - (rows.get(row, 0) >> bit & 1)}}}"
+                                for bit in range(BITS)) for row in range(ROWS)]
+    lines += [".ic " + " ".join(f"v({net('rbl', bit)})={{vdd}}" for bit in range(BITS))]
+    lines += [f".ic v({net('xsense', bit)}.m)={{vdd}} v({net('xsense', bit)}.mb)=0 v({net('xsense', bit)}.s)=0 "
+              f"v({net('xsense', bit)}.sb)={{vdd}}" for bit in range(BITS)]
+    vectors = "v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout)"
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+              "tran 2n 700n 0 2n", f"wrdata array_rbl_wave.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
-    decks = {name: deck(name) for name in TITLES} | {"leak": leak()}
+    decks = {name: deck(name) for name in TITLES} | {"leak": leak(), "array_rbl": array_rbl()}
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
         print(f"gen_benches: wrote {folder / name}.sp")

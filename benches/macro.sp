@@ -1,6 +1,7 @@
-* kabrbl macro bench: checkerboard and inverse, then a one-bit change (typed out by benches/gen_benches.py)
+* kabrbl macro bench: checkerboard written and read (typed out by benches/gen_benches.py)
 .include ../build/netlist/kabrbl_ctrl.spice
-.include ../build/netlist/kabrbl_tile.spice
+.include ../build/netlist/kabrbl_array.spice
+.include ../build/netlist/kabrbl_periph.spice
 .include ../build/netlist/kabrbl_rowload.spice
 .include ../build/stimulus/macro.sp
 
@@ -10,7 +11,10 @@ vddio vddio 0 {vdd}
 
 * Hold the upper address bits at tile 0
 xctrl clk men wen addr6 addr5 addr4 addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 a3 a2 a1 a0 wlen7 wlen6 wlen5 wlen4 wlen3 wlen2 wlen1 wlen0 rwlen7 rwlen6 rwlen5 rwlen4 rwlen3 rwlen2 rwlen1 rwlen0 we d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pre_n sclk vdd 0 kabrbl_ctrl
-xtile a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 vdd 0 kabrbl_tile
+
+* Place the array at the top level, where initial conditions reach its extracted cells
+xarray wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 vdd 0 kabrbl_array
+xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 kabrbl_periph
 
 * Load every column with the other 112 rows
 xload0 bl0 blb0 rbl0 vdd 0 kabrbl_rowload
@@ -48,301 +52,310 @@ xout13 dout13_load dout13 vddio 0 sg13g2_buf_1
 xout14 dout14_load dout14 vddio 0 sg13g2_buf_1
 xout15 dout15_load dout15 vddio 0 sg13g2_buf_1
 
+* Integrate the supply charge in the simulator, in step with its own integration of every
+* device charge. A trapezoid over the saved current moved by 1.2% with the tolerances.
+fqmacro 0 qmacro vmacro 1
+cqmacro qmacro 0 1n
+
 * Probe the RBL capacitance, open during the transient
 iprobe 0 rbl0 dc 0 ac 1
 
 .save v(clk) v(sclk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
 .save v(dout14) v(dout15) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13)
-.save v(bl14) v(bl15) xtile.wl[0] xtile.wl[1] xtile.wl[2] xtile.wl[3] xtile.wl[4] xtile.wl[5] xtile.wl[6] xtile.wl[7] xtile.wl[8] xtile.wl[9] xtile.wl[10] xtile.wl[11] xtile.wl[12] xtile.wl[13]
-.save xtile.wl[14] xtile.wl[15] i(vmacro) v(rbl0)
+.save v(bl14) v(bl15) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13)
+.save v(wl14) v(wl15) v(qmacro) v(rbl0)
 
-* Start from an all-0 array and every other node at 0 V, as at power-up, to skip a costly operating point
-.ic v(xtile.xcell_0_0.q)=0 v(xtile.xcell_0_0.qb)={vdd}
-.ic v(xtile.xcell_0_1.q)=0 v(xtile.xcell_0_1.qb)={vdd}
-.ic v(xtile.xcell_0_2.q)=0 v(xtile.xcell_0_2.qb)={vdd}
-.ic v(xtile.xcell_0_3.q)=0 v(xtile.xcell_0_3.qb)={vdd}
-.ic v(xtile.xcell_0_4.q)=0 v(xtile.xcell_0_4.qb)={vdd}
-.ic v(xtile.xcell_0_5.q)=0 v(xtile.xcell_0_5.qb)={vdd}
-.ic v(xtile.xcell_0_6.q)=0 v(xtile.xcell_0_6.qb)={vdd}
-.ic v(xtile.xcell_0_7.q)=0 v(xtile.xcell_0_7.qb)={vdd}
-.ic v(xtile.xcell_0_8.q)=0 v(xtile.xcell_0_8.qb)={vdd}
-.ic v(xtile.xcell_0_9.q)=0 v(xtile.xcell_0_9.qb)={vdd}
-.ic v(xtile.xcell_0_10.q)=0 v(xtile.xcell_0_10.qb)={vdd}
-.ic v(xtile.xcell_0_11.q)=0 v(xtile.xcell_0_11.qb)={vdd}
-.ic v(xtile.xcell_0_12.q)=0 v(xtile.xcell_0_12.qb)={vdd}
-.ic v(xtile.xcell_0_13.q)=0 v(xtile.xcell_0_13.qb)={vdd}
-.ic v(xtile.xcell_0_14.q)=0 v(xtile.xcell_0_14.qb)={vdd}
-.ic v(xtile.xcell_0_15.q)=0 v(xtile.xcell_0_15.qb)={vdd}
-.ic v(xtile.xcell_1_0.q)=0 v(xtile.xcell_1_0.qb)={vdd}
-.ic v(xtile.xcell_1_1.q)=0 v(xtile.xcell_1_1.qb)={vdd}
-.ic v(xtile.xcell_1_2.q)=0 v(xtile.xcell_1_2.qb)={vdd}
-.ic v(xtile.xcell_1_3.q)=0 v(xtile.xcell_1_3.qb)={vdd}
-.ic v(xtile.xcell_1_4.q)=0 v(xtile.xcell_1_4.qb)={vdd}
-.ic v(xtile.xcell_1_5.q)=0 v(xtile.xcell_1_5.qb)={vdd}
-.ic v(xtile.xcell_1_6.q)=0 v(xtile.xcell_1_6.qb)={vdd}
-.ic v(xtile.xcell_1_7.q)=0 v(xtile.xcell_1_7.qb)={vdd}
-.ic v(xtile.xcell_1_8.q)=0 v(xtile.xcell_1_8.qb)={vdd}
-.ic v(xtile.xcell_1_9.q)=0 v(xtile.xcell_1_9.qb)={vdd}
-.ic v(xtile.xcell_1_10.q)=0 v(xtile.xcell_1_10.qb)={vdd}
-.ic v(xtile.xcell_1_11.q)=0 v(xtile.xcell_1_11.qb)={vdd}
-.ic v(xtile.xcell_1_12.q)=0 v(xtile.xcell_1_12.qb)={vdd}
-.ic v(xtile.xcell_1_13.q)=0 v(xtile.xcell_1_13.qb)={vdd}
-.ic v(xtile.xcell_1_14.q)=0 v(xtile.xcell_1_14.qb)={vdd}
-.ic v(xtile.xcell_1_15.q)=0 v(xtile.xcell_1_15.qb)={vdd}
-.ic v(xtile.xcell_2_0.q)=0 v(xtile.xcell_2_0.qb)={vdd}
-.ic v(xtile.xcell_2_1.q)=0 v(xtile.xcell_2_1.qb)={vdd}
-.ic v(xtile.xcell_2_2.q)=0 v(xtile.xcell_2_2.qb)={vdd}
-.ic v(xtile.xcell_2_3.q)=0 v(xtile.xcell_2_3.qb)={vdd}
-.ic v(xtile.xcell_2_4.q)=0 v(xtile.xcell_2_4.qb)={vdd}
-.ic v(xtile.xcell_2_5.q)=0 v(xtile.xcell_2_5.qb)={vdd}
-.ic v(xtile.xcell_2_6.q)=0 v(xtile.xcell_2_6.qb)={vdd}
-.ic v(xtile.xcell_2_7.q)=0 v(xtile.xcell_2_7.qb)={vdd}
-.ic v(xtile.xcell_2_8.q)=0 v(xtile.xcell_2_8.qb)={vdd}
-.ic v(xtile.xcell_2_9.q)=0 v(xtile.xcell_2_9.qb)={vdd}
-.ic v(xtile.xcell_2_10.q)=0 v(xtile.xcell_2_10.qb)={vdd}
-.ic v(xtile.xcell_2_11.q)=0 v(xtile.xcell_2_11.qb)={vdd}
-.ic v(xtile.xcell_2_12.q)=0 v(xtile.xcell_2_12.qb)={vdd}
-.ic v(xtile.xcell_2_13.q)=0 v(xtile.xcell_2_13.qb)={vdd}
-.ic v(xtile.xcell_2_14.q)=0 v(xtile.xcell_2_14.qb)={vdd}
-.ic v(xtile.xcell_2_15.q)=0 v(xtile.xcell_2_15.qb)={vdd}
-.ic v(xtile.xcell_3_0.q)=0 v(xtile.xcell_3_0.qb)={vdd}
-.ic v(xtile.xcell_3_1.q)=0 v(xtile.xcell_3_1.qb)={vdd}
-.ic v(xtile.xcell_3_2.q)=0 v(xtile.xcell_3_2.qb)={vdd}
-.ic v(xtile.xcell_3_3.q)=0 v(xtile.xcell_3_3.qb)={vdd}
-.ic v(xtile.xcell_3_4.q)=0 v(xtile.xcell_3_4.qb)={vdd}
-.ic v(xtile.xcell_3_5.q)=0 v(xtile.xcell_3_5.qb)={vdd}
-.ic v(xtile.xcell_3_6.q)=0 v(xtile.xcell_3_6.qb)={vdd}
-.ic v(xtile.xcell_3_7.q)=0 v(xtile.xcell_3_7.qb)={vdd}
-.ic v(xtile.xcell_3_8.q)=0 v(xtile.xcell_3_8.qb)={vdd}
-.ic v(xtile.xcell_3_9.q)=0 v(xtile.xcell_3_9.qb)={vdd}
-.ic v(xtile.xcell_3_10.q)=0 v(xtile.xcell_3_10.qb)={vdd}
-.ic v(xtile.xcell_3_11.q)=0 v(xtile.xcell_3_11.qb)={vdd}
-.ic v(xtile.xcell_3_12.q)=0 v(xtile.xcell_3_12.qb)={vdd}
-.ic v(xtile.xcell_3_13.q)=0 v(xtile.xcell_3_13.qb)={vdd}
-.ic v(xtile.xcell_3_14.q)=0 v(xtile.xcell_3_14.qb)={vdd}
-.ic v(xtile.xcell_3_15.q)=0 v(xtile.xcell_3_15.qb)={vdd}
-.ic v(xtile.xcell_4_0.q)=0 v(xtile.xcell_4_0.qb)={vdd}
-.ic v(xtile.xcell_4_1.q)=0 v(xtile.xcell_4_1.qb)={vdd}
-.ic v(xtile.xcell_4_2.q)=0 v(xtile.xcell_4_2.qb)={vdd}
-.ic v(xtile.xcell_4_3.q)=0 v(xtile.xcell_4_3.qb)={vdd}
-.ic v(xtile.xcell_4_4.q)=0 v(xtile.xcell_4_4.qb)={vdd}
-.ic v(xtile.xcell_4_5.q)=0 v(xtile.xcell_4_5.qb)={vdd}
-.ic v(xtile.xcell_4_6.q)=0 v(xtile.xcell_4_6.qb)={vdd}
-.ic v(xtile.xcell_4_7.q)=0 v(xtile.xcell_4_7.qb)={vdd}
-.ic v(xtile.xcell_4_8.q)=0 v(xtile.xcell_4_8.qb)={vdd}
-.ic v(xtile.xcell_4_9.q)=0 v(xtile.xcell_4_9.qb)={vdd}
-.ic v(xtile.xcell_4_10.q)=0 v(xtile.xcell_4_10.qb)={vdd}
-.ic v(xtile.xcell_4_11.q)=0 v(xtile.xcell_4_11.qb)={vdd}
-.ic v(xtile.xcell_4_12.q)=0 v(xtile.xcell_4_12.qb)={vdd}
-.ic v(xtile.xcell_4_13.q)=0 v(xtile.xcell_4_13.qb)={vdd}
-.ic v(xtile.xcell_4_14.q)=0 v(xtile.xcell_4_14.qb)={vdd}
-.ic v(xtile.xcell_4_15.q)=0 v(xtile.xcell_4_15.qb)={vdd}
-.ic v(xtile.xcell_5_0.q)=0 v(xtile.xcell_5_0.qb)={vdd}
-.ic v(xtile.xcell_5_1.q)=0 v(xtile.xcell_5_1.qb)={vdd}
-.ic v(xtile.xcell_5_2.q)=0 v(xtile.xcell_5_2.qb)={vdd}
-.ic v(xtile.xcell_5_3.q)=0 v(xtile.xcell_5_3.qb)={vdd}
-.ic v(xtile.xcell_5_4.q)=0 v(xtile.xcell_5_4.qb)={vdd}
-.ic v(xtile.xcell_5_5.q)=0 v(xtile.xcell_5_5.qb)={vdd}
-.ic v(xtile.xcell_5_6.q)=0 v(xtile.xcell_5_6.qb)={vdd}
-.ic v(xtile.xcell_5_7.q)=0 v(xtile.xcell_5_7.qb)={vdd}
-.ic v(xtile.xcell_5_8.q)=0 v(xtile.xcell_5_8.qb)={vdd}
-.ic v(xtile.xcell_5_9.q)=0 v(xtile.xcell_5_9.qb)={vdd}
-.ic v(xtile.xcell_5_10.q)=0 v(xtile.xcell_5_10.qb)={vdd}
-.ic v(xtile.xcell_5_11.q)=0 v(xtile.xcell_5_11.qb)={vdd}
-.ic v(xtile.xcell_5_12.q)=0 v(xtile.xcell_5_12.qb)={vdd}
-.ic v(xtile.xcell_5_13.q)=0 v(xtile.xcell_5_13.qb)={vdd}
-.ic v(xtile.xcell_5_14.q)=0 v(xtile.xcell_5_14.qb)={vdd}
-.ic v(xtile.xcell_5_15.q)=0 v(xtile.xcell_5_15.qb)={vdd}
-.ic v(xtile.xcell_6_0.q)=0 v(xtile.xcell_6_0.qb)={vdd}
-.ic v(xtile.xcell_6_1.q)=0 v(xtile.xcell_6_1.qb)={vdd}
-.ic v(xtile.xcell_6_2.q)=0 v(xtile.xcell_6_2.qb)={vdd}
-.ic v(xtile.xcell_6_3.q)=0 v(xtile.xcell_6_3.qb)={vdd}
-.ic v(xtile.xcell_6_4.q)=0 v(xtile.xcell_6_4.qb)={vdd}
-.ic v(xtile.xcell_6_5.q)=0 v(xtile.xcell_6_5.qb)={vdd}
-.ic v(xtile.xcell_6_6.q)=0 v(xtile.xcell_6_6.qb)={vdd}
-.ic v(xtile.xcell_6_7.q)=0 v(xtile.xcell_6_7.qb)={vdd}
-.ic v(xtile.xcell_6_8.q)=0 v(xtile.xcell_6_8.qb)={vdd}
-.ic v(xtile.xcell_6_9.q)=0 v(xtile.xcell_6_9.qb)={vdd}
-.ic v(xtile.xcell_6_10.q)=0 v(xtile.xcell_6_10.qb)={vdd}
-.ic v(xtile.xcell_6_11.q)=0 v(xtile.xcell_6_11.qb)={vdd}
-.ic v(xtile.xcell_6_12.q)=0 v(xtile.xcell_6_12.qb)={vdd}
-.ic v(xtile.xcell_6_13.q)=0 v(xtile.xcell_6_13.qb)={vdd}
-.ic v(xtile.xcell_6_14.q)=0 v(xtile.xcell_6_14.qb)={vdd}
-.ic v(xtile.xcell_6_15.q)=0 v(xtile.xcell_6_15.qb)={vdd}
-.ic v(xtile.xcell_7_0.q)=0 v(xtile.xcell_7_0.qb)={vdd}
-.ic v(xtile.xcell_7_1.q)=0 v(xtile.xcell_7_1.qb)={vdd}
-.ic v(xtile.xcell_7_2.q)=0 v(xtile.xcell_7_2.qb)={vdd}
-.ic v(xtile.xcell_7_3.q)=0 v(xtile.xcell_7_3.qb)={vdd}
-.ic v(xtile.xcell_7_4.q)=0 v(xtile.xcell_7_4.qb)={vdd}
-.ic v(xtile.xcell_7_5.q)=0 v(xtile.xcell_7_5.qb)={vdd}
-.ic v(xtile.xcell_7_6.q)=0 v(xtile.xcell_7_6.qb)={vdd}
-.ic v(xtile.xcell_7_7.q)=0 v(xtile.xcell_7_7.qb)={vdd}
-.ic v(xtile.xcell_7_8.q)=0 v(xtile.xcell_7_8.qb)={vdd}
-.ic v(xtile.xcell_7_9.q)=0 v(xtile.xcell_7_9.qb)={vdd}
-.ic v(xtile.xcell_7_10.q)=0 v(xtile.xcell_7_10.qb)={vdd}
-.ic v(xtile.xcell_7_11.q)=0 v(xtile.xcell_7_11.qb)={vdd}
-.ic v(xtile.xcell_7_12.q)=0 v(xtile.xcell_7_12.qb)={vdd}
-.ic v(xtile.xcell_7_13.q)=0 v(xtile.xcell_7_13.qb)={vdd}
-.ic v(xtile.xcell_7_14.q)=0 v(xtile.xcell_7_14.qb)={vdd}
-.ic v(xtile.xcell_7_15.q)=0 v(xtile.xcell_7_15.qb)={vdd}
-.ic v(xtile.xcell_8_0.q)=0 v(xtile.xcell_8_0.qb)={vdd}
-.ic v(xtile.xcell_8_1.q)=0 v(xtile.xcell_8_1.qb)={vdd}
-.ic v(xtile.xcell_8_2.q)=0 v(xtile.xcell_8_2.qb)={vdd}
-.ic v(xtile.xcell_8_3.q)=0 v(xtile.xcell_8_3.qb)={vdd}
-.ic v(xtile.xcell_8_4.q)=0 v(xtile.xcell_8_4.qb)={vdd}
-.ic v(xtile.xcell_8_5.q)=0 v(xtile.xcell_8_5.qb)={vdd}
-.ic v(xtile.xcell_8_6.q)=0 v(xtile.xcell_8_6.qb)={vdd}
-.ic v(xtile.xcell_8_7.q)=0 v(xtile.xcell_8_7.qb)={vdd}
-.ic v(xtile.xcell_8_8.q)=0 v(xtile.xcell_8_8.qb)={vdd}
-.ic v(xtile.xcell_8_9.q)=0 v(xtile.xcell_8_9.qb)={vdd}
-.ic v(xtile.xcell_8_10.q)=0 v(xtile.xcell_8_10.qb)={vdd}
-.ic v(xtile.xcell_8_11.q)=0 v(xtile.xcell_8_11.qb)={vdd}
-.ic v(xtile.xcell_8_12.q)=0 v(xtile.xcell_8_12.qb)={vdd}
-.ic v(xtile.xcell_8_13.q)=0 v(xtile.xcell_8_13.qb)={vdd}
-.ic v(xtile.xcell_8_14.q)=0 v(xtile.xcell_8_14.qb)={vdd}
-.ic v(xtile.xcell_8_15.q)=0 v(xtile.xcell_8_15.qb)={vdd}
-.ic v(xtile.xcell_9_0.q)=0 v(xtile.xcell_9_0.qb)={vdd}
-.ic v(xtile.xcell_9_1.q)=0 v(xtile.xcell_9_1.qb)={vdd}
-.ic v(xtile.xcell_9_2.q)=0 v(xtile.xcell_9_2.qb)={vdd}
-.ic v(xtile.xcell_9_3.q)=0 v(xtile.xcell_9_3.qb)={vdd}
-.ic v(xtile.xcell_9_4.q)=0 v(xtile.xcell_9_4.qb)={vdd}
-.ic v(xtile.xcell_9_5.q)=0 v(xtile.xcell_9_5.qb)={vdd}
-.ic v(xtile.xcell_9_6.q)=0 v(xtile.xcell_9_6.qb)={vdd}
-.ic v(xtile.xcell_9_7.q)=0 v(xtile.xcell_9_7.qb)={vdd}
-.ic v(xtile.xcell_9_8.q)=0 v(xtile.xcell_9_8.qb)={vdd}
-.ic v(xtile.xcell_9_9.q)=0 v(xtile.xcell_9_9.qb)={vdd}
-.ic v(xtile.xcell_9_10.q)=0 v(xtile.xcell_9_10.qb)={vdd}
-.ic v(xtile.xcell_9_11.q)=0 v(xtile.xcell_9_11.qb)={vdd}
-.ic v(xtile.xcell_9_12.q)=0 v(xtile.xcell_9_12.qb)={vdd}
-.ic v(xtile.xcell_9_13.q)=0 v(xtile.xcell_9_13.qb)={vdd}
-.ic v(xtile.xcell_9_14.q)=0 v(xtile.xcell_9_14.qb)={vdd}
-.ic v(xtile.xcell_9_15.q)=0 v(xtile.xcell_9_15.qb)={vdd}
-.ic v(xtile.xcell_10_0.q)=0 v(xtile.xcell_10_0.qb)={vdd}
-.ic v(xtile.xcell_10_1.q)=0 v(xtile.xcell_10_1.qb)={vdd}
-.ic v(xtile.xcell_10_2.q)=0 v(xtile.xcell_10_2.qb)={vdd}
-.ic v(xtile.xcell_10_3.q)=0 v(xtile.xcell_10_3.qb)={vdd}
-.ic v(xtile.xcell_10_4.q)=0 v(xtile.xcell_10_4.qb)={vdd}
-.ic v(xtile.xcell_10_5.q)=0 v(xtile.xcell_10_5.qb)={vdd}
-.ic v(xtile.xcell_10_6.q)=0 v(xtile.xcell_10_6.qb)={vdd}
-.ic v(xtile.xcell_10_7.q)=0 v(xtile.xcell_10_7.qb)={vdd}
-.ic v(xtile.xcell_10_8.q)=0 v(xtile.xcell_10_8.qb)={vdd}
-.ic v(xtile.xcell_10_9.q)=0 v(xtile.xcell_10_9.qb)={vdd}
-.ic v(xtile.xcell_10_10.q)=0 v(xtile.xcell_10_10.qb)={vdd}
-.ic v(xtile.xcell_10_11.q)=0 v(xtile.xcell_10_11.qb)={vdd}
-.ic v(xtile.xcell_10_12.q)=0 v(xtile.xcell_10_12.qb)={vdd}
-.ic v(xtile.xcell_10_13.q)=0 v(xtile.xcell_10_13.qb)={vdd}
-.ic v(xtile.xcell_10_14.q)=0 v(xtile.xcell_10_14.qb)={vdd}
-.ic v(xtile.xcell_10_15.q)=0 v(xtile.xcell_10_15.qb)={vdd}
-.ic v(xtile.xcell_11_0.q)=0 v(xtile.xcell_11_0.qb)={vdd}
-.ic v(xtile.xcell_11_1.q)=0 v(xtile.xcell_11_1.qb)={vdd}
-.ic v(xtile.xcell_11_2.q)=0 v(xtile.xcell_11_2.qb)={vdd}
-.ic v(xtile.xcell_11_3.q)=0 v(xtile.xcell_11_3.qb)={vdd}
-.ic v(xtile.xcell_11_4.q)=0 v(xtile.xcell_11_4.qb)={vdd}
-.ic v(xtile.xcell_11_5.q)=0 v(xtile.xcell_11_5.qb)={vdd}
-.ic v(xtile.xcell_11_6.q)=0 v(xtile.xcell_11_6.qb)={vdd}
-.ic v(xtile.xcell_11_7.q)=0 v(xtile.xcell_11_7.qb)={vdd}
-.ic v(xtile.xcell_11_8.q)=0 v(xtile.xcell_11_8.qb)={vdd}
-.ic v(xtile.xcell_11_9.q)=0 v(xtile.xcell_11_9.qb)={vdd}
-.ic v(xtile.xcell_11_10.q)=0 v(xtile.xcell_11_10.qb)={vdd}
-.ic v(xtile.xcell_11_11.q)=0 v(xtile.xcell_11_11.qb)={vdd}
-.ic v(xtile.xcell_11_12.q)=0 v(xtile.xcell_11_12.qb)={vdd}
-.ic v(xtile.xcell_11_13.q)=0 v(xtile.xcell_11_13.qb)={vdd}
-.ic v(xtile.xcell_11_14.q)=0 v(xtile.xcell_11_14.qb)={vdd}
-.ic v(xtile.xcell_11_15.q)=0 v(xtile.xcell_11_15.qb)={vdd}
-.ic v(xtile.xcell_12_0.q)=0 v(xtile.xcell_12_0.qb)={vdd}
-.ic v(xtile.xcell_12_1.q)=0 v(xtile.xcell_12_1.qb)={vdd}
-.ic v(xtile.xcell_12_2.q)=0 v(xtile.xcell_12_2.qb)={vdd}
-.ic v(xtile.xcell_12_3.q)=0 v(xtile.xcell_12_3.qb)={vdd}
-.ic v(xtile.xcell_12_4.q)=0 v(xtile.xcell_12_4.qb)={vdd}
-.ic v(xtile.xcell_12_5.q)=0 v(xtile.xcell_12_5.qb)={vdd}
-.ic v(xtile.xcell_12_6.q)=0 v(xtile.xcell_12_6.qb)={vdd}
-.ic v(xtile.xcell_12_7.q)=0 v(xtile.xcell_12_7.qb)={vdd}
-.ic v(xtile.xcell_12_8.q)=0 v(xtile.xcell_12_8.qb)={vdd}
-.ic v(xtile.xcell_12_9.q)=0 v(xtile.xcell_12_9.qb)={vdd}
-.ic v(xtile.xcell_12_10.q)=0 v(xtile.xcell_12_10.qb)={vdd}
-.ic v(xtile.xcell_12_11.q)=0 v(xtile.xcell_12_11.qb)={vdd}
-.ic v(xtile.xcell_12_12.q)=0 v(xtile.xcell_12_12.qb)={vdd}
-.ic v(xtile.xcell_12_13.q)=0 v(xtile.xcell_12_13.qb)={vdd}
-.ic v(xtile.xcell_12_14.q)=0 v(xtile.xcell_12_14.qb)={vdd}
-.ic v(xtile.xcell_12_15.q)=0 v(xtile.xcell_12_15.qb)={vdd}
-.ic v(xtile.xcell_13_0.q)=0 v(xtile.xcell_13_0.qb)={vdd}
-.ic v(xtile.xcell_13_1.q)=0 v(xtile.xcell_13_1.qb)={vdd}
-.ic v(xtile.xcell_13_2.q)=0 v(xtile.xcell_13_2.qb)={vdd}
-.ic v(xtile.xcell_13_3.q)=0 v(xtile.xcell_13_3.qb)={vdd}
-.ic v(xtile.xcell_13_4.q)=0 v(xtile.xcell_13_4.qb)={vdd}
-.ic v(xtile.xcell_13_5.q)=0 v(xtile.xcell_13_5.qb)={vdd}
-.ic v(xtile.xcell_13_6.q)=0 v(xtile.xcell_13_6.qb)={vdd}
-.ic v(xtile.xcell_13_7.q)=0 v(xtile.xcell_13_7.qb)={vdd}
-.ic v(xtile.xcell_13_8.q)=0 v(xtile.xcell_13_8.qb)={vdd}
-.ic v(xtile.xcell_13_9.q)=0 v(xtile.xcell_13_9.qb)={vdd}
-.ic v(xtile.xcell_13_10.q)=0 v(xtile.xcell_13_10.qb)={vdd}
-.ic v(xtile.xcell_13_11.q)=0 v(xtile.xcell_13_11.qb)={vdd}
-.ic v(xtile.xcell_13_12.q)=0 v(xtile.xcell_13_12.qb)={vdd}
-.ic v(xtile.xcell_13_13.q)=0 v(xtile.xcell_13_13.qb)={vdd}
-.ic v(xtile.xcell_13_14.q)=0 v(xtile.xcell_13_14.qb)={vdd}
-.ic v(xtile.xcell_13_15.q)=0 v(xtile.xcell_13_15.qb)={vdd}
-.ic v(xtile.xcell_14_0.q)=0 v(xtile.xcell_14_0.qb)={vdd}
-.ic v(xtile.xcell_14_1.q)=0 v(xtile.xcell_14_1.qb)={vdd}
-.ic v(xtile.xcell_14_2.q)=0 v(xtile.xcell_14_2.qb)={vdd}
-.ic v(xtile.xcell_14_3.q)=0 v(xtile.xcell_14_3.qb)={vdd}
-.ic v(xtile.xcell_14_4.q)=0 v(xtile.xcell_14_4.qb)={vdd}
-.ic v(xtile.xcell_14_5.q)=0 v(xtile.xcell_14_5.qb)={vdd}
-.ic v(xtile.xcell_14_6.q)=0 v(xtile.xcell_14_6.qb)={vdd}
-.ic v(xtile.xcell_14_7.q)=0 v(xtile.xcell_14_7.qb)={vdd}
-.ic v(xtile.xcell_14_8.q)=0 v(xtile.xcell_14_8.qb)={vdd}
-.ic v(xtile.xcell_14_9.q)=0 v(xtile.xcell_14_9.qb)={vdd}
-.ic v(xtile.xcell_14_10.q)=0 v(xtile.xcell_14_10.qb)={vdd}
-.ic v(xtile.xcell_14_11.q)=0 v(xtile.xcell_14_11.qb)={vdd}
-.ic v(xtile.xcell_14_12.q)=0 v(xtile.xcell_14_12.qb)={vdd}
-.ic v(xtile.xcell_14_13.q)=0 v(xtile.xcell_14_13.qb)={vdd}
-.ic v(xtile.xcell_14_14.q)=0 v(xtile.xcell_14_14.qb)={vdd}
-.ic v(xtile.xcell_14_15.q)=0 v(xtile.xcell_14_15.qb)={vdd}
-.ic v(xtile.xcell_15_0.q)=0 v(xtile.xcell_15_0.qb)={vdd}
-.ic v(xtile.xcell_15_1.q)=0 v(xtile.xcell_15_1.qb)={vdd}
-.ic v(xtile.xcell_15_2.q)=0 v(xtile.xcell_15_2.qb)={vdd}
-.ic v(xtile.xcell_15_3.q)=0 v(xtile.xcell_15_3.qb)={vdd}
-.ic v(xtile.xcell_15_4.q)=0 v(xtile.xcell_15_4.qb)={vdd}
-.ic v(xtile.xcell_15_5.q)=0 v(xtile.xcell_15_5.qb)={vdd}
-.ic v(xtile.xcell_15_6.q)=0 v(xtile.xcell_15_6.qb)={vdd}
-.ic v(xtile.xcell_15_7.q)=0 v(xtile.xcell_15_7.qb)={vdd}
-.ic v(xtile.xcell_15_8.q)=0 v(xtile.xcell_15_8.qb)={vdd}
-.ic v(xtile.xcell_15_9.q)=0 v(xtile.xcell_15_9.qb)={vdd}
-.ic v(xtile.xcell_15_10.q)=0 v(xtile.xcell_15_10.qb)={vdd}
-.ic v(xtile.xcell_15_11.q)=0 v(xtile.xcell_15_11.qb)={vdd}
-.ic v(xtile.xcell_15_12.q)=0 v(xtile.xcell_15_12.qb)={vdd}
-.ic v(xtile.xcell_15_13.q)=0 v(xtile.xcell_15_13.qb)={vdd}
-.ic v(xtile.xcell_15_14.q)=0 v(xtile.xcell_15_14.qb)={vdd}
-.ic v(xtile.xcell_15_15.q)=0 v(xtile.xcell_15_15.qb)={vdd}
+* Start the array with every cell at 0, precharged RBLs and row supplies at VDD, to skip a costly operating point
+.ic v(xarray.xcell_0_0.q)={vdd*0} v(xarray.xcell_0_0.qb)={vdd*1}
+.ic v(xarray.xcell_0_1.q)={vdd*0} v(xarray.xcell_0_1.qb)={vdd*1}
+.ic v(xarray.xcell_0_2.q)={vdd*0} v(xarray.xcell_0_2.qb)={vdd*1}
+.ic v(xarray.xcell_0_3.q)={vdd*0} v(xarray.xcell_0_3.qb)={vdd*1}
+.ic v(xarray.xcell_0_4.q)={vdd*0} v(xarray.xcell_0_4.qb)={vdd*1}
+.ic v(xarray.xcell_0_5.q)={vdd*0} v(xarray.xcell_0_5.qb)={vdd*1}
+.ic v(xarray.xcell_0_6.q)={vdd*0} v(xarray.xcell_0_6.qb)={vdd*1}
+.ic v(xarray.xcell_0_7.q)={vdd*0} v(xarray.xcell_0_7.qb)={vdd*1}
+.ic v(xarray.xcell_0_8.q)={vdd*0} v(xarray.xcell_0_8.qb)={vdd*1}
+.ic v(xarray.xcell_0_9.q)={vdd*0} v(xarray.xcell_0_9.qb)={vdd*1}
+.ic v(xarray.xcell_0_10.q)={vdd*0} v(xarray.xcell_0_10.qb)={vdd*1}
+.ic v(xarray.xcell_0_11.q)={vdd*0} v(xarray.xcell_0_11.qb)={vdd*1}
+.ic v(xarray.xcell_0_12.q)={vdd*0} v(xarray.xcell_0_12.qb)={vdd*1}
+.ic v(xarray.xcell_0_13.q)={vdd*0} v(xarray.xcell_0_13.qb)={vdd*1}
+.ic v(xarray.xcell_0_14.q)={vdd*0} v(xarray.xcell_0_14.qb)={vdd*1}
+.ic v(xarray.xcell_0_15.q)={vdd*0} v(xarray.xcell_0_15.qb)={vdd*1}
+.ic v(xarray.xcell_1_0.q)={vdd*0} v(xarray.xcell_1_0.qb)={vdd*1}
+.ic v(xarray.xcell_1_1.q)={vdd*0} v(xarray.xcell_1_1.qb)={vdd*1}
+.ic v(xarray.xcell_1_2.q)={vdd*0} v(xarray.xcell_1_2.qb)={vdd*1}
+.ic v(xarray.xcell_1_3.q)={vdd*0} v(xarray.xcell_1_3.qb)={vdd*1}
+.ic v(xarray.xcell_1_4.q)={vdd*0} v(xarray.xcell_1_4.qb)={vdd*1}
+.ic v(xarray.xcell_1_5.q)={vdd*0} v(xarray.xcell_1_5.qb)={vdd*1}
+.ic v(xarray.xcell_1_6.q)={vdd*0} v(xarray.xcell_1_6.qb)={vdd*1}
+.ic v(xarray.xcell_1_7.q)={vdd*0} v(xarray.xcell_1_7.qb)={vdd*1}
+.ic v(xarray.xcell_1_8.q)={vdd*0} v(xarray.xcell_1_8.qb)={vdd*1}
+.ic v(xarray.xcell_1_9.q)={vdd*0} v(xarray.xcell_1_9.qb)={vdd*1}
+.ic v(xarray.xcell_1_10.q)={vdd*0} v(xarray.xcell_1_10.qb)={vdd*1}
+.ic v(xarray.xcell_1_11.q)={vdd*0} v(xarray.xcell_1_11.qb)={vdd*1}
+.ic v(xarray.xcell_1_12.q)={vdd*0} v(xarray.xcell_1_12.qb)={vdd*1}
+.ic v(xarray.xcell_1_13.q)={vdd*0} v(xarray.xcell_1_13.qb)={vdd*1}
+.ic v(xarray.xcell_1_14.q)={vdd*0} v(xarray.xcell_1_14.qb)={vdd*1}
+.ic v(xarray.xcell_1_15.q)={vdd*0} v(xarray.xcell_1_15.qb)={vdd*1}
+.ic v(xarray.xcell_2_0.q)={vdd*0} v(xarray.xcell_2_0.qb)={vdd*1}
+.ic v(xarray.xcell_2_1.q)={vdd*0} v(xarray.xcell_2_1.qb)={vdd*1}
+.ic v(xarray.xcell_2_2.q)={vdd*0} v(xarray.xcell_2_2.qb)={vdd*1}
+.ic v(xarray.xcell_2_3.q)={vdd*0} v(xarray.xcell_2_3.qb)={vdd*1}
+.ic v(xarray.xcell_2_4.q)={vdd*0} v(xarray.xcell_2_4.qb)={vdd*1}
+.ic v(xarray.xcell_2_5.q)={vdd*0} v(xarray.xcell_2_5.qb)={vdd*1}
+.ic v(xarray.xcell_2_6.q)={vdd*0} v(xarray.xcell_2_6.qb)={vdd*1}
+.ic v(xarray.xcell_2_7.q)={vdd*0} v(xarray.xcell_2_7.qb)={vdd*1}
+.ic v(xarray.xcell_2_8.q)={vdd*0} v(xarray.xcell_2_8.qb)={vdd*1}
+.ic v(xarray.xcell_2_9.q)={vdd*0} v(xarray.xcell_2_9.qb)={vdd*1}
+.ic v(xarray.xcell_2_10.q)={vdd*0} v(xarray.xcell_2_10.qb)={vdd*1}
+.ic v(xarray.xcell_2_11.q)={vdd*0} v(xarray.xcell_2_11.qb)={vdd*1}
+.ic v(xarray.xcell_2_12.q)={vdd*0} v(xarray.xcell_2_12.qb)={vdd*1}
+.ic v(xarray.xcell_2_13.q)={vdd*0} v(xarray.xcell_2_13.qb)={vdd*1}
+.ic v(xarray.xcell_2_14.q)={vdd*0} v(xarray.xcell_2_14.qb)={vdd*1}
+.ic v(xarray.xcell_2_15.q)={vdd*0} v(xarray.xcell_2_15.qb)={vdd*1}
+.ic v(xarray.xcell_3_0.q)={vdd*0} v(xarray.xcell_3_0.qb)={vdd*1}
+.ic v(xarray.xcell_3_1.q)={vdd*0} v(xarray.xcell_3_1.qb)={vdd*1}
+.ic v(xarray.xcell_3_2.q)={vdd*0} v(xarray.xcell_3_2.qb)={vdd*1}
+.ic v(xarray.xcell_3_3.q)={vdd*0} v(xarray.xcell_3_3.qb)={vdd*1}
+.ic v(xarray.xcell_3_4.q)={vdd*0} v(xarray.xcell_3_4.qb)={vdd*1}
+.ic v(xarray.xcell_3_5.q)={vdd*0} v(xarray.xcell_3_5.qb)={vdd*1}
+.ic v(xarray.xcell_3_6.q)={vdd*0} v(xarray.xcell_3_6.qb)={vdd*1}
+.ic v(xarray.xcell_3_7.q)={vdd*0} v(xarray.xcell_3_7.qb)={vdd*1}
+.ic v(xarray.xcell_3_8.q)={vdd*0} v(xarray.xcell_3_8.qb)={vdd*1}
+.ic v(xarray.xcell_3_9.q)={vdd*0} v(xarray.xcell_3_9.qb)={vdd*1}
+.ic v(xarray.xcell_3_10.q)={vdd*0} v(xarray.xcell_3_10.qb)={vdd*1}
+.ic v(xarray.xcell_3_11.q)={vdd*0} v(xarray.xcell_3_11.qb)={vdd*1}
+.ic v(xarray.xcell_3_12.q)={vdd*0} v(xarray.xcell_3_12.qb)={vdd*1}
+.ic v(xarray.xcell_3_13.q)={vdd*0} v(xarray.xcell_3_13.qb)={vdd*1}
+.ic v(xarray.xcell_3_14.q)={vdd*0} v(xarray.xcell_3_14.qb)={vdd*1}
+.ic v(xarray.xcell_3_15.q)={vdd*0} v(xarray.xcell_3_15.qb)={vdd*1}
+.ic v(xarray.xcell_4_0.q)={vdd*0} v(xarray.xcell_4_0.qb)={vdd*1}
+.ic v(xarray.xcell_4_1.q)={vdd*0} v(xarray.xcell_4_1.qb)={vdd*1}
+.ic v(xarray.xcell_4_2.q)={vdd*0} v(xarray.xcell_4_2.qb)={vdd*1}
+.ic v(xarray.xcell_4_3.q)={vdd*0} v(xarray.xcell_4_3.qb)={vdd*1}
+.ic v(xarray.xcell_4_4.q)={vdd*0} v(xarray.xcell_4_4.qb)={vdd*1}
+.ic v(xarray.xcell_4_5.q)={vdd*0} v(xarray.xcell_4_5.qb)={vdd*1}
+.ic v(xarray.xcell_4_6.q)={vdd*0} v(xarray.xcell_4_6.qb)={vdd*1}
+.ic v(xarray.xcell_4_7.q)={vdd*0} v(xarray.xcell_4_7.qb)={vdd*1}
+.ic v(xarray.xcell_4_8.q)={vdd*0} v(xarray.xcell_4_8.qb)={vdd*1}
+.ic v(xarray.xcell_4_9.q)={vdd*0} v(xarray.xcell_4_9.qb)={vdd*1}
+.ic v(xarray.xcell_4_10.q)={vdd*0} v(xarray.xcell_4_10.qb)={vdd*1}
+.ic v(xarray.xcell_4_11.q)={vdd*0} v(xarray.xcell_4_11.qb)={vdd*1}
+.ic v(xarray.xcell_4_12.q)={vdd*0} v(xarray.xcell_4_12.qb)={vdd*1}
+.ic v(xarray.xcell_4_13.q)={vdd*0} v(xarray.xcell_4_13.qb)={vdd*1}
+.ic v(xarray.xcell_4_14.q)={vdd*0} v(xarray.xcell_4_14.qb)={vdd*1}
+.ic v(xarray.xcell_4_15.q)={vdd*0} v(xarray.xcell_4_15.qb)={vdd*1}
+.ic v(xarray.xcell_5_0.q)={vdd*0} v(xarray.xcell_5_0.qb)={vdd*1}
+.ic v(xarray.xcell_5_1.q)={vdd*0} v(xarray.xcell_5_1.qb)={vdd*1}
+.ic v(xarray.xcell_5_2.q)={vdd*0} v(xarray.xcell_5_2.qb)={vdd*1}
+.ic v(xarray.xcell_5_3.q)={vdd*0} v(xarray.xcell_5_3.qb)={vdd*1}
+.ic v(xarray.xcell_5_4.q)={vdd*0} v(xarray.xcell_5_4.qb)={vdd*1}
+.ic v(xarray.xcell_5_5.q)={vdd*0} v(xarray.xcell_5_5.qb)={vdd*1}
+.ic v(xarray.xcell_5_6.q)={vdd*0} v(xarray.xcell_5_6.qb)={vdd*1}
+.ic v(xarray.xcell_5_7.q)={vdd*0} v(xarray.xcell_5_7.qb)={vdd*1}
+.ic v(xarray.xcell_5_8.q)={vdd*0} v(xarray.xcell_5_8.qb)={vdd*1}
+.ic v(xarray.xcell_5_9.q)={vdd*0} v(xarray.xcell_5_9.qb)={vdd*1}
+.ic v(xarray.xcell_5_10.q)={vdd*0} v(xarray.xcell_5_10.qb)={vdd*1}
+.ic v(xarray.xcell_5_11.q)={vdd*0} v(xarray.xcell_5_11.qb)={vdd*1}
+.ic v(xarray.xcell_5_12.q)={vdd*0} v(xarray.xcell_5_12.qb)={vdd*1}
+.ic v(xarray.xcell_5_13.q)={vdd*0} v(xarray.xcell_5_13.qb)={vdd*1}
+.ic v(xarray.xcell_5_14.q)={vdd*0} v(xarray.xcell_5_14.qb)={vdd*1}
+.ic v(xarray.xcell_5_15.q)={vdd*0} v(xarray.xcell_5_15.qb)={vdd*1}
+.ic v(xarray.xcell_6_0.q)={vdd*0} v(xarray.xcell_6_0.qb)={vdd*1}
+.ic v(xarray.xcell_6_1.q)={vdd*0} v(xarray.xcell_6_1.qb)={vdd*1}
+.ic v(xarray.xcell_6_2.q)={vdd*0} v(xarray.xcell_6_2.qb)={vdd*1}
+.ic v(xarray.xcell_6_3.q)={vdd*0} v(xarray.xcell_6_3.qb)={vdd*1}
+.ic v(xarray.xcell_6_4.q)={vdd*0} v(xarray.xcell_6_4.qb)={vdd*1}
+.ic v(xarray.xcell_6_5.q)={vdd*0} v(xarray.xcell_6_5.qb)={vdd*1}
+.ic v(xarray.xcell_6_6.q)={vdd*0} v(xarray.xcell_6_6.qb)={vdd*1}
+.ic v(xarray.xcell_6_7.q)={vdd*0} v(xarray.xcell_6_7.qb)={vdd*1}
+.ic v(xarray.xcell_6_8.q)={vdd*0} v(xarray.xcell_6_8.qb)={vdd*1}
+.ic v(xarray.xcell_6_9.q)={vdd*0} v(xarray.xcell_6_9.qb)={vdd*1}
+.ic v(xarray.xcell_6_10.q)={vdd*0} v(xarray.xcell_6_10.qb)={vdd*1}
+.ic v(xarray.xcell_6_11.q)={vdd*0} v(xarray.xcell_6_11.qb)={vdd*1}
+.ic v(xarray.xcell_6_12.q)={vdd*0} v(xarray.xcell_6_12.qb)={vdd*1}
+.ic v(xarray.xcell_6_13.q)={vdd*0} v(xarray.xcell_6_13.qb)={vdd*1}
+.ic v(xarray.xcell_6_14.q)={vdd*0} v(xarray.xcell_6_14.qb)={vdd*1}
+.ic v(xarray.xcell_6_15.q)={vdd*0} v(xarray.xcell_6_15.qb)={vdd*1}
+.ic v(xarray.xcell_7_0.q)={vdd*0} v(xarray.xcell_7_0.qb)={vdd*1}
+.ic v(xarray.xcell_7_1.q)={vdd*0} v(xarray.xcell_7_1.qb)={vdd*1}
+.ic v(xarray.xcell_7_2.q)={vdd*0} v(xarray.xcell_7_2.qb)={vdd*1}
+.ic v(xarray.xcell_7_3.q)={vdd*0} v(xarray.xcell_7_3.qb)={vdd*1}
+.ic v(xarray.xcell_7_4.q)={vdd*0} v(xarray.xcell_7_4.qb)={vdd*1}
+.ic v(xarray.xcell_7_5.q)={vdd*0} v(xarray.xcell_7_5.qb)={vdd*1}
+.ic v(xarray.xcell_7_6.q)={vdd*0} v(xarray.xcell_7_6.qb)={vdd*1}
+.ic v(xarray.xcell_7_7.q)={vdd*0} v(xarray.xcell_7_7.qb)={vdd*1}
+.ic v(xarray.xcell_7_8.q)={vdd*0} v(xarray.xcell_7_8.qb)={vdd*1}
+.ic v(xarray.xcell_7_9.q)={vdd*0} v(xarray.xcell_7_9.qb)={vdd*1}
+.ic v(xarray.xcell_7_10.q)={vdd*0} v(xarray.xcell_7_10.qb)={vdd*1}
+.ic v(xarray.xcell_7_11.q)={vdd*0} v(xarray.xcell_7_11.qb)={vdd*1}
+.ic v(xarray.xcell_7_12.q)={vdd*0} v(xarray.xcell_7_12.qb)={vdd*1}
+.ic v(xarray.xcell_7_13.q)={vdd*0} v(xarray.xcell_7_13.qb)={vdd*1}
+.ic v(xarray.xcell_7_14.q)={vdd*0} v(xarray.xcell_7_14.qb)={vdd*1}
+.ic v(xarray.xcell_7_15.q)={vdd*0} v(xarray.xcell_7_15.qb)={vdd*1}
+.ic v(xarray.xcell_8_0.q)={vdd*0} v(xarray.xcell_8_0.qb)={vdd*1}
+.ic v(xarray.xcell_8_1.q)={vdd*0} v(xarray.xcell_8_1.qb)={vdd*1}
+.ic v(xarray.xcell_8_2.q)={vdd*0} v(xarray.xcell_8_2.qb)={vdd*1}
+.ic v(xarray.xcell_8_3.q)={vdd*0} v(xarray.xcell_8_3.qb)={vdd*1}
+.ic v(xarray.xcell_8_4.q)={vdd*0} v(xarray.xcell_8_4.qb)={vdd*1}
+.ic v(xarray.xcell_8_5.q)={vdd*0} v(xarray.xcell_8_5.qb)={vdd*1}
+.ic v(xarray.xcell_8_6.q)={vdd*0} v(xarray.xcell_8_6.qb)={vdd*1}
+.ic v(xarray.xcell_8_7.q)={vdd*0} v(xarray.xcell_8_7.qb)={vdd*1}
+.ic v(xarray.xcell_8_8.q)={vdd*0} v(xarray.xcell_8_8.qb)={vdd*1}
+.ic v(xarray.xcell_8_9.q)={vdd*0} v(xarray.xcell_8_9.qb)={vdd*1}
+.ic v(xarray.xcell_8_10.q)={vdd*0} v(xarray.xcell_8_10.qb)={vdd*1}
+.ic v(xarray.xcell_8_11.q)={vdd*0} v(xarray.xcell_8_11.qb)={vdd*1}
+.ic v(xarray.xcell_8_12.q)={vdd*0} v(xarray.xcell_8_12.qb)={vdd*1}
+.ic v(xarray.xcell_8_13.q)={vdd*0} v(xarray.xcell_8_13.qb)={vdd*1}
+.ic v(xarray.xcell_8_14.q)={vdd*0} v(xarray.xcell_8_14.qb)={vdd*1}
+.ic v(xarray.xcell_8_15.q)={vdd*0} v(xarray.xcell_8_15.qb)={vdd*1}
+.ic v(xarray.xcell_9_0.q)={vdd*0} v(xarray.xcell_9_0.qb)={vdd*1}
+.ic v(xarray.xcell_9_1.q)={vdd*0} v(xarray.xcell_9_1.qb)={vdd*1}
+.ic v(xarray.xcell_9_2.q)={vdd*0} v(xarray.xcell_9_2.qb)={vdd*1}
+.ic v(xarray.xcell_9_3.q)={vdd*0} v(xarray.xcell_9_3.qb)={vdd*1}
+.ic v(xarray.xcell_9_4.q)={vdd*0} v(xarray.xcell_9_4.qb)={vdd*1}
+.ic v(xarray.xcell_9_5.q)={vdd*0} v(xarray.xcell_9_5.qb)={vdd*1}
+.ic v(xarray.xcell_9_6.q)={vdd*0} v(xarray.xcell_9_6.qb)={vdd*1}
+.ic v(xarray.xcell_9_7.q)={vdd*0} v(xarray.xcell_9_7.qb)={vdd*1}
+.ic v(xarray.xcell_9_8.q)={vdd*0} v(xarray.xcell_9_8.qb)={vdd*1}
+.ic v(xarray.xcell_9_9.q)={vdd*0} v(xarray.xcell_9_9.qb)={vdd*1}
+.ic v(xarray.xcell_9_10.q)={vdd*0} v(xarray.xcell_9_10.qb)={vdd*1}
+.ic v(xarray.xcell_9_11.q)={vdd*0} v(xarray.xcell_9_11.qb)={vdd*1}
+.ic v(xarray.xcell_9_12.q)={vdd*0} v(xarray.xcell_9_12.qb)={vdd*1}
+.ic v(xarray.xcell_9_13.q)={vdd*0} v(xarray.xcell_9_13.qb)={vdd*1}
+.ic v(xarray.xcell_9_14.q)={vdd*0} v(xarray.xcell_9_14.qb)={vdd*1}
+.ic v(xarray.xcell_9_15.q)={vdd*0} v(xarray.xcell_9_15.qb)={vdd*1}
+.ic v(xarray.xcell_10_0.q)={vdd*0} v(xarray.xcell_10_0.qb)={vdd*1}
+.ic v(xarray.xcell_10_1.q)={vdd*0} v(xarray.xcell_10_1.qb)={vdd*1}
+.ic v(xarray.xcell_10_2.q)={vdd*0} v(xarray.xcell_10_2.qb)={vdd*1}
+.ic v(xarray.xcell_10_3.q)={vdd*0} v(xarray.xcell_10_3.qb)={vdd*1}
+.ic v(xarray.xcell_10_4.q)={vdd*0} v(xarray.xcell_10_4.qb)={vdd*1}
+.ic v(xarray.xcell_10_5.q)={vdd*0} v(xarray.xcell_10_5.qb)={vdd*1}
+.ic v(xarray.xcell_10_6.q)={vdd*0} v(xarray.xcell_10_6.qb)={vdd*1}
+.ic v(xarray.xcell_10_7.q)={vdd*0} v(xarray.xcell_10_7.qb)={vdd*1}
+.ic v(xarray.xcell_10_8.q)={vdd*0} v(xarray.xcell_10_8.qb)={vdd*1}
+.ic v(xarray.xcell_10_9.q)={vdd*0} v(xarray.xcell_10_9.qb)={vdd*1}
+.ic v(xarray.xcell_10_10.q)={vdd*0} v(xarray.xcell_10_10.qb)={vdd*1}
+.ic v(xarray.xcell_10_11.q)={vdd*0} v(xarray.xcell_10_11.qb)={vdd*1}
+.ic v(xarray.xcell_10_12.q)={vdd*0} v(xarray.xcell_10_12.qb)={vdd*1}
+.ic v(xarray.xcell_10_13.q)={vdd*0} v(xarray.xcell_10_13.qb)={vdd*1}
+.ic v(xarray.xcell_10_14.q)={vdd*0} v(xarray.xcell_10_14.qb)={vdd*1}
+.ic v(xarray.xcell_10_15.q)={vdd*0} v(xarray.xcell_10_15.qb)={vdd*1}
+.ic v(xarray.xcell_11_0.q)={vdd*0} v(xarray.xcell_11_0.qb)={vdd*1}
+.ic v(xarray.xcell_11_1.q)={vdd*0} v(xarray.xcell_11_1.qb)={vdd*1}
+.ic v(xarray.xcell_11_2.q)={vdd*0} v(xarray.xcell_11_2.qb)={vdd*1}
+.ic v(xarray.xcell_11_3.q)={vdd*0} v(xarray.xcell_11_3.qb)={vdd*1}
+.ic v(xarray.xcell_11_4.q)={vdd*0} v(xarray.xcell_11_4.qb)={vdd*1}
+.ic v(xarray.xcell_11_5.q)={vdd*0} v(xarray.xcell_11_5.qb)={vdd*1}
+.ic v(xarray.xcell_11_6.q)={vdd*0} v(xarray.xcell_11_6.qb)={vdd*1}
+.ic v(xarray.xcell_11_7.q)={vdd*0} v(xarray.xcell_11_7.qb)={vdd*1}
+.ic v(xarray.xcell_11_8.q)={vdd*0} v(xarray.xcell_11_8.qb)={vdd*1}
+.ic v(xarray.xcell_11_9.q)={vdd*0} v(xarray.xcell_11_9.qb)={vdd*1}
+.ic v(xarray.xcell_11_10.q)={vdd*0} v(xarray.xcell_11_10.qb)={vdd*1}
+.ic v(xarray.xcell_11_11.q)={vdd*0} v(xarray.xcell_11_11.qb)={vdd*1}
+.ic v(xarray.xcell_11_12.q)={vdd*0} v(xarray.xcell_11_12.qb)={vdd*1}
+.ic v(xarray.xcell_11_13.q)={vdd*0} v(xarray.xcell_11_13.qb)={vdd*1}
+.ic v(xarray.xcell_11_14.q)={vdd*0} v(xarray.xcell_11_14.qb)={vdd*1}
+.ic v(xarray.xcell_11_15.q)={vdd*0} v(xarray.xcell_11_15.qb)={vdd*1}
+.ic v(xarray.xcell_12_0.q)={vdd*0} v(xarray.xcell_12_0.qb)={vdd*1}
+.ic v(xarray.xcell_12_1.q)={vdd*0} v(xarray.xcell_12_1.qb)={vdd*1}
+.ic v(xarray.xcell_12_2.q)={vdd*0} v(xarray.xcell_12_2.qb)={vdd*1}
+.ic v(xarray.xcell_12_3.q)={vdd*0} v(xarray.xcell_12_3.qb)={vdd*1}
+.ic v(xarray.xcell_12_4.q)={vdd*0} v(xarray.xcell_12_4.qb)={vdd*1}
+.ic v(xarray.xcell_12_5.q)={vdd*0} v(xarray.xcell_12_5.qb)={vdd*1}
+.ic v(xarray.xcell_12_6.q)={vdd*0} v(xarray.xcell_12_6.qb)={vdd*1}
+.ic v(xarray.xcell_12_7.q)={vdd*0} v(xarray.xcell_12_7.qb)={vdd*1}
+.ic v(xarray.xcell_12_8.q)={vdd*0} v(xarray.xcell_12_8.qb)={vdd*1}
+.ic v(xarray.xcell_12_9.q)={vdd*0} v(xarray.xcell_12_9.qb)={vdd*1}
+.ic v(xarray.xcell_12_10.q)={vdd*0} v(xarray.xcell_12_10.qb)={vdd*1}
+.ic v(xarray.xcell_12_11.q)={vdd*0} v(xarray.xcell_12_11.qb)={vdd*1}
+.ic v(xarray.xcell_12_12.q)={vdd*0} v(xarray.xcell_12_12.qb)={vdd*1}
+.ic v(xarray.xcell_12_13.q)={vdd*0} v(xarray.xcell_12_13.qb)={vdd*1}
+.ic v(xarray.xcell_12_14.q)={vdd*0} v(xarray.xcell_12_14.qb)={vdd*1}
+.ic v(xarray.xcell_12_15.q)={vdd*0} v(xarray.xcell_12_15.qb)={vdd*1}
+.ic v(xarray.xcell_13_0.q)={vdd*0} v(xarray.xcell_13_0.qb)={vdd*1}
+.ic v(xarray.xcell_13_1.q)={vdd*0} v(xarray.xcell_13_1.qb)={vdd*1}
+.ic v(xarray.xcell_13_2.q)={vdd*0} v(xarray.xcell_13_2.qb)={vdd*1}
+.ic v(xarray.xcell_13_3.q)={vdd*0} v(xarray.xcell_13_3.qb)={vdd*1}
+.ic v(xarray.xcell_13_4.q)={vdd*0} v(xarray.xcell_13_4.qb)={vdd*1}
+.ic v(xarray.xcell_13_5.q)={vdd*0} v(xarray.xcell_13_5.qb)={vdd*1}
+.ic v(xarray.xcell_13_6.q)={vdd*0} v(xarray.xcell_13_6.qb)={vdd*1}
+.ic v(xarray.xcell_13_7.q)={vdd*0} v(xarray.xcell_13_7.qb)={vdd*1}
+.ic v(xarray.xcell_13_8.q)={vdd*0} v(xarray.xcell_13_8.qb)={vdd*1}
+.ic v(xarray.xcell_13_9.q)={vdd*0} v(xarray.xcell_13_9.qb)={vdd*1}
+.ic v(xarray.xcell_13_10.q)={vdd*0} v(xarray.xcell_13_10.qb)={vdd*1}
+.ic v(xarray.xcell_13_11.q)={vdd*0} v(xarray.xcell_13_11.qb)={vdd*1}
+.ic v(xarray.xcell_13_12.q)={vdd*0} v(xarray.xcell_13_12.qb)={vdd*1}
+.ic v(xarray.xcell_13_13.q)={vdd*0} v(xarray.xcell_13_13.qb)={vdd*1}
+.ic v(xarray.xcell_13_14.q)={vdd*0} v(xarray.xcell_13_14.qb)={vdd*1}
+.ic v(xarray.xcell_13_15.q)={vdd*0} v(xarray.xcell_13_15.qb)={vdd*1}
+.ic v(xarray.xcell_14_0.q)={vdd*0} v(xarray.xcell_14_0.qb)={vdd*1}
+.ic v(xarray.xcell_14_1.q)={vdd*0} v(xarray.xcell_14_1.qb)={vdd*1}
+.ic v(xarray.xcell_14_2.q)={vdd*0} v(xarray.xcell_14_2.qb)={vdd*1}
+.ic v(xarray.xcell_14_3.q)={vdd*0} v(xarray.xcell_14_3.qb)={vdd*1}
+.ic v(xarray.xcell_14_4.q)={vdd*0} v(xarray.xcell_14_4.qb)={vdd*1}
+.ic v(xarray.xcell_14_5.q)={vdd*0} v(xarray.xcell_14_5.qb)={vdd*1}
+.ic v(xarray.xcell_14_6.q)={vdd*0} v(xarray.xcell_14_6.qb)={vdd*1}
+.ic v(xarray.xcell_14_7.q)={vdd*0} v(xarray.xcell_14_7.qb)={vdd*1}
+.ic v(xarray.xcell_14_8.q)={vdd*0} v(xarray.xcell_14_8.qb)={vdd*1}
+.ic v(xarray.xcell_14_9.q)={vdd*0} v(xarray.xcell_14_9.qb)={vdd*1}
+.ic v(xarray.xcell_14_10.q)={vdd*0} v(xarray.xcell_14_10.qb)={vdd*1}
+.ic v(xarray.xcell_14_11.q)={vdd*0} v(xarray.xcell_14_11.qb)={vdd*1}
+.ic v(xarray.xcell_14_12.q)={vdd*0} v(xarray.xcell_14_12.qb)={vdd*1}
+.ic v(xarray.xcell_14_13.q)={vdd*0} v(xarray.xcell_14_13.qb)={vdd*1}
+.ic v(xarray.xcell_14_14.q)={vdd*0} v(xarray.xcell_14_14.qb)={vdd*1}
+.ic v(xarray.xcell_14_15.q)={vdd*0} v(xarray.xcell_14_15.qb)={vdd*1}
+.ic v(xarray.xcell_15_0.q)={vdd*0} v(xarray.xcell_15_0.qb)={vdd*1}
+.ic v(xarray.xcell_15_1.q)={vdd*0} v(xarray.xcell_15_1.qb)={vdd*1}
+.ic v(xarray.xcell_15_2.q)={vdd*0} v(xarray.xcell_15_2.qb)={vdd*1}
+.ic v(xarray.xcell_15_3.q)={vdd*0} v(xarray.xcell_15_3.qb)={vdd*1}
+.ic v(xarray.xcell_15_4.q)={vdd*0} v(xarray.xcell_15_4.qb)={vdd*1}
+.ic v(xarray.xcell_15_5.q)={vdd*0} v(xarray.xcell_15_5.qb)={vdd*1}
+.ic v(xarray.xcell_15_6.q)={vdd*0} v(xarray.xcell_15_6.qb)={vdd*1}
+.ic v(xarray.xcell_15_7.q)={vdd*0} v(xarray.xcell_15_7.qb)={vdd*1}
+.ic v(xarray.xcell_15_8.q)={vdd*0} v(xarray.xcell_15_8.qb)={vdd*1}
+.ic v(xarray.xcell_15_9.q)={vdd*0} v(xarray.xcell_15_9.qb)={vdd*1}
+.ic v(xarray.xcell_15_10.q)={vdd*0} v(xarray.xcell_15_10.qb)={vdd*1}
+.ic v(xarray.xcell_15_11.q)={vdd*0} v(xarray.xcell_15_11.qb)={vdd*1}
+.ic v(xarray.xcell_15_12.q)={vdd*0} v(xarray.xcell_15_12.qb)={vdd*1}
+.ic v(xarray.xcell_15_13.q)={vdd*0} v(xarray.xcell_15_13.qb)={vdd*1}
+.ic v(xarray.xcell_15_14.q)={vdd*0} v(xarray.xcell_15_14.qb)={vdd*1}
+.ic v(xarray.xcell_15_15.q)={vdd*0} v(xarray.xcell_15_15.qb)={vdd*1}
+.ic v(qmacro)=0 v(rbl0)={vdd} v(rbl1)={vdd} v(rbl2)={vdd} v(rbl3)={vdd} v(rbl4)={vdd} v(rbl5)={vdd} v(rbl6)={vdd} v(rbl7)={vdd} v(rbl8)={vdd} v(rbl9)={vdd} v(rbl10)={vdd} v(rbl11)={vdd} v(rbl12)={vdd} v(rbl13)={vdd} v(rbl14)={vdd} v(rbl15)={vdd}
+.ic v(vddc0)={vdd} v(vddc1)={vdd} v(vddc2)={vdd} v(vddc3)={vdd} v(vddc4)={vdd} v(vddc5)={vdd} v(vddc6)={vdd} v(vddc7)={vdd} v(vddc8)={vdd} v(vddc9)={vdd} v(vddc10)={vdd} v(vddc11)={vdd} v(vddc12)={vdd} v(vddc13)={vdd} v(vddc14)={vdd} v(vddc15)={vdd}
 
-* KLU takes a sixth less time than the default solver; over the first seven cycles at tt it gave the same waveforms
-* At sf_cold the run stopped with "timestep too small" at the CLK input buffer as CLK fell after
-* cycle 16. With 1 pS from each node to ground it passed that edge, and the shunts draw under 10 nA in all
-.option klu rshunt=1e12
-.tran 1n {tstop} 0 10n uic
+* Start every sense latch holding 0
+.ic v(xperiph.xsense_0.m)={vdd} v(xperiph.xsense_0.mb)=0 v(xperiph.xsense_0.s)=0 v(xperiph.xsense_0.sb)={vdd}
+.ic v(xperiph.xsense_1.m)={vdd} v(xperiph.xsense_1.mb)=0 v(xperiph.xsense_1.s)=0 v(xperiph.xsense_1.sb)={vdd}
+.ic v(xperiph.xsense_2.m)={vdd} v(xperiph.xsense_2.mb)=0 v(xperiph.xsense_2.s)=0 v(xperiph.xsense_2.sb)={vdd}
+.ic v(xperiph.xsense_3.m)={vdd} v(xperiph.xsense_3.mb)=0 v(xperiph.xsense_3.s)=0 v(xperiph.xsense_3.sb)={vdd}
+.ic v(xperiph.xsense_4.m)={vdd} v(xperiph.xsense_4.mb)=0 v(xperiph.xsense_4.s)=0 v(xperiph.xsense_4.sb)={vdd}
+.ic v(xperiph.xsense_5.m)={vdd} v(xperiph.xsense_5.mb)=0 v(xperiph.xsense_5.s)=0 v(xperiph.xsense_5.sb)={vdd}
+.ic v(xperiph.xsense_6.m)={vdd} v(xperiph.xsense_6.mb)=0 v(xperiph.xsense_6.s)=0 v(xperiph.xsense_6.sb)={vdd}
+.ic v(xperiph.xsense_7.m)={vdd} v(xperiph.xsense_7.mb)=0 v(xperiph.xsense_7.s)=0 v(xperiph.xsense_7.sb)={vdd}
+.ic v(xperiph.xsense_8.m)={vdd} v(xperiph.xsense_8.mb)=0 v(xperiph.xsense_8.s)=0 v(xperiph.xsense_8.sb)={vdd}
+.ic v(xperiph.xsense_9.m)={vdd} v(xperiph.xsense_9.mb)=0 v(xperiph.xsense_9.s)=0 v(xperiph.xsense_9.sb)={vdd}
+.ic v(xperiph.xsense_10.m)={vdd} v(xperiph.xsense_10.mb)=0 v(xperiph.xsense_10.s)=0 v(xperiph.xsense_10.sb)={vdd}
+.ic v(xperiph.xsense_11.m)={vdd} v(xperiph.xsense_11.mb)=0 v(xperiph.xsense_11.s)=0 v(xperiph.xsense_11.sb)={vdd}
+.ic v(xperiph.xsense_12.m)={vdd} v(xperiph.xsense_12.mb)=0 v(xperiph.xsense_12.s)=0 v(xperiph.xsense_12.sb)={vdd}
+.ic v(xperiph.xsense_13.m)={vdd} v(xperiph.xsense_13.mb)=0 v(xperiph.xsense_13.s)=0 v(xperiph.xsense_13.sb)={vdd}
+.ic v(xperiph.xsense_14.m)={vdd} v(xperiph.xsense_14.mb)=0 v(xperiph.xsense_14.s)=0 v(xperiph.xsense_14.sb)={vdd}
+.ic v(xperiph.xsense_15.m)={vdd} v(xperiph.xsense_15.mb)=0 v(xperiph.xsense_15.s)=0 v(xperiph.xsense_15.sb)={vdd}
+
+* Solve with KLU, a sixth faster than the default solver with the same waveforms. At sf_cold a run
+* stopped with "timestep too small" at the CLK input buffer, and passed with 1 pS from each node to ground.
+* Loosen only the truncation-error test (trtol 20), which takes a quarter to a third less time with the
+* same read-back and access and energy within 0.3%. A looser reltol stopped runs at ss_cold and sf_cold.
+.option klu rshunt=1e12 trtol=20
+.tran 1n {tstop} 0 25n uic
 
 .control
+set num_threads=1
 run
-
-* Name the word lines for the waveform file
-let wl0 = "xtile.wl[0]"
-let wl1 = "xtile.wl[1]"
-let wl2 = "xtile.wl[2]"
-let wl3 = "xtile.wl[3]"
-let wl4 = "xtile.wl[4]"
-let wl5 = "xtile.wl[5]"
-let wl6 = "xtile.wl[6]"
-let wl7 = "xtile.wl[7]"
-let wl8 = "xtile.wl[8]"
-let wl9 = "xtile.wl[9]"
-let wl10 = "xtile.wl[10]"
-let wl11 = "xtile.wl[11]"
-let wl12 = "xtile.wl[12]"
-let wl13 = "xtile.wl[13]"
-let wl14 = "xtile.wl[14]"
-let wl15 = "xtile.wl[15]"
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat clk sclk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 i(vmacro)
+wrdata macro.dat clk sclk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 qmacro
 
 * Take the RBL capacitance from its admittance at 10 MHz in standby
 op

@@ -44,17 +44,19 @@ xdrv0 rwl0 rwlb0 vdd 0 sg13g2_inv_2
 xdec1 rwlb1 rwlen sel1 vdd vdd 0 sg13g2_nand3_1
 xdrv1 rwl1 rwlb1 vdd 0 sg13g2_inv_2
 
-* Gate load of the other 15 cells of rows 0 and 1 (sizes as in kabrbl_cell), and 16 cells of wire
+* Gate load of the other 15 cells of rows 0 and 1 (sizes as in kabrbl_cell), and their
+* wire at the drawn array's extracted 2.07 fF a cell
 xra0 vdd rwl0 vdd 0 sg13_lv_nmos w=0.3u l=0.5u m=15
 xrf0 0 rwl0 0 0 sg13_lv_nmos w=0.9u l=0.13u m=15
 xrp0 vdd rwl0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15
-xwrwl0 rwl0 0 cparasitic C=15f
+xwrwl0 rwl0 0 cparasitic C=31f
 xra1 vdd rwl1 vdd 0 sg13_lv_nmos w=0.3u l=0.5u m=15
 xrf1 0 rwl1 0 0 sg13_lv_nmos w=0.9u l=0.13u m=15
 xrp1 vdd rwl1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u m=15
-xwrwl1 rwl1 0 cparasitic C=15f
+xwrwl1 rwl1 0 cparasitic C=31f
 
-* Column of 16 cells: the reads take row 0 (1), row 1 (0), row 0 (1)
+* Column of 16 extracted cells, which carry the wire of the tile's rows: the reads take
+* row 0 (1), row 1 (0), row 0 (1)
 * The idle rows store 0. With A held at VDD their data does not reach the RBL.
 xc0 0 rwl0 bl blb rbl vdd vdd 0 kabrbl_cell
 xc1 0 rwl1 bl blb rbl_row1 vdd vdd 0 kabrbl_cell
@@ -75,11 +77,6 @@ xc14 0 0 bl blb rbl vdd vdd 0 kabrbl_cell
 xc15 0 0 bl blb rbl vdd vdd 0 kabrbl_cell
 xload bl blb rbl vdd 0 kabrbl_rowload
 
-* Wire of the tile's 16 rows, 3.5 um a row of Metal2
-xwrbl rbl 0 cparasitic C=10.6f
-xwbl bl 0 cparasitic C=10.6f
-xwblb blb 0 cparasitic C=10.6f
-
 * Column periphery, sense stage and its load
 xcol 0 0 pre_n bl blb rbl vdd_col 0 kabrbl_col
 xsense rbl sclk dout vdd_sense 0 kabrbl_sense
@@ -98,10 +95,16 @@ xdout dout_load dout vdd 0 sg13g2_buf_1
 .ic v(xsense.m)={vdd} v(xsense.mb)=0 v(xsense.s)=0 v(xsense.sb)={vdd}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout) i(vstack) i(vcol) i(vsense)
-tran 2n 700n
+
+* Cap the step at 0.5 ns. The truncation error test weighs charge against chgtol
+* (10 fC), which the sense latch's inner nodes never reach, so without a cap the
+* steps stayed at 2 ns while the latch flipped, and a sample at ff, 0.55 V, 70 C
+* stopped there.
+tran 2n 700n 0 0.5n
 wrdata rbl_wave.txt v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout) i(vstack) i(vcol) i(vsense)
 .endc
 .end

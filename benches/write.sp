@@ -6,33 +6,32 @@ kabrbl write margin on WL, one row of 16 cells with header and drivers
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * WL timing: each write is a fast rise to 40% of VDD and a slow ramp to VDD
-* The figure grows with the ramp time (about 18 mV per doubling at ss_cold), because
-* one flipping cell discharges VDDC slowly. Keep the ramp and its 250 ns step fixed:
-* coarser steps move the flip by several mV and can stop the run at the flip.
-.param ramp=20u edge=200n
+* The figure grows with the ramp time (18 mV from 10 us to 20 us at ss_cold and 0 C),
+* because one flipping cell discharges VDDC slowly, so a shorter ramp is the stricter
+* figure. Never lengthen the ramp, and keep its 250 ns step: coarser steps move the
+* flip by several mV and can stop the run at the flip.
+.param ramp=10u edge=200n
 .param t1=0.3u t2={t1+ramp} t3={t2+0.5u} t4={t3+edge+1u} t5={t4+ramp}
 .param tend={t5+0.3u}
 
-* column slice: drivers, cell, 112-row load and the wire of the tile's 16 rows
-.subckt slice d wl we pre_n vddc vdd vss
-xcol d we pre_n bl blb rbl vdd vss kabrbl_col
+* measured column: drivers, cell, 112-row load, and the wire of the tile's other 15 rows
+* at the drawn array's extracted 0.62 fF (BL) and 0.54 fF (BLB) a row
+xcol d0 we pre_n bl blb rbl vdd vss kabrbl_col
 xcell wl vss bl blb rbl vddc vdd vss kabrbl_cell
 xload bl blb rbl vdd vss kabrbl_rowload
-xwbl bl vss cparasitic c=10.6f
-xwblb blb vss cparasitic c=10.6f
-.ends
+xwbl bl vss cparasitic c=9.3f
+xwblb blb vss cparasitic c=8.1f
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* word line; the margin is VDD minus WL at the flip
+* word line; the margin is VDD minus WL at the flip. The 16 extracted cells carry the
+* wire of WL and VDDC.
 vwl wl 0 pwl(0 0 {t1-edge} {0.4*vdd} {t2} {vdd} {t3} {vdd} {t3+edge} 0
 + {t4-edge} 0 {t4} {0.4*vdd} {t5} {vdd})
-xwwl wl vss cparasitic c=12f
 
 * row supply and its header
 xhdr wl vddc vdd vss kabrbl_header
-xwvddc vddc vss cparasitic c=12f
 
 * write enable on, and the precharge on as in a write cycle
 vwe wein 0 {vdd}
@@ -40,48 +39,39 @@ xbwe we wein vdd vss sg13g2_buf_4
 vpre pren 0 0
 xbpre pre_n pren vdd vss sg13g2_buf_4
 
-* data: column 0 writes 0 over 1, then 1 over 0; the others get the data they hold
+* data: the measured cell writes 0 over 1, then 1 over 0
 vd0 din0 0 pwl(0 0 {t3+edge+0.4u} 0 {t3+edge+0.4u+2n} {vdd})
 xbd0 d0 din0 vdd vss sg13g2_buf_1
-vdodd dinodd 0 {vdd}
-xbdodd dodd dinodd vdd vss sg13g2_buf_4
-vdeven dineven 0 0
-xbdeven deven dineven vdd vss sg13g2_buf_4
 
-xs0 d0 wl we pre_n vddc vdd vss slice
-xs1 dodd wl we pre_n vddc vdd vss slice
-xs2 deven wl we pre_n vddc vdd vss slice
-xs3 dodd wl we pre_n vddc vdd vss slice
-xs4 deven wl we pre_n vddc vdd vss slice
-xs5 dodd wl we pre_n vddc vdd vss slice
-xs6 deven wl we pre_n vddc vdd vss slice
-xs7 dodd wl we pre_n vddc vdd vss slice
-xs8 deven wl we pre_n vddc vdd vss slice
-xs9 dodd wl we pre_n vddc vdd vss slice
-xs10 deven wl we pre_n vddc vdd vss slice
-xs11 dodd wl we pre_n vddc vdd vss slice
-xs12 deven wl we pre_n vddc vdd vss slice
-xs13 dodd wl we pre_n vddc vdd vss slice
-xs14 deven wl we pre_n vddc vdd vss slice
-xs15 dodd wl we pre_n vddc vdd vss slice
+* The other 15 cells of the row hold the data that their columns write, odd columns 1 and
+* even columns 0, so they load VDDC as in a checkerboard write. Two buffers hold their bit
+* lines in place of 15 column slices, which halves the devices of the bench.
+vhigh highin 0 {vdd}
+xbhigh high highin vdd vss sg13g2_buf_4
+vlow lowin 0 0
+xblow low lowin vdd vss sg13g2_buf_4
+xc1 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc2 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc3 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc4 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc5 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc6 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc7 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc8 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc9 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc10 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc11 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc12 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc13 wl vss high low vdd vddc vdd vss kabrbl_cell
+xc14 wl vss low high vdd vddc vdd vss kabrbl_cell
+xc15 wl vss high low vdd vddc vdd vss kabrbl_cell
 
 * stored word and bit lines at the start; without the bit lines the operating point needs gmin stepping
-.ic v(xs0.xcell.q)={vdd} v(xs0.xcell.qb)=0 v(xs0.bl)=0 v(xs0.blb)={vdd}
-.ic v(xs1.xcell.q)={vdd} v(xs1.xcell.qb)=0 v(xs1.bl)={vdd} v(xs1.blb)=0
-.ic v(xs2.xcell.q)=0 v(xs2.xcell.qb)={vdd} v(xs2.bl)=0 v(xs2.blb)={vdd}
-.ic v(xs3.xcell.q)={vdd} v(xs3.xcell.qb)=0 v(xs3.bl)={vdd} v(xs3.blb)=0
-.ic v(xs4.xcell.q)=0 v(xs4.xcell.qb)={vdd} v(xs4.bl)=0 v(xs4.blb)={vdd}
-.ic v(xs5.xcell.q)={vdd} v(xs5.xcell.qb)=0 v(xs5.bl)={vdd} v(xs5.blb)=0
-.ic v(xs6.xcell.q)=0 v(xs6.xcell.qb)={vdd} v(xs6.bl)=0 v(xs6.blb)={vdd}
-.ic v(xs7.xcell.q)={vdd} v(xs7.xcell.qb)=0 v(xs7.bl)={vdd} v(xs7.blb)=0
-.ic v(xs8.xcell.q)=0 v(xs8.xcell.qb)={vdd} v(xs8.bl)=0 v(xs8.blb)={vdd}
-.ic v(xs9.xcell.q)={vdd} v(xs9.xcell.qb)=0 v(xs9.bl)={vdd} v(xs9.blb)=0
-.ic v(xs10.xcell.q)=0 v(xs10.xcell.qb)={vdd} v(xs10.bl)=0 v(xs10.blb)={vdd}
-.ic v(xs11.xcell.q)={vdd} v(xs11.xcell.qb)=0 v(xs11.bl)={vdd} v(xs11.blb)=0
-.ic v(xs12.xcell.q)=0 v(xs12.xcell.qb)={vdd} v(xs12.bl)=0 v(xs12.blb)={vdd}
-.ic v(xs13.xcell.q)={vdd} v(xs13.xcell.qb)=0 v(xs13.bl)={vdd} v(xs13.blb)=0
-.ic v(xs14.xcell.q)=0 v(xs14.xcell.qb)={vdd} v(xs14.bl)=0 v(xs14.blb)={vdd}
-.ic v(xs15.xcell.q)={vdd} v(xs15.xcell.qb)=0 v(xs15.bl)={vdd} v(xs15.blb)=0
+.ic v(xcell.q)={vdd} v(xcell.qb)=0 v(bl)=0 v(blb)={vdd} v(high)={vdd} v(low)=0
+.ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0 v(xc5.q)={vdd} v(xc5.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0
+.ic v(xc9.q)={vdd} v(xc9.qb)=0 v(xc11.q)={vdd} v(xc11.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0 v(xc15.q)={vdd} v(xc15.qb)=0
+.ic v(xc2.q)=0 v(xc2.qb)={vdd} v(xc4.q)=0 v(xc4.qb)={vdd} v(xc6.q)=0 v(xc6.qb)={vdd} v(xc8.q)=0 v(xc8.qb)={vdd}
+.ic v(xc10.q)=0 v(xc10.qb)={vdd} v(xc12.q)=0 v(xc12.qb)={vdd} v(xc14.q)=0 v(xc14.qb)={vdd}
 
 * Gear stopped at a flip or a WL edge in about 1 run in 170, each time at a
 * different sample, and trapezoidal steps in 1 run in 100 at tt. Trapezoidal
@@ -90,11 +80,11 @@ xs15 dodd wl we pre_n vddc vdd vss slice
 * by under 5 mV between these settings.
 .option method=trap rshunt=1e12
 .tran 250n {tend} 0 20n
-.save v(wl) v(xs0.xcell.q) v(xs0.xcell.qb)
+.save v(wl) v(xcell.q) v(xcell.qb)
 
-* WL at each flip of column 0
-.meas tran wl_flip_zero find v(wl) when v(xs0.xcell.q)=v(xs0.xcell.qb) fall=1 from=0 to={t3}
-.meas tran wl_flip_one find v(wl) when v(xs0.xcell.q)=v(xs0.xcell.qb) rise=1 from={t3} to={tend}
+* WL at each flip of the measured cell
+.meas tran wl_flip_zero find v(wl) when v(xcell.q)=v(xcell.qb) fall=1 from=0 to={t3}
+.meas tran wl_flip_one find v(wl) when v(xcell.q)=v(xcell.qb) rise=1 from={t3} to={tend}
 .meas tran margin_zero_mv param='1000*vdd-1000*wl_flip_zero'
 .meas tran margin_one_mv param='1000*vdd-1000*wl_flip_one'
 .meas tran margin_mv param='min(margin_zero_mv,margin_one_mv)'

@@ -8,20 +8,15 @@ ROWS = 16
 # Bench clock: every input changes at the falling edge before its cycle
 PERIOD_NS = 200.0
 HIGH_NS = 105.0
-FIRST_RISE_NS = 200.0
+FIRST_RISE_NS = 100.0
 EDGE_NS = 1.0
 
 CHECKERBOARD = 0x5555
 
-# The benches start with every node at 0 V, so the kit's latches and registers and the
-# sense stages start at their metastable points, and at ss_cold they take a few clock
-# edges to settle. Three reads of row 0 come first, and no figure is taken from them.
-WAKE_CYCLES = 3
-
 
 @dataclass(frozen=True)
 class Cycle:
-    op: str  # "write", "read", or "wake" (a read that is not checked)
+    op: str  # "write" or "read"
     row: int
     word: int
 
@@ -39,21 +34,27 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
-def wake():
-    return [Cycle("wake", 0, 0) for _ in range(WAKE_CYCLES)]
+def is_checkerboard(word):
+    return word in (CHECKERBOARD, CHECKERBOARD ^ 0xFFFF)
+
+
+def write_and_read(inverse):
+    cycles = [Cycle("write", row, checkerboard(row, inverse)) for row in range(ROWS)]
+    return cycles + [Cycle("read", row, checkerboard(row, inverse)) for row in range(ROWS)]
 
 
 def macro():
-    """Checkerboard rows 0 to 15 written and read, then the inverse, then a one-bit change."""
-    cycles = wake()
-    for inverse in (False, True):
-        cycles += [Cycle("write", row, checkerboard(row, inverse)) for row in range(ROWS)]
-        cycles += [Cycle("read", row, checkerboard(row, inverse)) for row in range(ROWS)]
+    """Checkerboard rows 0 to 15 written, then read."""
+    return write_and_read(inverse=False)
+
+
+def macro_inverse():
+    """From a stored checkerboard: the inverse written and read, then a one-bit change."""
+    cycles = write_and_read(inverse=True)
 
     # Flip one bit of a row, so that a single cell gets no help from its row's header
     changed = checkerboard(5, True) ^ 0x0001
-    cycles += [Cycle("write", 5, changed), Cycle("read", 5, changed), Cycle("read", 4, checkerboard(4, True))]
-    return cycles
+    return cycles + [Cycle("write", 5, changed), Cycle("read", 5, changed), Cycle("read", 4, checkerboard(4, True))]
 
 
 def march_word(row):
@@ -65,12 +66,14 @@ def march_word(row):
 
 
 def march():
-    cycles = wake() + [Cycle("write", row, march_word(row)) for row in range(ROWS)]
-    cycles += [Cycle("read", row, march_word(row)) for row in range(ROWS)]
-    return cycles
+    cycles = [Cycle("write", row, march_word(row)) for row in range(ROWS)]
+    return cycles + [Cycle("read", row, march_word(row)) for row in range(ROWS)]
 
 
-SEQUENCES = {"macro": macro, "march": march}
+SEQUENCES = {"macro": macro, "macro_inverse": macro_inverse, "march": march}
+
+# Words the array holds when each sequence starts
+STORED = {"macro": lambda row: 0, "macro_inverse": checkerboard, "march": lambda row: 0}
 
 
 def sequence(name):

@@ -6,8 +6,8 @@ import numpy as np
 
 from kabrbl import read_wrdata, waveform_path
 
-COLUMNS = ("time", "v(vdd)", "v(clk)", "v(sclk)", "v(rbl)",
-           "v(xsense.so)", "v(dout)", "i(vstack)", "i(vcol)", "i(vsense)")
+READ_COLUMNS = ("time", "v(vdd)", "v(clk)", "v(sclk)", "v(rbl)", "v(xsense.so)", "v(dout)")
+CURRENT_COLUMNS = ("i(vstack)", "i(vcol)", "i(vsense)")
 EXPECTED = (1, 0, 1)
 STACK_DROP = 0.21
 DOUT_SETTLE = 60e-9
@@ -20,12 +20,12 @@ class WaveformError(ValueError):
     pass
 
 
-def load(path):
+def load(path, columns=READ_COLUMNS + CURRENT_COLUMNS):
     try:
         header, data = read_wrdata(path)
     except ValueError as error:
         raise WaveformError(f"unreadable data: {error}") from None
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise WaveformError(f"{path}: missing columns {', '.join(missing)}")
     if data.shape[0] < 10:
@@ -63,7 +63,8 @@ def average(time, value, start, stop):
     return float(np.trapezoid(np.interp(window, time, value), window) / (stop - start))
 
 
-def figures(wave):
+def read_figures(wave):
+    """RBL difference, sense trip and read errors of the reads 1, 0, 1, with the read edges."""
     time = wave["time"]
     vdd = float(np.median(wave["v(vdd)"]))
     half = vdd / 2
@@ -103,6 +104,15 @@ def figures(wave):
                   + len(crossings(time, wave["v(dout)"], half, -1, clk_rise[index], capture[index])))
         if read != bool(bit) or glitch:
             errors += 1
+    return {"diff_mv": diff_mv, "trip_ns": trip_ns, "errors": errors}, (clk_rise, clk_fall, capture)
+
+
+def figures(wave):
+    """The read figures, with the read stack current, RBL capacitance and standby current of the column."""
+    values, (clk_rise, clk_fall, capture) = read_figures(wave)
+    time = wave["time"]
+    vdd = float(np.median(wave["v(vdd)"]))
+    zero = EXPECTED.index(0)
 
     # Read stack current with the RBL at VDD - 0.21 V
     drop = crossings(time, wave["v(rbl)"], vdd - STACK_DROP, -1, clk_rise[zero], capture[zero])
@@ -126,23 +136,33 @@ def figures(wave):
     supply = wave["i(vcol)"] + wave["i(vsense)"]
     standby_na = average(time, supply, begin, stop) * 1e9
 
-    return {"diff_mv": diff_mv, "trip_ns": trip_ns, "errors": errors, "stack_ua": stack_ua,
-            "rbl_cap_ff": rbl_cap_ff, "standby_na": standby_na}
+    return values | {"stack_ua": stack_ua, "rbl_cap_ff": rbl_cap_ff, "standby_na": standby_na}
+
+
+FORMATS = {"diff_mv": "{:.1f}", "trip_ns": "{:.2f}", "errors": "{:d}", "stack_ua": "{:.3f}",
+           "rbl_cap_ff": "{:.1f}", "standby_na": "{:.3f}"}
 
 
 def report(values):
-    formats = {"diff_mv": "{:.1f}", "trip_ns": "{:.2f}", "errors": "{:d}", "stack_ua": "{:.3f}",
-               "rbl_cap_ff": "{:.1f}", "standby_na": "{:.3f}"}
-    return [f"{name} = {formats[name].format(values[name])}" for name in formats]
+    return [f"{name} = {FORMATS[name].format(values[name])}" for name in FORMATS if name in values]
 
 
 def main(argv=None):
-    path = waveform_path(sys.argv[1:] if argv is None else argv, "rbl_wave.txt")
+    argv = sys.argv[1:] if argv is None else argv
+
+    # The drawn array's bench gives the read figures alone: no single cell's stack can be probed there
+    array = argv[:1] == ["--array"]
+    if array:
+        argv = argv[1:]
+    path = waveform_path(argv, "array_rbl_wave.txt" if array else "rbl_wave.txt")
     if path is None:
         print("rbl: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        values = figures(load(path))
+        if array:
+            values, _ = read_figures(load(path, READ_COLUMNS))
+        else:
+            values = figures(load(path))
     except (OSError, WaveformError) as error:
         print(f"rbl: {error}", file=sys.stderr)
         return 1

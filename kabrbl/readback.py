@@ -14,6 +14,7 @@ from kabrbl import pattern, read_wrdata
 BITS = pattern.WORD_BITS
 SAMPLE_BEFORE_RISE_NS = 2.0
 CLOCK_SEARCH_NS = 20.0
+CHARGE_FARADS = 1e-9
 
 
 class MeasureError(Exception):
@@ -140,23 +141,25 @@ def access_ns(data, cycles, vdd):
     return worst
 
 
-def read_energy_pj(data, cycles, vdd, reads=2 * pattern.ROWS):
-    """Largest energy from the macro supply in one of the first checkerboard reads, rising edge to rising edge."""
-    time, current = vector(data, "time"), vector(data, "i(vmacro)")
+def read_energy_pj(data, cycles, vdd):
+    """Largest energy from the macro supply in one checkerboard read, rising edge to rising edge.
+
+    The bench integrates the supply current into the capacitor CHARGE_FARADS (node qmacro),
+    so the charge follows the simulator's own integration. A trapezoid over the saved
+    current moved by more than 1% with the simulator's tolerances."""
+    time, charge = vector(data, "time"), vector(data, "qmacro") * CHARGE_FARADS
     rises = clock_rises(data, cycles, vdd)
     energies = []
     for index, cycle in enumerate(cycles):
-        if cycle.op != "read" or len(energies) == reads:
+        if cycle.op != "read" or not pattern.is_checkerboard(cycle.word):
             continue
-        inside = (time >= rises[index]) & (time <= rises[index + 1])
-        if inside.sum() < 2:
-            raise MeasureError(f"the read at {rises[index] * 1e9:g} ns has fewer than two samples")
-        energy = -vdd * np.trapezoid(current[inside], time[inside])
+        drawn = np.interp(rises[index + 1], time, charge) - np.interp(rises[index], time, charge)
+        energy = -vdd * drawn
         if energy <= 0:
             raise MeasureError(f"the macro supply gives {energy:.3g} J in the read at {rises[index] * 1e9:g} ns")
         energies.append(energy)
     if not energies:
-        raise MeasureError("the sequence has no read")
+        raise MeasureError("the sequence has no checkerboard read")
     return max(energies) * 1e12
 
 

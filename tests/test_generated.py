@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = [
     ("xschem/gen_rowdec.py", ["kabrbl_rowdec.sch"], "xschem"),
-    ("xschem/gen_tile.py", ["kabrbl_tile.sch"], "xschem"),
-    ("benches/gen_benches.py", ["macro.sp", "march.sp", "leak.sp"], "benches"),
+    ("xschem/gen_array.py", ["kabrbl_array.sch", "kabrbl_periph.sch"], "xschem"),
+    ("benches/gen_benches.py", ["macro.sp", "macro_inverse.sp", "march.sp", "leak.sp", "array_rbl.sp"], "benches"),
 ]
 
 

@@ -162,3 +162,17 @@ def test_average_interpolates_a_window_between_two_steps():
     assert rbl.average(time, value, 1.2, 1.6) == pytest.approx(14.0)
     with pytest.raises(rbl.WaveformError):
         rbl.average(time, value, 1.5, 2.5)
+
+
+def test_array_mode_needs_no_currents(tmp_path, capsys):
+    print("drawn-array waveforms: read figures without the stack and supply currents")
+    wave = make_wave()
+    for name in rbl.CURRENT_COLUMNS:
+        del wave[name]
+    path = write_wave(tmp_path / "array_rbl_wave.txt", wave)
+    assert rbl.main(["--array", str(path)]) == 0
+    output = capsys.readouterr().out
+    assert "diff_mv = 530.0" in output and "errors = 0" in output
+    assert "stack_ua" not in output
+    assert rbl.main([str(path)]) != 0
+    assert "i(vstack)" in capsys.readouterr().err

@@ -34,10 +34,7 @@ def waves(cycles, dout_delay_ns=20.0, read_power_ua=None, wl_fall_ns=110.0, bl_c
         rise, fall = pattern.rise_ns(index) * 1e-9, pattern.fall_ns(index) * 1e-9
         ramp(time, data["clk"], rise - 0.5e-9, VDD)
         ramp(time, data["clk"], fall - 0.5e-9, 0)
-        if cycle.op == "wake":
-            for bit in range(pattern.WORD_BITS):
-                ramp(time, data[f"dout{bit}"], rise + 10e-9, VDD)
-        elif cycle.op == "read":
+        if cycle.op == "read":
             ramp(time, data["sclk"], rise + 2e-9, VDD)
             ramp(time, data["sclk"], fall + 2e-9, 0)
             for bit in range(pattern.WORD_BITS):
@@ -52,6 +49,8 @@ def waves(cycles, dout_delay_ns=20.0, read_power_ua=None, wl_fall_ns=110.0, bl_c
             ramp(time, wl, rise + wl_fall_ns * 1e-9 - 0.5e-9, 0)
             for bit in range(pattern.WORD_BITS):
                 ramp(time, data[f"bl{bit}"], rise + bl_change_ns * 1e-9 - 0.5e-9, VDD * (cycle.word >> bit & 1))
+    steps = np.diff(time) * (data["i(vmacro)"][1:] + data["i(vmacro)"][:-1]) / 2
+    data["qmacro"] = np.concatenate(([0.0], np.cumsum(steps))) / readback.CHARGE_FARADS
     return data
 
 
@@ -95,13 +94,35 @@ def test_changed_bit_without_crossing_fails_access():
         readback.access_ns(data, SEQUENCE, VDD)
 
 
+CHECKERBOARD_READS = [Cycle("write", 0, 0x5555), Cycle("read", 0, 0x5555), Cycle("write", 1, 0xAAAA),
+                      Cycle("read", 1, 0xAAAA)]
+
+
 def test_read_energy_picks_the_larger_read_in_either_order():
-    print("read energy, unequal reads in both orders")
+    print("read energy, unequal checkerboard reads in both orders")
     period = pattern.PERIOD_NS * 1e-9
     for currents in ([2.0, 5.0], [5.0, 2.0]):
-        data = waves(SEQUENCE, read_power_ua=currents)
-        energy = readback.read_energy_pj(data, SEQUENCE, VDD)
+        data = waves(CHECKERBOARD_READS, read_power_ua=currents)
+        energy = readback.read_energy_pj(data, CHECKERBOARD_READS, VDD)
         assert energy == pytest.approx(VDD * 5.0e-6 * period * 1e12, rel=0.01)
+
+
+def test_read_energy_skips_other_words():
+    print("read energy, a larger read of a word that is no checkerboard")
+    cycles = CHECKERBOARD_READS + [Cycle("read", 2, 0x0001)]
+    data = waves(cycles, read_power_ua=[2.0, 2.0, 9.0])
+    energy = readback.read_energy_pj(data, cycles, VDD)
+    assert energy == pytest.approx(VDD * 2.0e-6 * pattern.PERIOD_NS * 1e-9 * 1e12, rel=0.01)
+    with pytest.raises(readback.MeasureError, match="no checkerboard read"):
+        readback.read_energy_pj(waves(SEQUENCE), SEQUENCE, VDD)
+
+
+def test_read_energy_needs_the_supply_charge():
+    print("read energy without the integrated supply charge")
+    data = waves(CHECKERBOARD_READS, read_power_ua=[2.0])
+    del data["qmacro"]
+    with pytest.raises(readback.MeasureError, match="qmacro"):
+        readback.read_energy_pj(data, CHECKERBOARD_READS, VDD)
 
 
 def test_write_order_gap():
@@ -142,10 +163,3 @@ def test_command_prints_failed_access_and_rejects_garbage(tmp_path, capsys, monk
     path.write_text("time clk\n0 0\n")
     assert readback.main(["unit", "--data", str(path), "--vdd", str(VDD)]) != 0
 
-
-def test_wake_cycles_are_not_checked():
-    print("wake cycles with DOUT settling from power-up")
-    cycles = [Cycle("wake", 0, 0)] + SEQUENCE
-    data = waves(cycles, dout_delay_ns=20.0)
-    assert readback.read_errors(data, cycles, VDD) == 0
-    assert readback.access_ns(data, cycles, VDD) == pytest.approx(pattern.HIGH_NS + 20.0, abs=0.05)

@@ -1,5 +1,7 @@
 """Test sequences and the sources that play them."""
 
+import pytest
+
 from kabrbl import pattern, stimulus
 from kabrbl.pattern import Cycle
 
@@ -12,15 +14,25 @@ def test_march_words_are_unique_by_row_and_by_column():
     assert len(columns) == pattern.WORD_BITS
 
 
-def test_macro_sequence_has_both_checkerboards_and_a_one_bit_change():
-    print("macro sequence")
-    cycles = pattern.macro()
-    writes = [cycle for cycle in cycles if cycle.op == "write"]
+def test_macro_halves_write_both_checkerboards_and_a_one_bit_change():
+    print("macro sequences")
+    first, second = pattern.macro(), pattern.macro_inverse()
+    writes = [cycle for cycle in first + second if cycle.op == "write"]
     assert [cycle.word for cycle in writes[:2]] == [0x5555, 0xAAAA]
     assert [cycle.word for cycle in writes[16:18]] == [0xAAAA, 0x5555]
-    assert [cycle.op for cycle in cycles[:pattern.WAKE_CYCLES + 1]] == ["wake"] * pattern.WAKE_CYCLES + ["write"]
+    assert [cycle.op for cycle in first[15:17]] == ["write", "read"]
     flipped = writes[-1].word ^ pattern.checkerboard(writes[-1].row, inverse=True)
     assert bin(flipped).count("1") == 1
+
+
+def test_second_half_starts_from_what_the_first_leaves():
+    print("stored words at the start of each sequence")
+    left = {}
+    for cycle in pattern.macro():
+        if cycle.op == "write":
+            left[cycle.row] = cycle.word
+    assert [pattern.STORED["macro_inverse"](row) for row in range(pattern.ROWS)] == [left[row] for row in range(pattern.ROWS)]
+    assert all(pattern.STORED["macro"](row) == 0 for row in range(pattern.ROWS))
 
 
 def test_inputs_change_at_the_falling_edge_before_their_cycle():
@@ -41,8 +53,20 @@ def test_pwl_ramps_from_the_old_level():
     assert stimulus.pwl([(0.0, 0), (100.0, 1)]) == "0 {vdd*0} 100n {vdd*0} 101n {vdd*1}"
 
 
-def test_wake_cycles_read_without_writing():
-    print("wake cycles")
-    waves = stimulus.levels(pattern.wake())
-    assert waves["men"][1][1] == 1
-    assert waves["wen"] == [(0.0, 0)]
+
+def test_logic_state_sets_every_register_and_latch(tmp_path):
+    print("initial state of the control logic")
+    netlist = tmp_path / "ctrl.spice"
+    netlist.write_text(".subckt kabrbl_ctrl CLK D Q VDD VSS\n"
+                       "XD_reg Q CLK D VDD VDD VSS sg13g2_dfrbpq_1\n"
+                       "XA_latch Q D CLK VDD VSS sg13g2_dlhq_1\n"
+                       "Xtie Reset_tie VDD VSS sg13g2_tiehi\n"
+                       "Xgate Q D VDD VSS sg13g2_inv_1\n.ends\n")
+    lines = stimulus.logic_state(netlist)
+    assert len(lines) == 3
+    assert "v(xctrl.xd_reg.net5)={vdd*0}" in lines[0] and "v(xctrl.xd_reg.net2)={vdd*1}" in lines[0]
+    assert "v(xctrl.xa_latch.qint)={vdd*0}" in lines[1]
+    assert "v(xctrl.reset_tie)={vdd*1}" in lines[2] and "v(xctrl.xtie.net3)={vdd*0}" in lines[2]
+    netlist.write_text(".subckt kabrbl_ctrl A Y VDD VSS\nXgate Y A VDD VSS sg13g2_inv_1\n.ends\n")
+    with pytest.raises(ValueError):
+        stimulus.logic_state(netlist)

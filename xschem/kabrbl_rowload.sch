@@ -9,7 +9,9 @@ T {Same sizes as the cell's RA and PG. m=112 gives one mismatch draw for all row
 T {Unaccessed RA: RWL low, A held at VDD by RP} -80 -560 0 0 0.2 0.2 {}
 T {Stored 1: Q at VDD on BL, QB at VSS on BLB,
 so the rows oppose a write of 0} 280 -560 0 0 0.2 0.2 {}
-T {112 rows of Metal2 at 3.5 um a row, 0.19 fF/um} 880 -560 0 0 0.2 0.2 {}
+T {112 rows of wire at the drawn array's extracted
+capacitance a row (inner column): BL 0.62 fF,
+BLB 0.54 fF, RBL 0.60 fF} 880 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -450 0 0 {name=RA
 l=0.5u
 w=0.3u
@@ -49,13 +51,13 @@ C {lab_pin.sym} 670 -480 0 1 {name=l9 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 670 -420 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 630 -450 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 690 -450 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 950 -450 0 0 {name=C_BL model=cparasitic C=74.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 950 -450 0 0 {name=C_BL model=cparasitic C=69.4f spiceprefix=X}
 C {lab_pin.sym} 950 -480 0 1 {name=l13 sig_type=std_logic lab=BL}
 C {lab_pin.sym} 950 -420 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 -450 0 0 {name=C_BLB model=cparasitic C=74.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 -450 0 0 {name=C_BLB model=cparasitic C=60.5f spiceprefix=X}
 C {lab_pin.sym} 1100 -480 0 1 {name=l15 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1100 -420 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1250 -450 0 0 {name=C_RBL model=cparasitic C=74.5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1250 -450 0 0 {name=C_RBL model=cparasitic C=67.2f spiceprefix=X}
 C {lab_pin.sym} 1250 -480 0 1 {name=l17 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1250 -420 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {iopin.sym} -300 -500 0 0 {name=p1 lab=BL}
