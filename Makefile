@@ -74,7 +74,7 @@ CROSSINGS := crossings/kabrbl_crossings.toml
 CROSSING_CORNERS := ss_cold_high,ss_hot,ff_hot_low,ff_cold,ff_wcs,ss_bcs
 CROSSING_JOBS ?= 3
 SECOND_SEED := 2
-.PHONY: crossings second-seed
+.PHONY: crossings crossings-macro second-seed
 
 # Run the shortest bench of each block at the crossings, and the rbl bench with mismatch
 crossings: netlists layout
@@ -86,6 +86,10 @@ crossings: netlists layout
 	signoff sim $(CROSSINGS) rbl --corner ff_hot_low -j $(CROSSING_JOBS) --out $(BUILD)/crossings/rbl_mismatch || status=1; \
 	signoff sim $(CROSSINGS) rbl --corner ss_cold,sf_cold,ff_hot -j $(CROSSING_JOBS) --out $(BUILD)/crossings/rbl_ci || status=1; \
 	exit $$status
+
+# Run the checkerboard half of the macro bench, which holds the control logic, at the crossings
+crossings-macro: netlists layout
+	signoff sim $(CROSSINGS) macro --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out $(BUILD)/crossings/macro
 
 # Draw the mismatch samples of the hold, write and read time rows again
 second-seed: netlists layout

@@ -23,18 +23,6 @@ Step size
   given, so a 1 ns print step forced 13,600 points on a 13.6 us run. The benches give a
   10 ns maximum step. Every clock edge still needs about 35 points.
 
-CPU time
-  One macro corner takes far longer than its 10 CPU-minute budget (see the README for
-  the measured time). Every sg13_lv device is a PSP103 instance compiled through OSDI,
-  which costs about 6.5 us a device for each Newton iteration, and the macro holds about
-  4,900 of them with 16,000 equations. A cycle needs about 80 time points at 6 to 7
-  iterations each, about 25 CPU seconds. Options tried without a useful gain: trap
-  instead of gear, maxord=2, a larger trtol, looser abstol and vntol. Over the first
-  seven cycles at tt, reltol=1e-3 took 150 s against 231 s and stopped with "timestep
-  too small" at an input buffer once trtol was raised to 20 as well. KLU in place of the
-  default solver took 193 s and gave the same waveforms, so the macro and march benches
-  use KLU with reltol=1e-4. The budget stays open in signoff/pending.
-
 Control logic too slow at ss_cold
   The first macro run at ss_cold read every 0 as 1 (273 errors). SCLK rose 62 ns after
   CLK at the pin: a NAND3B took 35 ns, its inverter 17 ns and the SCLK buffer 9 ns, and
@@ -50,7 +38,9 @@ Power-up state at ss_cold
   The bench starts with every node at 0 V. At ss_cold the kit's registers and latches
   and the sense stages sat near their metastable points for several hundred ns, so the
   first two writes were lost and the first reads glitched. The macro and march benches
-  now begin with three reads of row 0 whose results are not checked.
+  first began with three reads of row 0 whose results were not checked. They now start
+  every register and latch of the control logic and every sense latch from an initial
+  condition instead (see CPU time of the sign-off run).
 
 One-bit write at ss_cold
   With the new control logic the one-bit change still failed at ss_cold. WE came 44 ns
@@ -59,6 +49,13 @@ One-bit write at ss_cold
   enough. The stack NMOS are now 0.26 um long, which carries 3.6 times the current at
   ss_cold. In a short run of that write, BL fell at 63 ns and the cell flipped at 81 ns.
   Each off device leaks about 2.5 nA more at ff_hot, about 0.02 nA a bit.
+
+Registers held in reset at ss_cold
+  Without the warm-up reads, the first three writes at ss_cold were lost on the extracted
+  array: WE and D stayed low until the fourth rising edge. The registers' RESET_B comes from
+  the kit's tie cell, whose output rose from 0 V only after about 600 ns at ss_cold,
+  because its inner PMOS sees a gate drive of about 0.15 V. The benches now start the tie
+  cell's inner nodes and output settled, like the registers and latches.
 
 Decoder slice
 -------------
@@ -103,6 +100,25 @@ Too few steps on a fast read
   the run. The mean current over the window is now interpolated at both ends, and a
   test holds it to a window between two steps.
 
+Coarse steps through the sense trip
+  With 50 mismatch samples at ff, 0.55 V and 70 C, sample 47 of the rbl bench stopped
+  with "timestep too small" 240 ns into the run, as the read 0 tripped the sense stage.
+  The node that ngspice named, sel0, is a quiet select line 16 uV above VSS and is only
+  the first node in the matrix that missed its 1 uV tolerance. The deck gave no maximum
+  step, so ngspice stepped at the 2 ns print step through the read. Its truncation error
+  test compares charge with chgtol (10 fC), far more than any inner node of the sense
+  latch holds, so the master latch flipped within two steps. MB fell 0.26 V in the last
+  accepted step and pushed the floating stack node MF2 to -33 mV, and Newton failed from
+  there at every step down to 2.5e-21 s, even with 100 iterations a step. Each change
+  that moved the steps let this sample pass (trap, a 1 ns or 0.5 ns cap, chgtol at
+  0.1 fC, 1 fF on sel0), while gmin and maxord=2, which leave the steps alone, did not.
+  The bench now caps the step at 0.5 ns, which puts about 30 points on the rise of SO
+  at that condition. All 50 samples then converge there and at ss_cold, sf_cold and
+  ff_hot. On the schematic cell with typed wire, trip_ns at ss_cold is 0.5 % lower on
+  average, sample by sample (0.2 to 0.9 %), which brings it within 0.1 ns of a run with
+  chgtol at 0.1 fC, and read_time_mismatch moves from 86.6 to 86.3 ns. diff_mv and
+  rbl_cap_ff move by under 0.4 %. A run takes about 7 CPU seconds instead of 5.
+
 Cell and row supply
 -------------------
 
@@ -115,3 +131,73 @@ Write bench stops at a flip
   corners pass. The margin moves by under 5 mV between these settings, against 36 mV of
   headroom over the specification's limit at the worst corner (ss_cold, 0 C). A run
   takes about 11 CPU seconds, so the write row costs CI about three CPU hours.
+
+CPU time of the sign-off run
+----------------------------
+
+The first CI run took 276 CPU minutes, of which the macro bench took 150 and the write
+bench 86. Every sg13_lv device is a PSP103 instance compiled through OSDI, about 6.5 us
+a device for each Newton iteration, and the macro holds about 4,900 of them. The CPU time
+of a run follows its number of time points, about 160 a cycle at the kit's tolerances,
+most of them within 20 ns of a clock edge. Each try below was run on the checkerboard
+half of the macro bench, single-threaded, and its figures were compared with the same
+deck at the kit's tolerances.
+
+Warm-up reads and the first edge
+  The three unchecked reads at the start are gone: every register, latch and tie cell of
+  the logic and every sense latch starts from an initial condition, and the first rising
+  edge comes 100 ns after the start instead of 200 ns. This saves 4 % of a macro corner.
+
+Split macro deck
+  The macro deck is split in two: the checkerboard written and read (bench macro), then,
+  from the checkerboard as initial condition, the inverse written and read and the
+  one-bit change (bench macro_inverse). The halves run side by side, and each stays
+  under 15 minutes. The project rows function_inverse, read_access_inverse,
+  read_energy_inverse and write_order_inverse hold the second half to the limits of the
+  first. The split saves no CPU time.
+
+Maximum step
+  A 25 ns maximum step in place of 10 ns took 884 s against 914 s at tt on the
+  schematic array, with access and energy within 0.01 %.
+
+Read energy from the supply charge
+  With tolerances loosened, the read energy from a trapezoid over the saved supply
+  current moved between 0.889 and 0.900 pJ at tt on the extracted array, 1.2 %, because
+  the sum no longer matched the simulator's own integration of the device charges. The
+  bench now integrates the supply current into a capacitor in the simulator itself, and
+  across the same six runs the energy moves by 0.25 %.
+
+Newton tolerance
+  A reltol of 1e-3 took 47 % less time than 1e-4 at tt, with the trapezoid energy 1.3 %
+  low. 5e-4 took 41 % less. On the extracted array both stopped with "timestep too
+  small" at ss_cold or sf_cold, 0.04 to 5.9 us into the run, always at the CLK input
+  buffer: with 25 ns and 10 ns maximum steps, with or without the 1 pS shunts, with
+  the default solver, with a stronger CLK buffer, with itl4 up to 100 and with a tighter
+  vntol and abstol. Trapezoidal integration stopped at ss_cold and ff_hot. A chgtol of
+  1 fC made 1e-3 converge at ss_cold and sf_cold, but saved only 16 %. The macro and
+  march benches keep the kit's reltol.
+
+Truncation-error tolerance
+  A trtol of 20 in place of 7, with reltol at 1e-4, took 23 % less time at tt and
+  ss_cold, 31 % at ff_hot, 33 % at sf_cold and 35 % at fs_hot, with the same read-back,
+  access within 0.1 % and energy within 0.2 % at every corner. It converged at every
+  corner, while a trtol of 50 stopped at ss_cold and sf_cold. At the crossing ff,
+  0.55 V and 70 C, outside CI, a trtol of 20 stopped in the last read where 7 converged
+  (listed in signoff/pending). The macro and march benches use 20, and the leak bench,
+  which also starts from its initial conditions in place of an operating point, went
+  from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
+
+Write bench
+  The other 15 cells of the row are held by two buffers on their bit lines in place of
+  15 column slices with their loads, while the measured cell keeps its whole column.
+  At the five corners and both temperatures the nominal margin did not move by more
+  than 0.01 mV, and a run takes 2.4 times less time. The WL ramp is 10 us in place of
+  20 us, which halves the time again and lowers the nominal margin by 1 to 18 mV, so the
+  figure is stricter. A run now takes about 3 CPU seconds.
+
+Low phase
+  The low phase was not shortened. Of the 160 time points of a cycle, about 70 fall in
+  the 15 ns after CLK falls (capture, DOUT, precharge, WL fall) and about 10 in the
+  80 ns after that, so a shorter low phase would save under a tenth of a cycle, while
+  DOUT changes up to 39 ns after CLK falls at ss_cold.
+

@@ -4,8 +4,10 @@ Design review
 The plan of kabrbl was reviewed before any circuit was drawn. The reviewers had the
 specification and the plan only, worked concrete cases by hand, and reported the faults
 that they could show. A second reading of the plan and the specification, also without
-simulation, added the last four cases. The table keeps every case that held, with the
-fix and the bench or run that now covers it.
+simulation, added cases 12 to 15. After the first cut, the netlists, waveforms and a
+clean-clone CI run were read against the plan of the next steps, which added cases 16
+to 20. The table keeps every case that held, with the fix and the bench or run that now
+covers it.
 
 Severity is *serious* where the macro would misread, miss a binding row, or overrun the
 CI budget, and *minor* where a margin or a figure was at risk.
@@ -96,14 +98,17 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - minor
      - kabrbl_rowload always carries 112 rows of wire, the tile 16 until the array is
        drawn.
-     - macro bench, figure rbl_cap_ff. The value after extraction comes with the drawn
-       array, which is not built yet.
+     - macro bench, figure rbl_cap_ff: 125.7 fF at ss_cold on the extracted array. The
+       load now carries the extracted wire of a row, and the tile carries none of its own.
    * - 11
      - With 50 samples the standard error of mean minus 3 sigma is a third of sigma, so a
        5 mV margin fails for about one seed in four.
      - minor
      - Nominal hold SNM of at least 135 mV and write margin of at least 165 mV.
-     - hold and write benches. The run with a second seed outside CI is not done yet.
+     - hold and write benches, and a run with a second seed outside CI
+       (doc/crossings.rst). On the extracted cell with a 10 us WL ramp the nominal write
+       margin at ss_cold and 0 C is about 112 mV, below the planned 165 mV, and the row
+       is met by 3.8 mV with the seed of CI and 0.7 mV with the second seed.
    * - 12
      - A write of one bit is the worst case for the row assist: only one PG pulls VDDC down,
        where 16 flipping cells share it. A bench that flips the whole row overstates the
@@ -133,7 +138,8 @@ CI budget, and *minor* where a margin or a figure was at risk.
        budgeted 150 fF, and CLK to trip is 70.5 ns with a sigma of 5.3 ns, 89 ns at 3.5
        sigma, within the 95 ns of the row.
      - rbl bench at ss_cold, 50 samples (stack_ua, rbl_cap_ff, trip_ns); project row
-       read_time_mismatch. The RBL of the drawn array is not known yet.
+       read_time_mismatch, 91.3 ns on the extracted cell, where the RBL is 118 fF and the
+       heavier drawn RWL adds 2.7 ns.
    * - 15
      - Written through the port, all-0 and all-1 data leave BL and BLB matching every
        cell, which is the best standby state. After a last write of the inverse word both
@@ -143,3 +149,48 @@ CI budget, and *minor* where a margin or a figure was at risk.
        the worst state. It also runs BL and BLB floating.
      - leak bench at ff_hot (row standby_leakage), which prints each block's share in
        the worst state.
+   * - 16
+     - CI took 276 CPU minutes and 45 minutes of wall time on 8 cores (macro bench 150,
+       write bench 86). A 2-core machine would not finish within CI's 120 minutes.
+     - serious
+     - Warm-up reads replaced by initial conditions, the macro deck split in two halves
+       that run side by side, a looser truncation-error test in the macro and march
+       decks, the supply charge integrated in the simulator for the read energy, a
+       lighter row and a faster WL ramp in the write bench, and no operating point in
+       the leak bench (design notes, CPU time of the sign-off run).
+     - The CPU table in the README and its sum, 172 CPU minutes, above the budget of
+       150, so listed in signoff/pending (cpu_budget).
+   * - 17
+     - Thin margins on the schematic: standby leakage 1.423 of 1.5 nA a bit, read energy
+       0.944 of 1 pJ, read access 143.7 of 150 ns, read time under mismatch 86.6 of
+       95 ns. About 18 fF more RBL (14 %) fails the last two.
+     - serious
+     - RBL wire budget of 0.8 fF a row, with 0.45 um from the RBL to every other line in
+       the drawn cell. The drawn RBL carries 0.60 fF a row.
+     - Project row rbl_wire (bench drawn, extracted array), and every row that involves
+       the array read on the extracted array (README, results).
+   * - 18
+     - The rbl bench with 50 mismatch samples at ff, 0.55 V and 70 C stopped once with
+       "timestep too small" 240 ns into the run.
+     - serious
+     - The rbl bench caps its step at 0.5 ns, so the sense latch no longer flips within
+       one coarse step (design notes, Coarse steps through the sense trip).
+     - The crossings run with 50 samples at ff, 0.55 V and 70 C (doc/crossings.rst), and
+       every mismatch row of CI, whose runs must all converge.
+   * - 19
+     - With the array inside the tile and extracted flat, .ic through xtile.xarray names
+       no node, ngspice ignores it, and every macro and march row fails.
+     - serious
+     - The macro, march and leak decks place kabrbl_array at their top level beside the
+       periphery subcircuit kabrbl_periph, so sign-off renames the cells' inner nodes
+       (xarray.xcell_0_0.q becomes xarray.xcell_0_0_q).
+     - The macro bench at every corner on the extracted array, in CI.
+   * - 20
+     - Typed 16-row wire in the rbl and write benches beside cells that are extracted on
+       their own counts the column's wire twice.
+     - minor
+     - The rbl bench drops its typed column wire, which its 16 extracted cells carry. The
+       write bench keeps the wire of the tile's other 15 rows on its measured column, at
+       the extracted capacitance a row, and its 16 extracted cells carry WL and VDDC.
+     - rbl bench, rbl_cap_ff, against the macro bench's.
+

@@ -1,0 +1,637 @@
+Crossings and second seed
+=========================
+
+The CI corners of kabrbl move process, supply and temperature together: slow devices
+with 0.55 V and 0 C, fast devices with 0.66 V and 70 C. The specification's ranges also
+allow the crossings in between, where a block that passes every CI corner can still fail.
+Each block's shortest bench is therefore run once outside CI at six crossings, and the
+mismatch rows of the cell and the read path are drawn again with a second seed.
+
+Crossings
+---------
+
+The passives (res, cap and hbt) follow the devices, except in the two crossings that set
+them against the devices on purpose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Passives
+   * - ss_cold_high
+     - ss
+     - 0.66 V
+     - 0 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 0.55 V
+     - 70 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 0.55 V
+     - 70 C
+     - bcs
+   * - ff_cold
+     - ff
+     - 0.66 V
+     - 0 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 0.66 V
+     - 70 C
+     - wcs
+   * - ss_bcs
+     - ss
+     - 0.55 V
+     - 0 C
+     - bcs
+
+The corners are defined in crossings/kabrbl_crossings.toml, which includes
+signoff/kabrbl.toml and adds nothing else, so every bench, row and limit is the one that
+CI uses. The file is kept outside signoff/ because CI runs every configuration there.
+
+The shortest bench of each block is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+   * - kabrbl_cell
+     - hold
+   * - kabrbl_header, kabrbl_col (write drivers)
+     - write
+   * - kabrbl_sense, kabrbl_rowload, kabrbl_col (precharge)
+     - rbl
+   * - kabrbl_rowdec
+     - decoder
+
+The control logic is held by the macro bench alone. Its checkerboard half, which takes
+10 to 11 CPU minutes a run, was run once at each crossing too.
+
+Running the checks
+------------------
+
+Run both sets from the project's root:
+
+.. code-block:: sh
+
+   make crossings
+   make second-seed
+
+``make crossings-macro`` runs the checkerboard half of the macro bench at the six
+crossings, about 62 CPU minutes. ``make crossings`` runs the four benches above at the six crossings without mismatch
+(``--samples 0``). It then runs the rbl bench with its 50 mismatch samples at
+ff_hot_low, and again at ss_cold, sf_cold and ff_hot, to show that every sample
+converges. ``make second-seed`` runs the hold_snm, write_margin and read_time_mismatch
+rows at all their corners with ``--seed 2``, which draws samples 20001 to 20050 in place
+of 1 to 50. Both use 3 cores (``CROSSING_JOBS``), write each run to its own folder under
+build/crossings/, and run every step before they exit non-zero on a failed row or a
+stopped run.
+
+A nominal figure of a row that the specification states as mean minus 3 sigma (hold SNM,
+write margin) is held to the same limit here. It shows that the block works at the
+crossing and how much room the mismatch has.
+
+Design state
+------------
+
+Every figure below comes from runs on 2026-12-25 of the circuits of commit fe66668:
+
+- kabrbl_cell is simulated as extracted from its Magic layout, with the wire of its own
+  row and column. Every other block is a schematic.
+- The 112-row load has the drawn array's extracted wire (BL 69.4 fF, BLB 60.5 fF,
+  RBL 67.2 fF).
+- The rbl bench has no typed wire of 16 rows, 31 fF of wire on each RWL, and a 0.5 ns
+  step cap (Design notes, Read path).
+- The write bench has one measured column, with the other 15 cells of the row on two
+  buffered bit lines, and a 10 us WL ramp.
+
+The seed 1 figures below were run on the same circuits, by the rbl runs of ``make
+crossings`` and by ``signoff sim crossings/kabrbl_crossings.toml hold`` (and ``write``)
+with the same options and no seed. They equal the CI figures in the README.
+
+Results at the crossings
+------------------------
+
+Every block met its rows at every crossing. Every run converged but one run of the
+macro bench, described with its table.
+
+Cell, hold bench (SNM, nominal):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold SNM
+     - Limit
+     - Met
+   * - ss_cold_high
+     - 297.8 mV
+     - at least 40 mV
+     - yes
+   * - ss_hot
+     - 236.2 mV
+     - at least 40 mV
+     - yes
+   * - ff_hot_low
+     - 220.0 mV
+     - at least 40 mV
+     - yes
+   * - ff_cold
+     - 283.3 mV
+     - at least 40 mV
+     - yes
+   * - ff_wcs
+     - 259.8 mV
+     - at least 40 mV
+     - yes
+   * - ss_bcs
+     - 243.9 mV
+     - at least 40 mV
+     - yes
+
+For comparison, the nominal SNM at the CI corners (each at its own supply and
+temperature) is 261.1 mV at tt, 243.9 at ss_cold, 259.8 at ff_hot, 227.8 at sf_cold and
+208.6 at fs_hot.
+
+Header and write drivers, write bench (margin on WL, nominal):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Write margin
+     - Limit
+     - Met
+   * - ss_cold_high
+     - 208.7 mV
+     - at least 55 mV
+     - yes
+   * - ss_hot
+     - 178.1 mV
+     - at least 55 mV
+     - yes
+   * - ff_hot_low
+     - 237.1 mV
+     - at least 55 mV
+     - yes
+   * - ff_cold
+     - 295.5 mV
+     - at least 55 mV
+     - yes
+   * - ff_wcs
+     - 296.1 mV
+     - at least 55 mV
+     - yes
+   * - ss_bcs
+     - 117.7 mV
+     - at least 55 mV
+     - yes
+
+The nominal margin at the CI corners is 240.5 mV at tt, 117.7 at ss_cold, 295.9 at
+ff_hot, 143.7 at sf_cold and 265.3 at fs_hot.
+
+Read path, rbl bench (nominal). Every crossing read 1, 0, 1 without an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RBL difference
+     - Trip time
+     - RBL capacitance
+     - Met
+   * - ss_cold_high
+     - 662.7 mV
+     - 21.06 ns
+     - 118.6 fF
+     - yes
+   * - ss_hot
+     - 552.7 mV
+     - 46.09 ns
+     - 119.5 fF
+     - yes
+   * - ff_hot_low
+     - 544.1 mV
+     - 15.40 ns
+     - 105.3 fF
+     - yes
+   * - ff_cold
+     - 661.3 mV
+     - 9.08 ns
+     - 104.8 fF
+     - yes
+   * - ff_wcs
+     - 655.5 mV
+     - 11.03 ns
+     - 118.1 fF
+     - yes
+   * - ss_bcs
+     - 547.7 mV
+     - 66.81 ns
+     - 105.2 fF
+     - yes
+
+The limits are at least 100 mV of RBL difference and at most 95 ns from CLK rising to the
+sense trip.
+
+Decoder, decoder bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cycles not one-hot
+     - WL delay
+     - RWL delay
+     - Met
+   * - ss_cold_high
+     - 0
+     - 2.36 ns
+     - 2.79 ns
+     - yes
+   * - ss_hot
+     - 0
+     - 4.60 ns
+     - 5.49 ns
+     - yes
+   * - ff_hot_low
+     - 0
+     - 1.46 ns
+     - 1.93 ns
+     - yes
+   * - ff_cold
+     - 0
+     - 0.93 ns
+     - 1.22 ns
+     - yes
+   * - ff_wcs
+     - 0
+     - 0.91 ns
+     - 1.19 ns
+     - yes
+   * - ss_bcs
+     - 0
+     - 7.50 ns
+     - 9.13 ns
+     - yes
+
+Control logic, macro bench (checkerboard half):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Access
+     - Read energy
+     - WL to next BL
+   * - ss_cold_high
+     - 0
+     - 113.1 ns
+     - 1.073 pJ
+     - 100.7 ns
+   * - ss_hot
+     - 0
+     - 123.3 ns
+     - 0.706 pJ
+     - 106.5 ns
+   * - ff_hot_low
+     - 0 (kit's trtol)
+     - 109.2 ns
+     - 0.931 pJ
+     - 97.3 ns
+   * - ff_cold
+     - 0
+     - 107.7 ns
+     - 1.246 pJ
+     - 96.5 ns
+   * - ff_wcs
+     - 0
+     - 107.2 ns
+     - 1.479 pJ
+     - 96.5 ns
+   * - ss_bcs
+     - 0
+     - 143.7 ns
+     - 0.655 pJ
+     - 119.0 ns
+
+Every crossing read back every bit, and the access stayed within 150 ns. The read
+energy is above 1 pJ at 0.66 V, where the specification does not state it. At
+ff_hot_low the run of ``make crossings-macro`` stopped with "timestep too small" at the
+CLK input buffer 6.32 us into the run, in the last read. The same deck with the kit's
+truncation-error tolerance (trtol 7 in place of the bench's 20), run by hand, converged,
+and its figures are the ones in the table. signoff/pending lists the case.
+
+Read path with mismatch
+-----------------------
+
+All 50 samples converged at ff_hot_low, and all 150 at ss_cold, sf_cold and ff_hot. The
+table gives the read time to trip under mismatch (seed 1) and the nominal RBL difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip mean
+     - Sigma
+     - Mean plus 3 sigma
+     - RBL difference
+     - Met
+   * - ff_hot_low
+     - 15.51 ns
+     - 0.64 ns
+     - 17.41 ns
+     - 544.1 mV
+     - yes
+   * - ss_cold
+     - 72.21 ns
+     - 6.37 ns
+     - 91.31 ns
+     - 537.4 mV
+     - yes
+   * - sf_cold
+     - 30.23 ns
+     - 2.52 ns
+     - 37.80 ns
+     - 552.4 mV
+     - yes
+   * - ff_hot
+     - 10.50 ns
+     - 0.36 ns
+     - 11.57 ns
+     - 655.4 mV
+     - yes
+
+Under mismatch the RBL difference at ff_hot_low stayed between 542.9 and 545.1 mV.
+
+Second seed
+-----------
+
+Each condition has 50 samples. The CI figure is the worst one that the README gives,
+from seed 1 on the same circuits.
+
+Hold SNM at 0.55 V (limit at least 40 mV, mean minus 3 sigma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Seed 1 mean, sigma
+     - Seed 1 mean minus 3 sigma
+     - Seed 2 mean, sigma
+     - Seed 2 mean minus 3 sigma
+   * - tt
+     - 0 C
+     - 234.1, 5.4 mV
+     - 217.8 mV
+     - 234.4, 5.6 mV
+     - 217.6 mV
+   * - tt
+     - 70 C
+     - 222.5, 6.6 mV
+     - 202.8 mV
+     - 222.5, 6.5 mV
+     - 203.0 mV
+   * - ss_cold
+     - 0 C
+     - 235.7, 5.1 mV
+     - 220.5 mV
+     - 236.4, 5.2 mV
+     - 220.9 mV
+   * - ss_cold
+     - 70 C
+     - 228.6, 5.3 mV
+     - 212.8 mV
+     - 228.9, 5.5 mV
+     - 212.3 mV
+   * - ff_hot
+     - 0 C
+     - 229.4, 5.8 mV
+     - 212.1 mV
+     - 230.0, 6.0 mV
+     - 212.2 mV
+   * - ff_hot
+     - 70 C
+     - 211.8, 7.9 mV
+     - 188.2 mV
+     - 211.9, 7.6 mV
+     - 189.2 mV
+   * - sf_cold
+     - 0 C
+     - 218.6, 8.1 mV
+     - 194.2 mV
+     - 220.0, 6.5 mV
+     - 200.4 mV
+   * - sf_cold
+     - 70 C
+     - 216.6, 6.5 mV
+     - 197.2 mV
+     - 217.8, 5.9 mV
+     - 200.1 mV
+   * - fs_hot
+     - 0 C
+     - 215.9, 9.4 mV
+     - 187.8 mV
+     - 215.0, 8.2 mV
+     - 190.5 mV
+   * - fs_hot
+     - 70 C
+     - 203.2, 9.9 mV
+     - 173.5 mV
+     - 202.3, 8.6 mV
+     - 176.4 mV
+
+The worst case is fs_hot at 70 C with both seeds (CI figure 174.3 mV), and the row is met.
+
+Write margin at 0.55 V (limit at least 55 mV, mean minus 3 sigma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Seed 1 mean, sigma
+     - Seed 1 mean minus 3 sigma
+     - Seed 2 mean, sigma
+     - Seed 2 mean minus 3 sigma
+   * - tt
+     - 0 C
+     - 184.9, 16.4 mV
+     - 135.8 mV
+     - 182.8, 16.6 mV
+     - 133.2 mV
+   * - tt
+     - 70 C
+     - 217.5, 12.7 mV
+     - 179.3 mV
+     - 215.7, 13.0 mV
+     - 176.8 mV
+   * - ss_cold
+     - 0 C
+     - 112.1, 17.8 mV
+     - 58.8 mV
+     - 109.9, 18.0 mV
+     - 55.7 mV
+   * - ss_cold
+     - 70 C
+     - 172.7, 16.2 mV
+     - 124.2 mV
+     - 170.5, 16.5 mV
+     - 121.1 mV
+   * - ff_hot
+     - 0 C
+     - 224.0, 13.2 mV
+     - 184.5 mV
+     - 222.2, 13.3 mV
+     - 182.3 mV
+   * - ff_hot
+     - 70 C
+     - 233.2, 11.4 mV
+     - 198.9 mV
+     - 231.5, 11.6 mV
+     - 196.5 mV
+   * - sf_cold
+     - 0 C
+     - 137.8, 16.6 mV
+     - 88.0 mV
+     - 135.7, 16.7 mV
+     - 85.6 mV
+   * - sf_cold
+     - 70 C
+     - 172.1, 13.2 mV
+     - 132.5 mV
+     - 170.2, 13.4 mV
+     - 130.2 mV
+   * - fs_hot
+     - 0 C
+     - 227.5, 16.4 mV
+     - 178.4 mV
+     - 225.5, 16.6 mV
+     - 175.7 mV
+   * - fs_hot
+     - 70 C
+     - 260.7, 12.5 mV
+     - 223.2 mV
+     - 259.0, 12.8 mV
+     - 220.5 mV
+
+The worst case is ss_cold at 0 C with both seeds (CI figure 91.0 mV). The row is met, by
+3.8 mV with seed 1 and by 0.7 mV with seed 2.
+
+Read time to trip (limit at most 95 ns, mean plus 3 sigma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed 1 mean, sigma
+     - Seed 1 mean plus 3 sigma
+     - Seed 2 mean, sigma
+     - Seed 2 mean plus 3 sigma
+   * - ss_cold
+     - 72.21, 6.37 ns
+     - 91.31 ns
+     - 73.14, 3.87 ns
+     - 84.75 ns
+   * - sf_cold
+     - 30.23, 2.52 ns
+     - 37.80 ns
+     - 30.67, 1.62 ns
+     - 35.54 ns
+
+The worst case is ss_cold with both seeds (CI figure 86.6 ns), and the row is met. Every
+one of the 100 samples of the second seed converged.
+
+Cases for the design
+--------------------
+
+No block stopped working or missed a row at a crossing. Four cases need attention.
+
+Write margin at ss_cold, 0 C
+  The write_margin row is met by 3.8 mV (seed 1) and 0.7 mV (seed 2), against 36 mV in
+  the first cut's CI run, which had the schematic cell and a 20 us WL ramp. Of the
+  nominal margin at ss_cold and 0 C, the 10 us ramp takes 18 mV and the extracted cell
+  about 16 mV. Another draw can miss the row, so the write path needs more margin
+  before the row can be relied on.
+
+Read time at ss_cold
+  The read_time_mismatch row is met with 3.7 ns to spare with seed 1 and 10.3 ns with
+  seed 2. The sigma of the two draws is 6.37 and 3.87 ns, so 50 samples fix the 3 sigma
+  bound only to within several ns. The nominal trip time at ss_cold rose from 67.65 ns
+  on the schematic cell (with the same step cap) to 69.20 ns, although the RBL
+  capacitance fell from 129.2 to 118.2 fF. The same run with 15 fF on each RWL, as
+  before, trips at 66.48 ns, so the heavier RWL costs 2.7 ns at ss_cold.
+
+Convergence of the macro bench at ff_hot_low
+  With trtol 20, which the macro and march benches use to stay within CI's CPU budget,
+  the run at ff, 0.55 V and 70 C stopped, while every CI corner converges. With the
+  kit's trtol of 7 the same run converged. A looser reltol stopped in the same place,
+  the CLK input buffer, at ss_cold and sf_cold (design notes, CPU time of the sign-off
+  run). The bench needs a setting that converges at every condition of the ranges at
+  no more CPU time.
+
+Passives against the extracted cell
+  The cap corner scales the kit's cparasitic capacitors (0.9 at bcs, 1.1 at wcs) but not
+  the plain capacitors of the extracted kabrbl_cell. The RBL capacitance therefore moves
+  only with the 112-row load between ss_cold and ss_bcs (118.2 and 105.2 fF). The write
+  margin at ss_bcs equals that at ss_cold to 0.01 mV, because the wire that moves it
+  (WL and VDDC) now lies entirely in the cells. The passives crossings test the typed
+  wire alone until the cell is extracted with corner capacitances.
+
+CPU time
+--------
+
+Each time is the user and system time of one ``signoff sim`` command with 3 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs of ngspice
+     - CPU time
+   * - hold at the crossings
+     - 6
+     - 5 s
+   * - write at the crossings
+     - 6
+     - 23 s
+   * - rbl at the crossings
+     - 6
+     - 48 s
+   * - decoder at the crossings
+     - 6
+     - 2.9 min
+   * - rbl with mismatch at ff_hot_low
+     - 51
+     - 6.5 min
+   * - rbl with mismatch at ss_cold, sf_cold and ff_hot
+     - 153
+     - 20.0 min
+   * - hold, seed 2
+     - 500
+     - 4.2 min
+   * - write, seed 2
+     - 500
+     - 24.8 min
+   * - rbl, seed 2
+     - 101
+     - 11.8 min
+   * - hold, seed 1
+     - 500
+     - 3.7 min
+   * - write, seed 1
+     - 500
+     - 25.9 min
+
+``make crossings`` takes about 31 CPU minutes (10.5 minutes on 3 cores) and
+``make second-seed`` about 41 CPU minutes (14 minutes on 3 cores).
