@@ -158,7 +158,7 @@ CI budget, and *minor* where a margin or a figure was at risk.
        decks, the supply charge integrated in the simulator for the read energy, a
        lighter row and a faster WL ramp in the write bench, and no operating point in
        the leak bench (design notes, CPU time of the sign-off run).
-     - The CPU table in the README and its sum, 172 CPU minutes, above the budget of
+     - The CPU table in the README and its sum, 173 CPU minutes, above the budget of
        150, so listed in signoff/pending (cpu_budget).
    * - 17
      - Thin margins on the schematic: standby leakage 1.423 of 1.5 nA a bit, read energy

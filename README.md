@@ -19,8 +19,8 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
  | select, phase|  WE, D[15:0], PRE_N, SCLK    +------------|--------------+
  +--------------+-------------+                             v
                               v                 +---------------------------+
-                    +-------------------+  BL   | 16 x 16 kabrbl_cell       |
-                    | kabrbl_col  x16   |<----->|                           |
+                    +-------------------+  BL   | kabrbl_array, 16 x 16     |
+                    | kabrbl_col  x16   |<----->| cells, drawn in Magic     |
                     | write driver, RBL |  BLB  +---------------------------+
                     | precharge         |  RBL  | kabrbl_rowload x16        |
                     +---------|---------+       | (other 112 rows)          |
@@ -32,53 +32,72 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 
 ## Results
 
-All figures below come from one CI run on a clean clone of commit 0edd39a (2026-12-25,
-`bash .ci/run`, report in build/signoff/kabrbl/report.json). A second clean-clone run on
-commit 5ffdf51, after the post scripts came to share one waveform reader, gave the same
-figures. Later commits change only documents. The verdict of both runs was SIGNOFF OPEN.
-Every row that has its bench is met, and the open items are listed in signoff/pending.
+All figures below come from one run of both sign-off configurations on 2026-12-25, on a
+clean clone of commit e057bae (`bash .ci/run` with an empty HOME, reports in
+build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were SIGNOFF OPEN for
+signoff/kabrbl.toml, where every row that has its bench is met and the open items are
+listed in signoff/pending, and SIGNOFF PASS for signoff/kabrbl_array.toml. Later commits
+change only documents.
 
-| Row | Figure | Limit | Value | Corner | Schematic |
+The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
+extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
+the rbl, hold and write benches hold the lone cell kabrbl_cell, extracted with its tie.
+Every other block is a schematic with estimated wire loads, and the 112-row load carries
+the extracted wire of a row. No figure comes from the model yet.
+
+| Row | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|---|
-| function_typical | read-back errors, checkerboard, inverse and one-bit change | 0 | 0 | tt | kabrbl_tile, kabrbl_ctrl |
-| function | the same at every corner | 0 | 0 | all five | kabrbl_tile, kabrbl_ctrl |
-| read_access | CLK to DOUT | at most 150 ns | 143.7 ns | ss_cold | kabrbl_tile, kabrbl_ctrl |
-| rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.3 mV | ff_hot | kabrbl_cell, kabrbl_col, kabrbl_sense, kabrbl_rowload |
-| hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 174.3 mV | fs_hot, 70 C | kabrbl_cell |
-| write_margin | write margin on WL, mean minus 3 sigma, 50 samples | at least 55 mV | 91.0 mV | ss_cold, 0 C | kabrbl_cell, kabrbl_header, kabrbl_col |
-| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.423 nA | ff_hot | all blocks |
-| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.944 pJ | tt | kabrbl_tile, kabrbl_ctrl |
+| function_typical | read-back errors, checkerboard written and read | 0 | 0 | tt | extracted array |
+| function | the same at every corner | 0 | 0 | all five | extracted array |
+| read_access | CLK to DOUT | at most 150 ns | 143.8 ns | ss_cold | extracted array |
+| rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.4 mV | ff_hot | extracted cell |
+| hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 173.5 mV | fs_hot, 70 C | extracted cell |
+| write_margin | write margin on WL, mean minus 3 sigma, 50 samples | at least 55 mV | 58.8 mV | ss_cold, 0 C | extracted cell |
+| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.424 nA | ff_hot | extracted array |
+| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.897 pJ | tt | extracted array |
 | model_agreement | model RBL margin against transistors | at most 15 % | not built | | |
 | margin_256 (stretch) | RBL margin, 256 cells (model) | at least 50 mV | not built | | |
-| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 143.7 ns, missed | ss_cold | kabrbl_tile, kabrbl_ctrl |
+| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 143.8 ns, missed | ss_cold | extracted array |
 | logic_bench, logic_reset | control logic bench and reset test | 0 | not built | | |
 | flow_* | routing and slack of the control logic | 0 | not built | | |
-| decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | kabrbl_rowdec |
-| march_errors | read-back errors, word unique by row and column | 0 | 0 | tt | kabrbl_tile, kabrbl_ctrl |
-| write_order | WL falling to the next BL change | at least 0 ns | 96.6 ns | ff_hot | kabrbl_tile, kabrbl_ctrl |
-| read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 86.6 ns | ss_cold | kabrbl_cell, kabrbl_col, kabrbl_sense, kabrbl_rowload |
+| rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 534.9 mV | ss_cold | extracted array |
+| decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | schematic |
+| function_inverse | read-back errors, inverse written and read, one-bit change | 0 | 0 | all five | extracted array |
+| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 143.9 ns | ss_cold | extracted array |
+| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.911 pJ | tt | extracted array |
+| march_errors | read-back errors, word unique by row and column | 0 | 0 | tt | extracted array |
+| write_order, write_order_inverse | WL falling to the next BL change | at least 0 ns | 96.3 ns | ff_hot | extracted array |
+| read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 91.3 ns | ss_cold | extracted cell |
+| rbl_wire | extracted RBL wire a row, worst column | at most 0.8 fF | 0.602 fF | | extracted array |
+| latchup_tie_distance | N+ outside an NWell to a substrate tie (LU.b) | at most 20 um | 14.9 um | | drawn array |
+| wide_line_spacing | spaces below the wide-line rules | 0 | 0 | | drawn array |
 
-The last four rows are the project's own. Value and corner are the worst over the corners
-that the row names. At ff_hot the standby current splits into 1.096 nA a bit for the cells,
-0.109 for the decoder, 0.043 for the columns, 0.012 for the sense stages and 0.163 for the
-logic. With CLK parked high after a read it is 3.72 nA a bit, because the RBLs stay
-discharged, so park CLK low.
+The rows from decoder_one_hot down are the project's own. Value and corner are the worst
+over the corners that the row names. The layout rows are measured by kabrbl/kitrules.py
+and kabrbl/wirecap.py, and the kit's KLayout deck finds no DRC error in the array or the
+lone cell, whose LVS matches (2,560 and 10 devices).
 
-Every figure above comes from the schematic (transistors with estimated wire loads). Nothing
-is drawn yet, so no figure is extracted and none comes from the model. The specification
-states read access on the extracted array, so read_access holds the schematic until the
-array is drawn. The rows that are not
-met, and every part of the specification that is not built yet, are listed in
-signoff/pending, which CI prints.
+At ff_hot the standby current splits into 1.095 nA a bit for the cells, 0.108 for the
+decoder, 0.043 for the columns, 0.014 for the sense stages and 0.163 for the logic. With
+CLK parked high after a read it is 3.72 nA a bit, because the RBLs stay discharged, so
+park CLK low. One RBL of the macro is 118.7 fF at tt and 125.7 fF at ss_cold.
+
+Three rows have little room. The write margin at ss_cold and 0 C is 58.8 mV with the
+seed of CI and 55.7 mV with a second seed (doc/crossings.rst), because the extracted
+cell and the 10 us WL ramp lowered the nominal margin to about 112 mV. The read time
+under mismatch is 91.3 ns of 95, and the heavier RWL of the drawn row costs 2.7 ns of it.
+Read access is 143.8 ns of 150.
 
 ## Running it
 
-You need the tools of the IHP SG13G2 flow on PATH (xschem, ngspice 45, Yosys with read_slang),
-the kit under PDK_ROOT (default /opt/pdk), Python 3 with NumPy and pytest, and `signoff`, the
-sign-off command that judges the project. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need the tools of the IHP SG13G2 flow on PATH (xschem, ngspice 45, Yosys with
+read_slang, Magic), the kit under PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest
+and the klayout module, and `signoff`, the sign-off command that judges the project. Only
+a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending.
 
-Run the whole macro at the typical corner (write, read back, access time and energy):
+Run the checkerboard half of the macro at the typical corner (write, read back, access
+time and energy), on the extracted array:
 
     make macro-tt
 
@@ -87,14 +106,18 @@ Run every test and the whole sign-off, on a fresh machine:
     bash .ci/run
 
 .ci/run installs the Debian and Python packages that are missing, then runs `make test`
-(the Python tests and `signoff run signoff/kabrbl.toml`) and prints signoff/pending. It
-needs no HOME of its own.
+(the Python tests, then `signoff run` on signoff/kabrbl.toml and on
+signoff/kabrbl_array.toml), prints the CPU time of the whole run and prints
+signoff/pending. It needs no HOME of its own.
 
 `make netlists` builds every netlist from source: xschem writes the blocks, Yosys maps the
 control logic onto sg13g2 standard cells, and kabrbl/netlist.py turns that into a SPICE
-netlist of kit cells. `make generated` types out the regular sources again (the decoder and
-tile schematics and the macro, march and leak decks), and a test checks that the committed
-copies are current.
+netlist of kit cells. `make layout` runs layout/kabrbl_array.tcl in Magic, which draws
+the cell, its tie and the array into build/layout (never committed). `make generated`
+types out the regular sources again (the decoder, array and periphery schematics and the
+macro, march, leak and array_rbl decks), and a test checks that the committed copies are
+current. `make crossings` and `make second-seed` run the checks outside CI that
+doc/crossings.rst records.
 
 ## Ports
 
@@ -120,35 +143,77 @@ crossing at VDD/2, so it holds the whole high phase, the SCLK delay and the capt
 | kabrbl_rowdec | xschem/kabrbl_rowdec.sch (typed out by xschem/gen_rowdec.py) | 2-to-4 predecoders, NAND3 and inverter drivers for WL and RWL, one header a row |
 | kabrbl_col | xschem/kabrbl_col.sch | three-state BL and BLB drivers, RBL precharge |
 | kabrbl_sense | xschem/kabrbl_sense.sch | NMOS-input inverter with a clocked pull-up and keeper, master-slave capture on SCLK falling |
-| kabrbl_rowload | xschem/kabrbl_rowload.sch | the other 112 rows on BL, BLB and RBL, worst data, 112 rows of wire |
-| kabrbl_tile | xschem/kabrbl_tile.sch (typed out by xschem/gen_tile.py) | decoder slice, 16 x 16 cells, 16 columns and sense stages, wire of 16 rows |
+| kabrbl_rowload | xschem/kabrbl_rowload.sch | the other 112 rows on BL, BLB and RBL, worst data, 112 rows of the drawn array's extracted wire |
+| kabrbl_array | xschem/kabrbl_array.sch (typed out by xschem/gen_array.py), layout/kabrbl_array.tcl | 16 x 16 cells, drawn in Magic |
+| kabrbl_periph | xschem/kabrbl_periph.sch (typed out by xschem/gen_array.py) | decoder slice, 16 columns and sense stages, wire of WE, PRE_N and SCLK |
 | kabrbl_ctrl | rtl/kabrbl_ctrl.sv | latches, registers, tile decode, WLEN, RWLEN, SCLK, PRE_N |
+
+The macro, march and leak decks place kabrbl_array at their top level beside
+kabrbl_periph, so that their initial conditions reach the extracted cells.
+
+## Layout
+
+![The drawn 16 x 16 array](doc/img/kabrbl_array.png)
+
+The bit cell is 7.40 um wide and 2.90 um high. Its cross-coupled pair is drawn mirror
+symmetric about the cell's centre, and the read buffer sits beside it on the RBL side.
+BL, BLB and RBL run vertically on Metal2, with the RBL at least 0.45 um from every other
+line, and WL, RWL and VDDC run horizontally on Metal3. Rows are mirrored, so neighbouring
+rows share their VDD and VSS rails. The bit cell holds no tie. A tie column 1.45 um wide
+(substrate and NWell ties) stands at both edges of the array and after every group of four
+columns, so no N+ lies further than 14.9 um from a substrate tie. The array is 125.65 um
+by 46.40 um. The lone cell kabrbl_cell, which the rbl, hold and write benches simulate,
+is the bit cell with a tie cell beside it. layout/plot_array.py writes the picture above
+from the GDS that Magic writes.
+
+Extracted wire a cell, from the array (inner row and column):
+
+| Net | Wire a cell | Largest parts |
+|---|---|---|
+| RBL | 0.60 fF | next column's BL 0.29 fF |
+| BL | 0.62 fF | previous column's RBL 0.29 fF |
+| BLB | 0.54 fF | QB 0.13 fF, VSS 0.13 fF |
+| WL | 2.04 fF | VSS 0.74 fF, RWL 0.48 fF, next row's WL 0.45 fF |
+| RWL | 2.07 fF | VDDC 0.49 fF, WL 0.48 fF, VDD 0.33 fF |
+| VDDC | 1.29 fF | RWL 0.49 fF, next row's VDDC 0.39 fF |
 
 ## Benches and CPU time
 
 Every bench is a plain ngspice deck in benches/. Figures that Python takes from waveforms
-(kabrbl/readback.py, rbl.py, decoder.py and butterfly.py) are product code with tests in
-tests/.
+(kabrbl/readback.py, rbl.py, decoder.py and butterfly.py) and from the layout
+(kabrbl/kitrules.py and wirecap.py) are product code with tests in tests/.
 
-Each figure is the wall time of single-threaded runs in the CI run above, with eight runs
-side by side on eight cores, which is close to their CPU time. The whole run took 45
-minutes.
+Each time below is the wall time of single-threaded runs in the run named under Results,
+with eight runs side by side on eight cores, which is close to their CPU time. The whole
+run of both configurations took 173 CPU minutes (user and system time of `make test`,
+builds and Python tests included) and 26 minutes of wall time on eight cores, so about
+90 minutes on a machine with two.
 
 | Bench | Runs in CI | Time | Figures |
 |---|---|---|---|
-| macro | 5 corners | 29 to 31 min each, 152 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
-| march | tt | 14.3 min | errors |
-| write | 5 corners, 0 C and 70 C, 50 samples | 10 s each, 86 min in all | margin_mv |
-| leak | ff_hot | 9.4 min | per_bit_na and each block's share |
-| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 5 s each, 8.6 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
-| decoder | 5 corners | 0.5 min each | not_one_hot, wl_delay_ns, rwl_delay_ns |
-| hold | 5 corners, 0 C and 70 C, 50 samples | 0.2 s each, 1.7 min in all | snm_mv |
-| planted decoder fault | 5 corners | 2.1 min in all | caught by decoder_one_hot |
+| macro | 5 corners | 9.5 to 10.7 min each, 50.7 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
+| macro_inverse | 5 corners | 10.4 to 11.9 min each, 56.0 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
+| march | tt | 10.6 min | errors |
+| write | 5 corners, 0 C and 70 C, 50 samples | 2.8 s each, 23.6 min in all | margin_mv |
+| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 7.0 s each, 11.7 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
+| array_rbl | tt, ss_cold, ff_hot | 2.9 to 3.1 min each, 9.0 min in all | diff_mv, trip_ns |
+| hold | 5 corners, 0 C and 70 C, 50 samples | 0.5 s each, 3.8 min in all | snm_mv |
+| leak | ff_hot | 2.7 min | per_bit_na and each block's share |
+| decoder | 5 corners | 0.5 min each, 2.4 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
+| drawn | once | 1 s | lub_distance_um, wide_spacing_violations, rbl_wire_ff |
+| planted decoder fault | 5 corners | 32 s of wall time, about 2 min in all | caught by decoder_one_hot |
+| planted layout fault | once | 7 s | caught by latchup_tie_distance |
+| DRC, LVS, extraction | both cells | 0.5 min | |
 
-The macro bench misses its budget of 10 CPU minutes a corner. Every device is a PSP103
-instance, and the bench holds about 4,900 of them (doc/design_notes.rst, CPU time).
+The sum is above the budget of 150 CPU minutes for what exists after the array is drawn,
+which is listed in signoff/pending. Every device is a PSP103 instance, the macro holds
+about 4,900 of them, and the levers tried are in doc/design_notes.rst (CPU time of the
+sign-off run).
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan, their fixes, and what covers them.
-- doc/design_notes.rst: each design failure met on the way, with its cause and fix.
+- doc/design_notes.rst: each design failure met on the way, with its cause and fix, and
+  each try at the CPU time of the sign-off run.
+- doc/crossings.rst: the benches run outside CI at the crossings of the ranges, and the
+  second seed.
