@@ -27,8 +27,8 @@ xpre1 pre_a sclk vdd 0 sg13g2_buf_1
 xpre2 pre_n pre_a vdd 0 sg13g2_buf_4
 xrand rwlen_a clk rden vdd 0 sg13g2_and2_1
 xrbuf rwlen rwlen_a vdd 0 sg13g2_buf_2
-xwsclk sclk 0 cparasitic C=15.2f
-xwpren pre_n 0 cparasitic C=15.2f
+xwsclk sclk 0 cparasitic C=23.9f
+xwpren pre_n 0 cparasitic C=23.9f
 
 * Decoder stand-in: NAND3 and inverter driver for rows 0 and 1; the other rows stay idle
 xdec0 rwlb0 rwlen sel0 vdd vdd 0 sg13g2_nand3_1

@@ -8,12 +8,14 @@ sys.path.insert(0, str(HERE.parent))
 
 from kabrbl import pattern  # noqa: E402
 from kabrbl.readback import CHARGE_FARADS  # noqa: E402
+from xschem.gen_array import COLUMN_PITCH_UM, METAL_FF_PER_UM  # noqa: E402
 
 BITS = pattern.WORD_BITS
 ROWS = pattern.ROWS
 TITLES = {"macro": "checkerboard written and read", "macro_inverse": "the inverse written and read, then a one-bit change",
           "march": "a word unique by row and by column"}
 CHARGE = f"{CHARGE_FARADS * 1e9:g}n"
+LINE_WIRE_FF = BITS * COLUMN_PITCH_UM * METAL_FF_PER_UM
 STARTS = {"macro": "every cell at 0", "macro_inverse": "the checkerboard", "march": "every cell at 0"}
 
 # Standby states of the leak bench: (name, stored data, BL/BLB driven with the inverse word, CLK parked high)
@@ -204,8 +206,8 @@ def array_rbl():
              "xpre2 pre_n pre_a vdd 0 sg13g2_buf_4",
              "xrand rwlen_a clk rden vdd 0 sg13g2_and2_1",
              "xrbuf rwlen rwlen_a vdd 0 sg13g2_buf_2",
-             f"xwsclk sclk 0 cparasitic C={BITS * 5 * 0.19:.3g}f",
-             f"xwpren pre_n 0 cparasitic C={BITS * 5 * 0.19:.3g}f",
+             f"xwsclk sclk 0 cparasitic C={LINE_WIRE_FF:.3g}f",
+             f"xwpren pre_n 0 cparasitic C={LINE_WIRE_FF:.3g}f",
              "",
              "* Decoder stand-in: NAND3 and inverter driver for rows 0 and 1; the other rows stay idle",
              "xdec0 rwlb0 rwlen sel0 vdd vdd 0 sg13g2_nand3_1",

@@ -31,12 +31,13 @@ xpre2 pre_n pre_a vdd 0 sg13g2_buf_2
 xrand rwlen_a clk rden vdd 0 sg13g2_and2_1
 xrbuf rwlen rwlen_a vdd 0 sg13g2_buf_2
 
-* Load of the other 15 columns on SCLK and PRE_N, and 16 columns of wire
+* Load of the other 15 columns on SCLK and PRE_N, and 16 columns of wire at the drawn
+* array's 7.85 um pitch
 xsclkp vdd sclk vdd vdd sg13_lv_pmos w=0.3u l=0.3u m=15
 xsclkn 0 sclk 0 0 sg13_lv_nmos w=0.3u l=0.13u m=15
-xwsclk sclk 0 cparasitic C=15f
+xwsclk sclk 0 cparasitic C=23.9f
 xpren vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.2u m=15
-xwpren pre_n 0 cparasitic C=15f
+xwpren pre_n 0 cparasitic C=23.9f
 
 * Decoder stand-in: NAND3 and inverter driver for rows 0 and 1
 xdec0 rwlb0 rwlen sel0 vdd vdd 0 sg13g2_nand3_1

@@ -8,8 +8,9 @@ HERE = Path(__file__).resolve().parent
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire of the periphery's own lines, which run along the 16 columns
-COLUMN_PITCH_UM = 5.0
+# Estimated wire of the periphery's own lines, which run along the 16 columns at the drawn
+# array's pitch (125.65 um for 16 columns and 5 tie columns)
+COLUMN_PITCH_UM = 7.85
 METAL_FF_PER_UM = 0.19
 
 HEAD = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
