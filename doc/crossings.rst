@@ -325,11 +325,13 @@ Control logic, macro bench (checkerboard half):
      - 119.0 ns
 
 Every crossing read back every bit, and the access stayed within 150 ns. The read
-energy is above 1 pJ at 0.66 V, where the specification does not state it. At
-ff_hot_low the run of ``make crossings-macro`` stopped with "timestep too small" at the
-CLK input buffer 6.32 us into the run, in the last read. The same deck with the kit's
-truncation-error tolerance (trtol 7 in place of the bench's 20), run by hand, converged,
-and its figures are the ones in the table. signoff/pending lists the case.
+energy is above 1 pJ at 0.66 V, where the specification does not state it. These runs
+used the deck of that commit, whose truncation-error tolerance was trtol 20. At
+ff_hot_low that run stopped with "timestep too small" at the CLK input buffer 6.32 us
+into the run, in the last read. The same deck with the kit's trtol of 7, run by hand,
+converged, and its figures are the ones in the table. With trtol 12, which the macro
+bench now uses, it converged too, with access, energy and the WL-to-BL time within
+0.05 % of those.
 
 Read path with mismatch
 -----------------------
@@ -572,13 +574,11 @@ Read time at ss_cold
   capacitance fell from 129.2 to 118.2 fF. The same run with 15 fF on each RWL, as
   before, trips at 66.48 ns, so the heavier RWL costs 2.7 ns at ss_cold.
 
-Convergence of the macro bench at ff_hot_low
-  With trtol 20, which the macro and march benches use to stay within CI's CPU budget,
-  the run at ff, 0.55 V and 70 C stopped, while every CI corner converges. With the
-  kit's trtol of 7 the same run converged. A looser reltol stopped in the same place,
-  the CLK input buffer, at ss_cold and sf_cold (design notes, CPU time of the sign-off
-  run). The bench needs a setting that converges at every condition of the ranges at
-  no more CPU time.
+Convergence of the macro bench
+  With trtol 20 the run at ff, 0.55 V and 70 C stopped, and later runs at tt and sf_cold
+  stopped the same way. The macro and march benches now use trtol 12, which converged in
+  all three. The other five crossings were run at 20 only, so a run of ``make
+  crossings-macro`` at 12 is still owed (signoff/pending).
 
 Passives against the extracted cell
   The cap corner scales the kit's cparasitic capacitors (0.9 at bcs, 1.1 at wcs) but not

@@ -180,12 +180,17 @@ Newton tolerance
 Truncation-error tolerance
   A trtol of 20 in place of 7, with reltol at 1e-4, took 23 % less time at tt and
   ss_cold, 31 % at ff_hot, 33 % at sf_cold and 35 % at fs_hot, with the same read-back,
-  access within 0.1 % and energy within 0.2 % at every corner. It converged at every
-  corner, while a trtol of 50 stopped at ss_cold and sf_cold. At the crossing ff,
-  0.55 V and 70 C, outside CI, a trtol of 20 stopped in the last read where 7 converged
-  (listed in signoff/pending). The macro and march benches use 20, and the leak bench,
-  which also starts from its initial conditions in place of an operating point, went
-  from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
+  access within 0.1 % and energy within 0.2 % at every corner, and converged at every
+  corner. A trtol of 50 stopped at ss_cold and sf_cold. At 20, the checkerboard half
+  then stopped at the crossing ff, 0.55 V and 70 C outside CI, and once the wire of
+  SCLK and PRE_N had grown by 9 fF, at tt and sf_cold in CI too, each time at the CLK
+  input buffer. The rbl bench stopped the same way until its steps were capped (Coarse
+  steps through the sense trip), so these failures most likely start where a sense
+  latch flips within one coarse step. A trtol of 12 converged in all three stopped runs
+  and saved 8.5 % at tt, 5.5 % at ff, 0.55 V, 70 C and 21 % at sf_cold against 7. The
+  macro and march benches use 12. The leak bench, which has no clocked activity, uses
+  20, and also starts from its initial conditions in place of an operating point, which
+  took it from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
 
 Write bench
   The other 15 cells of the row are held by two buffers on their bit lines in place of
