@@ -342,9 +342,11 @@ cqmacro qmacro 0 1n
 
 * Solve with KLU, a sixth faster than the default solver with the same waveforms. At sf_cold a run
 * stopped with "timestep too small" at the CLK input buffer, and passed with 1 pS from each node to ground.
-* Loosen only the truncation-error test (trtol 12 in place of 7), which saves 5 to 21% of the time.
-* A looser reltol or a trtol of 20 saved up to a third, but stopped runs with "timestep too small".
-.option klu rshunt=1e12 trtol=12
+* Loosen the truncation-error test (trtol 20 in place of 7) and the absolute voltage tolerance of the
+* Newton test (vntol 0.1 mV in place of 1 uV), which saves a quarter to a third of the time with access and
+* energy within 0.2%. trtol 20 or 12 with the kit's vntol, and trtol 20 with 10 uV, stopped runs with
+* "timestep too small" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.
+.option klu rshunt=1e12 trtol=20 vntol=1e-4
 .tran 1n {tstop} 0 25n uic
 
 .control

@@ -86,7 +86,7 @@ Run both sets from the project's root:
    make second-seed
 
 ``make crossings-macro`` runs the checkerboard half of the macro bench at the six
-crossings, about 62 CPU minutes. ``make crossings`` runs the four benches above at the six crossings without mismatch
+crossings, about 64 CPU minutes. ``make crossings`` runs the four benches above at the six crossings without mismatch
 (``--samples 0``). It then runs the rbl bench with its 50 mismatch samples at
 ff_hot_low, and again at ss_cold, sf_cold and ff_hot, to show that every sample
 converges. ``make second-seed`` runs the hold_snm, write_margin and read_time_mismatch
@@ -295,43 +295,45 @@ Control logic, macro bench (checkerboard half):
      - WL to next BL
    * - ss_cold_high
      - 0
-     - 113.1 ns
-     - 1.073 pJ
+     - 113.3 ns
+     - 1.081 pJ
      - 100.7 ns
    * - ss_hot
      - 0
-     - 123.3 ns
-     - 0.706 pJ
+     - 123.7 ns
+     - 0.712 pJ
      - 106.5 ns
    * - ff_hot_low
-     - 0 (kit's trtol)
-     - 109.2 ns
-     - 0.931 pJ
-     - 97.3 ns
+     - 0
+     - 109.3 ns
+     - 0.937 pJ
+     - 97.4 ns
    * - ff_cold
      - 0
      - 107.7 ns
-     - 1.246 pJ
+     - 1.251 pJ
      - 96.5 ns
    * - ff_wcs
      - 0
      - 107.2 ns
-     - 1.479 pJ
+     - 1.486 pJ
      - 96.5 ns
    * - ss_bcs
      - 0
-     - 143.7 ns
-     - 0.655 pJ
+     - 144.3 ns
+     - 0.659 pJ
      - 119.0 ns
 
 Every crossing read back every bit, and the access stayed within 150 ns. The read
-energy is above 1 pJ at 0.66 V, where the specification does not state it. These runs
-used the deck of that commit, whose truncation-error tolerance was trtol 20. At
-ff_hot_low that run stopped with "timestep too small" at the CLK input buffer 6.32 us
-into the run, in the last read. The same deck with the kit's trtol of 7, run by hand,
-converged, and its figures are the ones in the table. With trtol 12, which the macro
-bench now uses, it converged too, with access, energy and the WL-to-BL time within
-0.05 % of those.
+energy is above 1 pJ at 0.66 V, where the specification does not state it, so the make
+target ends with an error for that row. These runs used the deck of the commit that
+loosened the Newton test to vntol 0.1 mV with trtol 20 (``make crossings-macro``, six
+runs side by side, 64 CPU minutes), and all six converged. The inverse half, run by
+with ``signoff sim`` at ff_hot_low and ss_bcs with the same deck, also converged and read back every
+bit (access 109.3 and 144.4 ns, energy 0.949 and 0.670 pJ). An earlier run of the
+checkerboard half with trtol 20 alone had stopped with "timestep too small" at
+ff_hot_low, 6.32 us into the run, in the last read (design notes, Truncation-error
+tolerance).
 
 Read path with mismatch
 -----------------------
@@ -575,10 +577,10 @@ Read time at ss_cold
   before, trips at 66.48 ns, so the heavier RWL costs 2.7 ns at ss_cold.
 
 Convergence of the macro bench
-  With trtol 20 the run at ff, 0.55 V and 70 C stopped, and later runs at tt and sf_cold
-  stopped the same way. The macro and march benches now use trtol 12, which converged in
-  all three. The other five crossings were run at 20 only, so a run of ``make
-  crossings-macro`` at 12 is still owed (signoff/pending).
+  With trtol 20 the run at ff, 0.55 V and 70 C stopped, and later runs in CI stopped the
+  same way, with trtol 12 too. With vntol 0.1 mV and trtol 20 the checkerboard half
+  converged at all six crossings and the inverse half at the two run. The cause of the
+  stopped steps is not known, so a change to the decks can bring it back.
 
 Passives against the extracted cell
   The cap corner scales the kit's cparasitic capacitors (0.9 at bcs, 1.1 at wcs) but not
@@ -591,7 +593,8 @@ Passives against the extracted cell
 CPU time
 --------
 
-Each time is the user and system time of one ``signoff sim`` command with 3 cores.
+Each time is the user and system time of one ``signoff sim`` command with 3 cores, but
+for the macro runs, which had 6 and 2.
 
 .. list-table::
    :header-rows: 1
@@ -632,6 +635,13 @@ Each time is the user and system time of one ``signoff sim`` command with 3 core
    * - write, seed 1
      - 500
      - 25.9 min
+   * - macro (checkerboard half) at the crossings
+     - 6
+     - 63.9 min
+   * - macro_inverse at ff_hot_low and ss_bcs
+     - 2
+     - 21.3 min
 
 ``make crossings`` takes about 31 CPU minutes (10.5 minutes on 3 cores) and
-``make second-seed`` about 41 CPU minutes (14 minutes on 3 cores).
+``make second-seed`` about 41 CPU minutes (14 minutes on 3 cores). ``make
+crossings-macro`` takes about 64 CPU minutes (12 minutes on 6 cores).

@@ -187,10 +187,28 @@ Truncation-error tolerance
   input buffer. The rbl bench stopped the same way until its steps were capped (Coarse
   steps through the sense trip), so these failures most likely start where a sense
   latch flips within one coarse step. A trtol of 12 converged in all three stopped runs
-  and saved 8.5 % at tt, 5.5 % at ff, 0.55 V, 70 C and 21 % at sf_cold against 7. The
-  macro and march benches use 12. The leak bench, which has no clocked activity, uses
-  20, and also starts from its initial conditions in place of an operating point, which
-  took it from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
+  and saved 8.5 % at tt, 5.5 % at ff, 0.55 V, 70 C and 21 % at sf_cold against 7.
+  With 12, the inverse half then stopped at ff_hot in both the CI run and a clean-clone
+  run of the same commit, 6.915 us into the run, 15 ns after CLK rose for the last read.
+  The waveforms up to that point show the master of every sense latch that reads 0
+  switching: MB fell 0.36 V in the last accepted step of 1.7 ns, and the floating
+  nodes of the clocked feedback stacks stood 140 mV above VDD and 24 mV below VSS.
+  The same run stopped at the same time point with 30 Newton iterations a step and with
+  the default solver in place of KLU. It converged with trtol 7 (991 s) and with chgtol
+  at 1 fC (1523 s with trtol 12, 1327 s with trtol 20). A vntol of 0.1 mV in place of
+  1 uV, the absolute voltage tolerance of the Newton test, let it converge with trtol 12
+  (775 s) and with 20 (673 s), while 10 uV with trtol 20 stopped 0.6 ns after a falling
+  CLK edge. In every stopped run ngspice named a quiet node on the CLK path, which
+  moved by microvolts, so the cause of the failed steps is not known. The macro and
+  march benches now use trtol 20 with vntol 0.1 mV: all eleven runs of the CI set
+  converged, in 599 to 710 s each with eight runs side by side against 735 to 874 s
+  with trtol 12, with the same read-back, and access and energy within 0.15 % and the
+  WL-to-BL time within 0.6 % of the trtol 12 runs (of the trtol 7 run where 12
+  stopped). A tenth of a
+  millivolt is about the reltol share of a node at VDD (60 uV at 0.6 V). The leak
+  bench, which has no clocked activity, uses trtol 20 and the kit's vntol, and also
+  starts from its initial conditions in place of an operating point, which took it
+  from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
 
 Write bench
   The other 15 cells of the row are held by two buffers on their bit lines in place of

@@ -193,4 +193,15 @@ CI budget, and *minor* where a margin or a figure was at risk.
        write bench keeps the wire of the tile's other 15 rows on its measured column, at
        the extracted capacitance a row, and its 16 extracted cells carry WL and VDDC.
      - rbl bench, rbl_cap_ff, against the macro bench's.
+   * - 21
+     - With a looser truncation-error test, macro runs stopped with "timestep too small"
+       as sense latches switched: with trtol 20 at the crossing ff, 0.55 V, 70 C and in
+       CI, and with trtol 12 in the inverse half at ff_hot, so CI failed.
+     - serious
+     - The macro and march decks loosen the Newton test's absolute voltage tolerance
+       to 0.1 mV (vntol) with trtol 20. The cause of the failed steps is not known, so
+       any change to these decks can bring it back (design notes, Truncation-error
+       tolerance).
+     - Every macro, macro_inverse and march run of CI, which must all converge, and the
+       checkerboard half at the six crossings (doc/crossings.rst).
 
