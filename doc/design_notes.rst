@@ -179,32 +179,33 @@ Newton tolerance
 
 Truncation-error tolerance
   A trtol of 20 in place of 7, with reltol at 1e-4, took 23 % less time at tt and
-  ss_cold, 31 % at ff_hot, 33 % at sf_cold and 35 % at fs_hot, with the same read-back,
-  access within 0.1 % and energy within 0.2 % at every corner, and converged at every
-  corner. A trtol of 50 stopped at ss_cold and sf_cold. At 20, the checkerboard half
-  then stopped at the crossing ff, 0.55 V and 70 C outside CI, and once the wire of
-  SCLK and PRE_N had grown by 9 fF, at tt and sf_cold in CI too, each time at the CLK
-  input buffer. The rbl bench stopped the same way until its steps were capped (Coarse
-  steps through the sense trip), so these failures most likely start where a sense
-  latch flips within one coarse step. A trtol of 12 converged in all three stopped runs
-  and saved 8.5 % at tt, 5.5 % at ff, 0.55 V, 70 C and 21 % at sf_cold against 7.
-  With 12, the inverse half then stopped at ff_hot in both the CI run and a clean-clone
-  run of the same commit, 6.915 us into the run, 15 ns after CLK rose for the last read.
-  The waveforms up to that point show the master of every sense latch that reads 0
-  switching: MB fell 0.36 V in the last accepted step of 1.7 ns, and the floating
-  nodes of the clocked feedback stacks stood 140 mV above VDD and 24 mV below VSS.
-  The same run stopped at the same time point with 30 Newton iterations a step and with
-  the default solver in place of KLU. It converged with trtol 7 (991 s) and with chgtol
-  at 1 fC (1523 s with trtol 12, 1327 s with trtol 20). A vntol of 0.1 mV in place of
-  1 uV, the absolute voltage tolerance of the Newton test, let it converge with trtol 12
-  (775 s) and with 20 (673 s), while 10 uV with trtol 20 stopped 0.6 ns after a falling
-  CLK edge. In every stopped run ngspice named a quiet node on the CLK path, which
-  moved by microvolts, so the cause of the failed steps is not known. The macro and
-  march benches now use trtol 20 with vntol 0.1 mV: all eleven runs of the CI set
-  converged, in 599 to 710 s each with eight runs side by side against 735 to 874 s
-  with trtol 12, with the same read-back, and access and energy within 0.15 % and the
-  WL-to-BL time within 0.6 % of the trtol 12 runs (of the trtol 7 run where 12
-  stopped). A tenth of a
+  ss_cold, 31 % at ff_hot, 33 % at sf_cold and 35 % at fs_hot, with the same
+  read-back, access within 0.1 % and energy within 0.2 % at every corner, and
+  converged at every corner. A trtol of 50 stopped at ss_cold and sf_cold. At 20, the
+  checkerboard half then stopped at the crossing ff, 0.55 V and 70 C outside CI, and
+  once the wire of SCLK and PRE_N had grown by 9 fF, at tt and sf_cold in CI too, each
+  time at the CLK input buffer. The rbl bench stopped the same way until its steps
+  were capped (Coarse steps through the sense trip), so these failures most likely
+  start where a sense latch flips within one coarse step. A trtol of 12 converged in
+  all three stopped runs and saved 8.5 % at tt, 5.5 % at ff, 0.55 V, 70 C and 21 % at
+  sf_cold against 7. With 12, the inverse half then stopped at ff_hot in both the CI
+  run and a clean-clone run of the same commit, 6.915 us into the run, 15 ns after CLK
+  rose for the last read. The waveforms up to that point show the master of every
+  sense latch that reads 0 switching: MB fell 0.36 V in the last accepted step of
+  1.7 ns, and the floating nodes of the clocked feedback stacks stood 140 mV above VDD and
+  24 mV below VSS. The same run stopped at the same time point with 30 Newton
+  iterations a step and with the default solver in place of KLU. It converged with
+  trtol 7 (991 s) and with chgtol at 1 fC (1523 s with trtol 12, 1327 s with trtol
+  20). A vntol of 0.1 mV in place of 1 uV, the absolute voltage tolerance of the
+  Newton test, let it converge with trtol 12 (775 s) and with 20 (673 s), while 10 uV
+  with trtol 20 stopped 0.6 ns after a falling CLK edge. In every stopped run ngspice
+  named a quiet node on the CLK path, which moved by microvolts, so the cause of the
+  failed steps is not known. The macro and march benches now use trtol 20 with vntol
+  0.1 mV: the eleven decks of CI, run with ngspice alone, converged, in 599 to 710 s
+  each with eight runs side by side against 735 to 874 s with trtol 12, with the same
+  read-back, and access and energy within 0.15 % and the WL-to-BL time within 0.6 % of
+  the trtol 12 runs (of the trtol 7 run where 12 stopped). The clean-clone CI run of
+  commit 7ac7eb8 gave the same figures to the last digit printed. A tenth of a
   millivolt is about the reltol share of a node at VDD (60 uV at 0.6 V). The leak
   bench, which has no clocked activity, uses trtol 20 and the kit's vntol, and also
   starts from its initial conditions in place of an operating point, which took it
@@ -223,4 +224,7 @@ Low phase
   the 15 ns after CLK falls (capture, DOUT, precharge, WL fall) and about 10 in the
   80 ns after that, so a shorter low phase would save under a tenth of a cycle, while
   DOUT changes up to 39 ns after CLK falls at ss_cold.
+
+With these levers the clean-clone CI run of commit 7ac7eb8 took 178 CPU minutes, the
+macro, macro_inverse and march benches about 118 of them (README, Benches and CPU time).
 

@@ -154,11 +154,12 @@ CI budget, and *minor* where a margin or a figure was at risk.
        write bench 86). A 2-core machine would not finish within CI's 120 minutes.
      - serious
      - Warm-up reads replaced by initial conditions, the macro deck split in two halves
-       that run side by side, a looser truncation-error test in the macro and march
-       decks, the supply charge integrated in the simulator for the read energy, a
-       lighter row and a faster WL ramp in the write bench, and no operating point in
-       the leak bench (design notes, CPU time of the sign-off run).
-     - The CPU table in the README and its sum, 173 CPU minutes, above the budget of
+       that run side by side, a looser truncation-error test and Newton voltage
+       tolerance in the macro and march decks, the supply charge integrated in the
+       simulator for the read energy, a lighter row and a faster WL ramp in the write
+       bench, and no operating point in the leak bench (design notes, CPU time of the
+       sign-off run).
+     - The CPU table in the README and its sum, 178 CPU minutes, above the budget of
        150, so listed in signoff/pending (cpu_budget).
    * - 17
      - Thin margins on the schematic: standby leakage 1.423 of 1.5 nA a bit, read energy

@@ -32,8 +32,8 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 
 ## Results
 
-All figures below come from one run of both sign-off configurations on 2026-12-25, on a
-clean clone of commit e057bae (`bash .ci/run` with an empty HOME, reports in
+All figures below come from one run of both sign-off configurations on 2026-12-26, on a
+clean clone of commit 7ac7eb8 (`bash .ci/run` with an empty HOME, reports in
 build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were SIGNOFF OPEN for
 signoff/kabrbl.toml, where every row that has its bench is met and the open items are
 listed in signoff/pending, and SIGNOFF PASS for signoff/kabrbl_array.toml. Later commits
@@ -49,25 +49,25 @@ the extracted wire of a row. No figure comes from the model yet.
 |---|---|---|---|---|---|
 | function_typical | read-back errors, checkerboard written and read | 0 | 0 | tt | extracted array |
 | function | the same at every corner | 0 | 0 | all five | extracted array |
-| read_access | CLK to DOUT | at most 150 ns | 143.8 ns | ss_cold | extracted array |
+| read_access | CLK to DOUT | at most 150 ns | 144.7 ns | ss_cold | extracted array |
 | rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.4 mV | ff_hot | extracted cell |
 | hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 173.5 mV | fs_hot, 70 C | extracted cell |
 | write_margin | write margin on WL, mean minus 3 sigma, 50 samples | at least 55 mV | 58.8 mV | ss_cold, 0 C | extracted cell |
 | standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.424 nA | ff_hot | extracted array |
-| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.897 pJ | tt | extracted array |
+| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.903 pJ | tt | extracted array |
 | model_agreement | model RBL margin against transistors | at most 15 % | not built | | |
 | margin_256 (stretch) | RBL margin, 256 cells (model) | at least 50 mV | not built | | |
-| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 143.8 ns, missed | ss_cold | extracted array |
+| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 144.7 ns, missed | ss_cold | extracted array |
 | logic_bench, logic_reset | control logic bench and reset test | 0 | not built | | |
 | flow_* | routing and slack of the control logic | 0 | not built | | |
-| rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 534.9 mV | ss_cold | extracted array |
+| rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 535.6 mV | ss_cold | extracted array |
 | decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | schematic |
 | function_inverse | read-back errors, inverse written and read, one-bit change | 0 | 0 | all five | extracted array |
-| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 143.9 ns | ss_cold | extracted array |
-| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.911 pJ | tt | extracted array |
+| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 144.8 ns | ss_cold | extracted array |
+| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.917 pJ | tt | extracted array |
 | march_errors | read-back errors, word unique by row and column | 0 | 0 | tt | extracted array |
 | write_order, write_order_inverse | WL falling to the next BL change | at least 0 ns | 96.3 ns | ff_hot | extracted array |
-| read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 91.3 ns | ss_cold | extracted cell |
+| read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 91.4 ns | ss_cold | extracted cell |
 | rbl_wire | extracted RBL wire a row, worst column | at most 0.8 fF | 0.602 fF | | extracted array |
 | latchup_tie_distance | N+ outside an NWell to a substrate tie (LU.b) | at most 20 um | 14.9 um | | drawn array |
 | wide_line_spacing | spaces below the wide-line rules | 0 | 0 | | drawn array |
@@ -85,8 +85,8 @@ park CLK low. One RBL of the macro is 118.7 fF at tt and 125.7 fF at ss_cold.
 Three rows have little room. The write margin at ss_cold and 0 C is 58.8 mV with the
 seed of CI and 55.7 mV with a second seed (doc/crossings.rst), because the extracted
 cell and the 10 us WL ramp lowered the nominal margin to about 112 mV. The read time
-under mismatch is 91.3 ns of 95, and the heavier RWL of the drawn row costs 2.7 ns of it.
-Read access is 143.8 ns of 150.
+under mismatch is 91.4 ns of 95, and the heavier RWL of the drawn row costs 2.7 ns of it.
+Read access is 144.7 ns of 150.
 
 ## Running it
 
@@ -184,31 +184,37 @@ Every bench is a plain ngspice deck in benches/. Figures that Python takes from 
 (kabrbl/kitrules.py and wirecap.py) are product code with tests in tests/.
 
 Each time below is the wall time of single-threaded runs in the run named under Results,
-with eight runs side by side on eight cores, which is close to their CPU time. The whole
-run of both configurations took 173 CPU minutes (user and system time of `make test`,
-builds and Python tests included) and 26 minutes of wall time on eight cores, so about
-90 minutes on a machine with two.
+from the times of each run's files, with eight runs side by side on eight cores, which is
+close to their CPU time. The whole run of both configurations took 178 CPU minutes (user
+and system time of `make test`, builds and Python tests included; the runs below sum to
+172) and 26 minutes of wall time on eight cores, so about 90 minutes on a machine with two.
 
 | Bench | Runs in CI | Time | Figures |
 |---|---|---|---|
-| macro | 5 corners | 9.5 to 10.7 min each, 50.7 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
-| macro_inverse | 5 corners | 10.4 to 11.9 min each, 56.0 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
-| march | tt | 10.6 min | errors |
-| write | 5 corners, 0 C and 70 C, 50 samples | 2.8 s each, 23.6 min in all | margin_mv |
-| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 7.0 s each, 11.7 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
+| macro | 5 corners | 9.7 to 10.9 min each, 51.0 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
+| macro_inverse | 5 corners | 10.7 to 11.8 min each, 56.3 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
+| march | tt | 11.2 min | errors |
+| write | 5 corners, 0 C and 70 C, 50 samples | 3.1 s each, 25.5 min in all | margin_mv |
+| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 7.1 s each, 12.0 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
 | array_rbl | tt, ss_cold, ff_hot | 2.9 to 3.1 min each, 9.0 min in all | diff_mv, trip_ns |
-| hold | 5 corners, 0 C and 70 C, 50 samples | 0.5 s each, 3.8 min in all | snm_mv |
+| hold | 5 corners, 0 C and 70 C, 50 samples | about 0.4 s each, 2 to 4 min in all | snm_mv |
 | leak | ff_hot | 2.7 min | per_bit_na and each block's share |
 | decoder | 5 corners | 0.5 min each, 2.4 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
 | drawn | once | 1 s | lub_distance_um, wide_spacing_violations, rbl_wire_ff |
-| planted decoder fault | 5 corners | 32 s of wall time, about 2 min in all | caught by decoder_one_hot |
-| planted layout fault | once | 7 s | caught by latchup_tie_distance |
-| DRC, LVS, extraction | both cells | 0.5 min | |
+| planted decoder fault | 5 corners | 37 s of wall time, about 3 min in all | caught by decoder_one_hot |
+| planted layout fault | once | 6 s | caught by latchup_tie_distance |
+| DRC, LVS, extraction | both cells | 0.3 min | |
+
+A hold run is shorter than the one-second resolution of the file times: they sum to
+2.0 minutes, while the same 500 runs with seed 1, run with `signoff sim` for
+doc/crossings.rst, took 3.7 CPU minutes.
 
 The sum is above the budget of 150 CPU minutes for what exists after the array is drawn,
 which is listed in signoff/pending. Every device is a PSP103 instance, the macro holds
-about 4,900 of them, and the levers tried are in doc/design_notes.rst (CPU time of the
-sign-off run).
+about 4,800 of them, and the levers tried are in doc/design_notes.rst (CPU time of the
+sign-off run). The macro and march decks converge with trtol 20 only with the Newton
+test's voltage tolerance at 0.1 mV, for a cause not yet known, so a change to those decks
+should be run at every corner before it lands.
 
 ## Documents
 
