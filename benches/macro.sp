@@ -347,7 +347,7 @@ iprobe 0 rbl0 dc 0 ac 1
 * stopped with "timestep too small" at the CLK input buffer, and passed with 1 pS from each node to ground.
 * Loosen the truncation-error test (trtol 20 in place of 7) and the absolute voltage tolerance of the
 * Newton test (vntol 0.1 mV in place of 1 uV), which saves a quarter to a third of the time with access and
-* energy within 0.2%. trtol 20 or 12 with the kit's vntol, and trtol 20 with 10 uV, stopped runs with
+* energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with 10 uV, stopped runs with
 * "timestep too small" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.
 .option klu rshunt=1e12 trtol=20 vntol=1e-4
 .tran 1n {tstop} 0 25n uic

@@ -207,7 +207,7 @@ Truncation-error tolerance
   the trtol 12 runs (of the trtol 7 run where 12 stopped). The clean-clone CI run of
   commit 7ac7eb8 gave the same figures to the last digit printed. A tenth of a
   millivolt is about the reltol share of a node at VDD (60 uV at 0.6 V). The leak
-  bench, which has no clocked activity, uses trtol 20 and the kit's vntol, and also
+  bench, which has no clocked activity, uses trtol 20 and the default vntol, and also
   starts from its initial conditions in place of an operating point, which took it
   from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
 

@@ -37,7 +37,7 @@ clean clone of commit 7ac7eb8 (`bash .ci/run` with an empty HOME, reports in
 build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were SIGNOFF OPEN for
 signoff/kabrbl.toml, where every row that has its bench is met and the open items are
 listed in signoff/pending, and SIGNOFF PASS for signoff/kabrbl_array.toml. Later commits
-change only documents.
+change only documents and comments.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
