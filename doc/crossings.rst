@@ -328,9 +328,9 @@ Every crossing read back every bit, and the access stayed within 150 ns. The rea
 energy is above 1 pJ at 0.66 V, where the specification does not state it, so the make
 target ends with an error for that row. These runs used the deck of commit 7ac7eb8,
 which loosened the Newton test to vntol 0.1 mV with trtol 20 (``make crossings-macro``, six
-runs side by side, 64 CPU minutes), and all six converged. The inverse half, run by
-with ``signoff sim`` at ff_hot_low and ss_bcs with the same deck, also converged and read back every
-bit (access 109.3 and 144.4 ns, energy 0.949 and 0.670 pJ). An earlier run of the
+runs side by side, 64 CPU minutes), and all six converged. The inverse half, run
+with ``signoff sim`` at ff_hot_low and ss_bcs with the same deck, also converged and
+read back every bit (access 109.3 and 144.4 ns, energy 0.949 and 0.670 pJ). An earlier run of the
 checkerboard half with trtol 20 alone had stopped with "timestep too small" at
 ff_hot_low, 6.32 us into the run, in the last read (design notes, Truncation-error
 tolerance).
