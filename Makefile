@@ -66,6 +66,14 @@ test: netlists layout
 macro-tt: netlists layout
 	signoff sim signoff/kabrbl.toml macro --corner tt --out $(BUILD)/signoff/macro-tt
 
+# Run the control logic testbenches and the flow outside sign-off
+.PHONY: logic flow
+logic: $(NETLIST)/kabrbl_ctrl.json
+	$(PYTHON) -m kabrbl.logic $(BUILD)/logic
+
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow
+
 clean:
 	rm -rf $(BUILD)
 
