@@ -66,6 +66,17 @@ test: netlists layout
 macro-tt: netlists layout
 	signoff sim signoff/kabrbl.toml macro --corner tt --out $(BUILD)/signoff/macro-tt
 
+# Run the RBL model over supply at ss_cold and at the other corners, and plot it against the cells per RBL
+# Runs whose rows miss (ss_cold at 0.50 V) still give their curves, so the plot follows either way.
+.PHONY: model-curves
+model-curves: netlists layout
+	status=0; \
+	signoff sim signoff/kabrbl.toml model --corner ss_cold --at vdd=0.50,0.55,0.60,0.66 -j 4 \
+		--out $(BUILD)/model_curves/supply || status=1; \
+	signoff sim signoff/kabrbl.toml model --corner tt,ff_hot,sf_cold,fs_hot -j 4 \
+		--out $(BUILD)/model_curves/corners || status=1; \
+	$(PYTHON) doc/img/plot_model.py && exit $$status
+
 # Run the control logic testbenches and the flow outside sign-off
 .PHONY: logic flow
 logic: $(NETLIST)/kabrbl_ctrl.json
