@@ -119,17 +119,18 @@ def rwl(column, time):
     return float(np.interp(time, column.rwl_time, column.rwl_level, left=0.0))
 
 
-def discharge(column, cells, stored, stop, strength=1.0):
+def discharge(column, cells, stored, stop, strength=1.0, floor=-1.0):
     """RBL from CLK rising: C(V) dV/dt = -I(V, RWL(t)), from VDD, by the midpoint rule.
 
     The step is held below MAX_STEP and to MAX_SWING of RBL change, and to RWL_STEP while RWL moves.
-    `strength` scales the read stack (an array gives one RBL a sample).
+    `strength` scales the read stack (an array gives one RBL a sample). The run ends at `stop`, or
+    once every RBL has fallen below `floor`.
     """
     strength = np.atleast_1d(np.asarray(strength, dtype=float))
     edge_end = column.rwl_time[-1]
     times, levels = [0.0], [np.full(len(strength), float(column.vdd))]
     now, level = 0.0, levels[0]
-    while now < stop:
+    while now < stop and np.max(level) >= floor:
         slope = -rbl_current(column, cells, stored, rwl(column, now), level, strength) / capacitance(column, cells, level)
         step = min(MAX_STEP, stop - now, MAX_SWING / max(float(np.max(np.abs(slope))), 1e-3))
         if now < edge_end:
@@ -162,7 +163,7 @@ def read_time(column, cells, strength=1.0, stop=2e-6):
 
     A stack that never brings the RBL to the trip level within `stop` reads as infinite.
     """
-    time, level = discharge(column, cells, 0, stop, strength)
+    time, level = discharge(column, cells, 0, stop, strength, floor=column.trip)
     result = np.full(level.shape[1], np.inf)
     for sample in range(level.shape[1]):
         below = np.nonzero(level[:, sample] <= column.trip)[0]

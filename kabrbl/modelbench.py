@@ -22,7 +22,7 @@ MISMATCH_SAMPLES = 50
 READ_BUDGET = 95e-9
 RBL_WIRE = 0.6e-15
 SWEEP_STEP = 0.005
-HELD_STOP = 1000e-9
+HELD_STOP = 500e-9
 MODEL_STOP = 2e-6
 ERROR_CAP = 1e4
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -196,7 +196,7 @@ vsclk sclk 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n {stop} 0 0.1n
+tran 0.1n {stop} 0 1n
 wrdata sense.txt {nodes}
 .endc
 .end
