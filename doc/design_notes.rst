@@ -132,6 +132,55 @@ Write bench stops at a flip
   headroom over the specification's limit at the worst corner (ss_cold, 0 C). A run
   takes about 11 CPU seconds, so the write row costs CI about three CPU hours.
 
+RBL model
+---------
+
+Wire corner between the model and the transistor columns
+  The first model read the capacitance per cell from the extracted cell alone, and at
+  ss_cold its margin came out 15 % above the transistor columns at 256 and 512 cells, with
+  an RBL slope 12 % too steep. The columns carry their wire as the kit's cparasitic, which
+  the wcs corner scales by 1.1, while the extracted cell's capacitors stay nominal. The
+  model now scales the extracted RBL wire of the cell (0.584 fF) by the kit's cap_cpara of
+  the corner, and the error at 512 cells fell to 7.8 %.
+
+Cells that flip during the DC sweeps
+  The first characterisation set each cell's data with .nodeset. With one sense stage
+  changed for a trial, the operating point of the sweep found the other state in one
+  accessed cell, and its stack current vanished. The sweeps now hold WL high with BL and
+  BLB at the stored data. Only RA, RD and RF reach the RBL, and RD's gate sits at VDD
+  either way, so the read currents are those of a read. The bench stops if a stored level
+  moves during a sweep.
+
+Sense output delay
+  At ss_cold the sense output crossed half supply about 16 ns after the RBL passed the
+  inverter's DC switching level, because the clocked pull-up is weak and long. A read time
+  that stopped at the switching level was about a quarter short. The model adds the inverter's delay,
+  taken on RBL ramps of 1 to 256 mV/ns, at the RBL slope where the read passes the
+  switching level.
+
+Control logic flow
+------------------
+
+Clock gates that the flow did not check
+  The stock flow's clock tree put five delay buffers on CLK ahead of the 17 enable NAND2
+  gates, to balance them against the latches, and OpenSTA inferred no clock-gating checks
+  on those gates. The routed logic had 0.13 ns of negative hold at the slow corner on a
+  latched command against CLK falling, which would glitch a row enable at the end of the
+  high phase. The SDC now gives each enable gate a setup check to CLK rising and a hold
+  check to CLK falling, and the flow's hold repair adds delay cells to meet them.
+
+High phase lost after global routing
+  The flow writes its own copy of the constraints after global routing, and that copy
+  defines CLK again without its 105 ns high phase. flow/restore_clock.tcl reads the
+  project's SDC back in at that step.
+
+Hand-placed cells rebuilt
+  The clock tree removes the buffer on CLK that feeds the latches and registers, and
+  repair replaces the buffer pair on PRE_N by a tree on the SCLK gate's output. The
+  routed logic is therefore not the netlist that the macro bench simulates, and PRE_N's
+  delay after SCLK is shown only by the transistor runs. The flow proves routing and
+  timing at the kit's 1.08 V and 1.32 V Liberty corners, nothing more.
+
 CPU time of the sign-off run
 ----------------------------
 

@@ -6,7 +6,8 @@ specification and the plan only, worked concrete cases by hand, and reported the
 that they could show. A second reading of the plan and the specification, also without
 simulation, added cases 12 to 15. After the first cut, the netlists, waveforms and a
 clean-clone CI run were read against the plan of the next steps, which added cases 16
-to 20. The table keeps every case that held, with the fix and the bench or run that now
+to 20. The plan of the model, the logic's checks and the datasheet was read the same way
+before they were built, which added cases 22 to 24. The table keeps every case that held, with the fix and the bench or run that now
 covers it.
 
 Severity is *serious* where the macro would misread, miss a binding row, or overrun the
@@ -29,8 +30,8 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - PRE_N is SCLK through a buffer pair in the control logic, so the precharge stops
        only while a read evaluates and restarts after the capture.
      - function rows (macro bench); the rbl bench reads 1, 0, 1, so an RBL that is never
-       restored fails. The logic bench that checks PRE_N is not built yet (listed in
-       signoff/pending).
+       restored fails. The logic testbench checks SCLK and PRE_N against its reference
+       twice in every phase (row logic_bench).
    * - 2
      - The sense latch was transparent while SCLK was high, so DOUT showed the precharged
        1 before RWL rose. Reads of 0 glitched and the access figure timed the glitch.
@@ -125,8 +126,9 @@ CI budget, and *minor* where a margin or a figure was at risk.
        less current and reads as 1 at ss_cold, while nominal reads pass.
      - serious
      - Fixed-seed mismatch on the whole read path in the rbl bench.
-     - project row read_time_mismatch. Handing its sigma to the model waits for the
-       model (signoff/pending).
+     - project row read_time_mismatch. The model bench measures the read stack's sigma
+       in its own 50-sample loop and gives the model read time at 3 sigma (project row
+       model_read_time) and the column failure rate (column_fail_ppm).
    * - 14
      - A skewed inverter cannot trip within 0.15 V of VDD at 0.55 V, so the read budget
        did not close for a weak cell.
@@ -205,4 +207,32 @@ CI budget, and *minor* where a margin or a figure was at risk.
        tolerance).
      - Every macro, macro_inverse and march run of CI, which must all converge, and the
        checkerboard half at the six crossings (doc/crossings.rst).
-
+   * - 22
+     - A planted fault that only model_agreement or a stretch row can catch is never
+       caught: the model and the transistors both follow the patched block, and a
+       stretch row gates nothing.
+     - serious
+     - The model's own read time of a 128-cell column at ss_cold, mean plus 3 sigma of
+       the read stack, has a project bound of 95 ns. The planted circuit fault (the sense
+       stage's pull-up at L 30 um in place of 3 um) aims at it.
+     - [[fault]] tests/faults/sense_pullup_length.patch, row model_read_time (about
+       260 ns under the fault, while model_agreement stays near 2 %).
+   * - 23
+     - A 512-cell RBL at the slow corner and low supply does not reach the sense
+       inverter's switching level within the high phase, so a transistor read time to
+       compare with the model does not exist.
+     - serious
+     - The transistor columns of the model bench hold RWL high and the precharge off
+       until the sense output switches. Their margin is still read at the fixed sense
+       time, marked by a second SCLK chain with the standard high phase.
+     - project rows model_margin_256, model_margin_512, model_time_256 and
+       model_time_512 (model bench, every corner).
+   * - 24
+     - D and WE are registers with no reset, so they stay unknown from power-up until
+       the first rising edge of CLK.
+     - minor
+     - The datasheet's power-up sequence holds CLK and MEN low, then gives one idle cycle
+       with MEN low, which loads D and WE before the first command. The logic is
+       unchanged.
+     - row logic_reset: the power-up test in Icarus applies exactly that sequence on the
+       RTL and on the Yosys netlist and counts every unknown output bit.
