@@ -77,6 +77,24 @@ model-curves: netlists layout
 		--out $(BUILD)/model_curves/corners || status=1; \
 	$(PYTHON) doc/img/plot_model.py && exit $$status
 
+# Input setup and hold times on transistors, outside CI
+TIMING := crossings/kabrbl_timing.toml
+.PHONY: timing plots
+
+# Bisect the setup and hold of ADDR, MEN, WEN and DIN at ss_cold and ff_hot (doc/timing.rst)
+timing: netlists layout
+	status=0; \
+	for bench in input_setup input_hold; do \
+		signoff sim $(TIMING) $$bench --corner ss_cold,ff_hot -j 2 --out $(BUILD)/timing/$$bench || status=1; \
+	done; \
+	exit $$status
+
+# Run the rbl and hold benches without mismatch and draw the datasheet's plots from them
+plots: netlists layout
+	signoff sim signoff/kabrbl.toml rbl --corner ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/plots/rbl
+	signoff sim signoff/kabrbl.toml hold --corner fs_hot --samples 0 --at temp=0,70 -j 2 --out $(BUILD)/plots/hold
+	$(PYTHON) doc/img/plot_curves.py --rbl $(BUILD)/plots/rbl --hold $(BUILD)/plots/hold --out doc/img
+
 # Run the control logic testbenches and the flow outside sign-off
 .PHONY: logic flow
 logic: $(NETLIST)/kabrbl_ctrl.json

@@ -1,0 +1,538 @@
+kabrbl datasheet
+================
+
+kabrbl is a 128-word by 16-bit static memory for the always-on domain of a
+power-management chip, on IHP SG13G2 with sg13_lv devices. It reads and writes from
+0.55 V to 0.66 V and from 0 C to 70 C, and it is meant to keep trim words and a fault log
+while the main rails are down. You clock it with one CLK and get a word out of DOUT after
+the falling edge of each read cycle.
+
+Every figure in this datasheet is tagged with its source:
+
+- *extracted*: transistors, with the 16 x 16 array drawn in Magic and extracted
+  (capacitance only), the other blocks as schematics;
+- *schematic*: transistors, every block a schematic with estimated wire loads;
+- *model*: the RBL model of kabrbl/model.py, with parameters from block simulations at the
+  same corner.
+
+No figure is trimmed. Unless a row says otherwise, the figures come from the run of
+``bash .ci/run`` on a clean clone of commit a004060 on 2026-12-26 (signoff run on
+signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
+build/signoff/kabrbl and build/signoff/kabrbl_array.
+
+Organisation
+------------
+
+A word is a row, so every access reads or writes all 16 bits and no cell is ever
+half-selected. The 128 rows are grouped in eight tiles of 16, each with its own decoder
+slice. Each column has a read bit line (RBL) and a write pair (BL, BLB), each shared by
+the 128 cells of the column.
+
+::
+
+   CLK MEN WEN ADDR[6:0] DIN[15:0]
+          |
+   +--------------+  A[3:0], WLEN[t], RWLEN[t]   +---------------------------+
+   | kabrbl_ctrl  |----------------------------->| kabrbl_rowdec (one a tile)|
+   | latches, tile|                              | WL RWL VDDC [15:0]        |
+   | select, phase|  WE, D[15:0], PRE_N, SCLK    +------------|--------------+
+   +--------------+-------------+                             v
+                                v                 +---------------------------+
+                      +-------------------+  BL   | kabrbl_array, 16 x 16     |
+                      | kabrbl_col  x16   |<----->| cells a tile              |
+                      | write driver, RBL |  BLB  |                           |
+                      | precharge         |  RBL  |                           |
+                      +---------|---------+       +---------------------------+
+                                v RBL
+                      +-------------------+
+                      | kabrbl_sense x16  |----> DOUT[15:0]
+                      +-------------------+
+
+The cell has ten transistors: a cross-coupled pair on a row supply (VDDC), two write
+access devices on WL, and a four-transistor read buffer on RWL and the RBL. While RWL is
+low, the buffer's inner node is held at VDD, so the 127 unaccessed cells of a column feed
+the RBL rather than discharge it, whatever they store. During a write the decoder releases
+the written row's VDDC, which lets the write access devices flip the cell at 0.55 V.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - clock, one access a cycle
+   * - MEN
+     - in
+     - macro enable, latched while CLK is low; low for idle and standby
+   * - WEN
+     - in
+     - write enable, latched while CLK is low; high to write, low to read
+   * - ADDR[6:0]
+     - in
+     - word address, latched while CLK is low; ADDR[6:4] selects the tile
+   * - DIN[15:0]
+     - in
+     - write data, registered on the rising edge of CLK
+   * - DOUT[15:0]
+     - out
+     - read data; changes once a read, after CLK falls, and holds until the next read
+   * - VDD, VSS
+     - supply
+     - 0.55 V to 0.66 V
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 60
+
+   * - CLK
+     - MEN
+     - WEN
+     - Operation
+   * - rising edge, high phase
+     - 1
+     - 0
+     - read ADDR; DOUT takes the word after CLK falls
+   * - rising edge, high phase
+     - 1
+     - 1
+     - write DIN to ADDR; WL rises in the high phase and falls with CLK
+   * - rising edge, high phase
+     - 0
+     - x
+     - idle: no row is selected and DOUT holds; DIN and WE are still registered
+   * - parked low
+     - 0
+     - x
+     - standby: every row line low, every RBL precharged
+
+Park CLK low in standby. With CLK parked high after a read the RBLs stay discharged and
+the leakage more than doubles (see Electrical characteristics).
+
+Timing
+------
+
+::
+
+                            tsu  th
+                         |<---->|<->|
+   CLK      ____________________/-------------------------------\_____________/----
+                                |<----------- 105 ns ---------->|<--- 95 ns ->|
+   ADDR, MEN,  ==X=============== valid ========X====== may change ==X== next =======
+   WEN, DIN      at the previous CLK falling                    at CLK falling
+   DOUT        ======== previous word ============================X== read word ===
+                                |<---------------- tacc --------->|
+
+Inputs change at the falling edge. The sense time is the high phase itself, so the high
+phase must be 105 ns at every corner and supply, and you must not stretch or shorten it.
+Only the 200 ns cycle is simulated. A longer low phase keeps the RBLs precharged and the
+latches open, but no bench has run one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Parameter
+     - Value
+     - Source
+     - Corner
+   * - cycle time
+     - 200 ns
+     - extracted
+     - every corner (the macro bench's clock)
+   * - high phase, exactly
+     - 105 ns
+     - extracted
+     - every corner
+   * - read access, CLK rising to DOUT at VDD/2, at most
+     - 144.7 ns
+     - extracted
+     - ss_cold (limit 150 ns)
+   * - setup and hold of ADDR, MEN, WEN and DIN
+     - see below
+     - schematic
+     - worse of ss_cold and ff_hot
+
+.. list-table:: Setup and hold at the macro pins, VDD/2 crossings (schematic)
+   :header-rows: 1
+
+   * - Input
+     - Setup before CLK rising
+     - Hold after CLK rising
+   * - ADDR[6:0]
+     - 50 ns
+     - 35 ns
+   * - MEN
+     - 50 ns
+     - 35 ns
+   * - WEN
+     - 50 ns
+     - 35 ns
+   * - DIN[15:0]
+     - 15 ns
+     - 35 ns
+
+Each value is the worse of ss_cold and ff_hot plus 10 ns, rounded up to 5 ns. The slow
+corner sets every one of them: the simulated setup is 28.7 to 37.3 ns there and the hold
+20.7 to 22.1 ns, because the address latch closes only once the buffered clock inside the
+control logic has risen. The 10 ns covers mismatch, the address bus's wire and slower input
+edges, which the runs leave out. doc/timing.rst gives the criterion, the simulated bits and
+the run (``make timing``, 2026-12-26). Inputs that change at the falling edge, as in normal
+use, have 95 ns of setup and 105 ns of hold.
+
+Power-up
+--------
+
+D and WE inside the control logic are registers with no reset, so they are unknown until
+the first rising edge of CLK. Apply this sequence before the first access:
+
+1. Ramp VDD with CLK and MEN low, and hold WEN, ADDR[6:0] and DIN[15:0] at valid levels.
+2. Hold CLK low for at least one low phase (95 ns) after VDD has settled.
+3. Give one idle cycle: raise CLK for one high phase (105 ns) with MEN still low, then lower
+   it.
+
+Every output of the control logic is then defined (no row enable, SCLK low, precharge on,
+WE low, D equal to DIN at that rising edge), and you can apply the first command at that
+falling edge. DOUT is not defined until the first read. The reset test in Icarus
+(row logic_reset) applies exactly this sequence to the RTL and to the synthesised netlist
+and finds no unknown output.
+
+Electrical characteristics
+--------------------------
+
+The binding rows of the specification, each at the corner where it is worst. VDD and
+temperature follow the corner (tt 0.60 V and 27 C, ss_cold 0.55 V and 0 C, ff_hot 0.66 V
+and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 16 16
+
+   * - Parameter
+     - Limit
+     - Value
+     - Where
+     - Source
+   * - Read access, CLK rising to DOUT at VDD/2
+     - at most 150 ns
+     - 144.7 ns
+     - ss_cold
+     - extracted
+   * - RBL difference, read 1 against read 0 at the sense time, 128 cells
+     - at least 100 mV
+     - 655.4 mV
+     - ff_hot
+     - extracted (cell)
+   * - Hold SNM, mean minus 3 sigma of 50 samples
+     - at least 40 mV
+     - 173.5 mV
+     - fs_hot, 0.55 V, 70 C
+     - extracted (cell)
+   * - Write margin on WL, mean minus 3 sigma of 50 samples
+     - at least 55 mV
+     - 58.8 mV
+     - ss_cold, 0.55 V, 0 C
+     - extracted (cell)
+   * - Standby leakage a bit, CLK parked low, MEN low
+     - at most 1.5 nA
+     - 1.424 nA
+     - ff_hot
+     - extracted
+   * - Energy of a 16-bit checkerboard read
+     - at most 1 pJ
+     - 0.903 pJ
+     - tt
+     - extracted
+   * - Model RBL margin against transistors
+     - at most 15 %
+     - 1.09 %
+     - ss_cold
+     - model
+   * - RBL margin with 256 cells per RBL (stretch)
+     - at least 50 mV
+     - 347.4 mV
+     - ss_cold
+     - model
+   * - Read access (stretch)
+     - at most 100 ns
+     - 144.7 ns, missed
+     - ss_cold
+     - extracted
+
+The 100 ns stretch row is out of reach with this sense stage: the access time holds the
+whole 105 ns high phase, the SCLK delay and the capture.
+
+Read path and power at each corner, on the macro bench (extracted array, the other
+blocks schematic). The read energy row binds at tt only, and at ff_hot a checkerboard read
+takes 1.44 pJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Read access, checkerboard and inverse (ns)
+     - 111.7
+     - 144.8
+     - 107.2
+     - 124.4
+     - 111.7
+   * - Read energy, checkerboard (pJ)
+     - 0.903
+     - 0.694
+     - 1.437
+     - 0.759
+     - 0.762
+   * - Read energy, inverse (pJ)
+     - 0.917
+     - 0.706
+     - 1.455
+     - 0.770
+     - 0.773
+   * - RBL capacitance (fF)
+     - 118.7
+     - 125.7
+     - 111.4
+     - 119.2
+     - 118.6
+   * - WL falling to the next BL change (ns)
+     - 98.9
+     - 119.8
+     - 96.3
+     - 98.5
+     - 101.7
+   * - Read-back errors, both halves and the march
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The march bench (a word unique by row and by column) runs at tt only.
+
+Cell margins at 0.55 V, mean minus 3 sigma of 50 fixed-seed mismatch samples, on the
+extracted cell. Every corner is run at 0.55 V, at 0 C and at 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Hold SNM at 0 C (mV)
+     - 217.7
+     - 220.5
+     - 212.1
+     - 194.2
+     - 187.8
+   * - Hold SNM at 70 C (mV)
+     - 202.8
+     - 212.8
+     - 188.2
+     - 197.2
+     - 173.5
+   * - Write margin at 0 C (mV)
+     - 135.8
+     - 58.8
+     - 184.5
+     - 88.0
+     - 178.4
+   * - Write margin at 70 C (mV)
+     - 179.3
+     - 124.2
+     - 198.9
+     - 132.5
+     - 223.2
+
+The write margin at ss and 0 C has little room. With a second seed, run outside CI, it
+is 55.7 mV (doc/crossings.rst).
+
+Read time under mismatch, CLK rising to the sense output, mean plus 3 sigma of 50
+samples on the extracted cell, every device of the cell and the sense stage varying: 91.4
+ns at ss_cold and 37.8 ns at sf_cold, against 95 ns (the high phase less 10 ns of capture
+setup).
+
+Standby leakage at ff_hot (extracted array), a bit of a 2,048-bit macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cells
+     - Decoder
+     - Columns
+     - Sense
+     - Logic
+     - Total
+   * - CLK parked low, MEN low (standby)
+     - 1.095 nA
+     - 0.108 nA
+     - 0.043 nA
+     - 0.014 nA
+     - 0.163 nA
+     - 1.424 nA
+   * - CLK parked high after a read
+     -
+     -
+     -
+     -
+     -
+     - 3.72 nA
+
+Leakage is given at ff_hot only, where the specification states it.
+
+RBL model and column failure rate
+---------------------------------
+
+The model predicts the RBL margin and the read time of a column from its cells per RBL,
+supply and temperature (doc/porting.rst gives its equation and curves). Its parameters come
+from block simulations that the model bench makes at each corner, and the same bench
+simulates transistor columns of 128, 256 and 512 cells to check it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Margin, 128 cells, model (mV)
+     - 599.8
+     - 541.6
+     - 652.5
+     - 550.0
+     - 545.4
+   * - Margin, 128 cells, transistors (mV)
+     - 602.4
+     - 535.8
+     - 655.4
+     - 552.4
+     - 549.3
+   * - Margin, 256 cells, model (mV)
+     - 599.6
+     - 347.4
+     - 648.6
+     - 541.1
+     - 542.7
+   * - Margin, 512 cells, model (mV)
+     - 594.4
+     - 177.1
+     - 642.4
+     - 361.4
+     - 534.6
+   * - Read time, 128 cells, model (ns)
+     - 18.1
+     - 68.2
+     - 9.8
+     - 28.3
+     - 27.2
+   * - Read time, 128 cells, transistors (ns)
+     - 18.7
+     - 69.5
+     - 10.4
+     - 29.3
+     - 28.1
+   * - Read stack sigma, ln(I) (%)
+     - 5.3
+     - 13.0
+     - 3.3
+     - 9.2
+     - 4.8
+   * - Read time at 3 sigma of the read stack, model (ns)
+     - 19.1
+     - 73.8
+     - 10.3
+     - 31.0
+     - 28.4
+
+Over the five corners and 128, 256 and 512 cells the model's margin agrees with the
+transistors within 7.8 % and its read time within 6.1 %. The transistor read times hold
+RWL high and the precharge off until the sense output switches.
+
+The column failure rate is the probability that a column of 128 cells holds a cell whose
+read 0 does not switch the sense output within 95 ns of CLK rising. The model bench takes
+the sigma of the read stack current from 50 fixed-seed mismatch samples of the extracted
+cell at the corner, takes the stack current as log-normal, and finds the weakest stack that
+the model still reads in time. At ss_cold a stack must be 7.9 sigma weak to miss, which
+gives 1.3e-13 a column (1.3e-7 ppm). At the other corners no stack within 8 sigma misses,
+and the figure printed (8e-14) is that bound. This rate counts the read stack's mismatch
+alone. The rbl bench, where every device of the cell and the sense stage varies, gives 91.4
+ns for the mean plus 3 sigma at ss_cold, so the sense stage's own spread sets the read
+budget, and you should not read the rate above as the yield of the whole read path.
+
+Plots
+-----
+
+The RBL of one column during a read of 1 and a read of 0, at ss_cold and ff_hot (rbl bench,
+nominal, extracted cell; ``make plots``):
+
+.. image:: img/rbl_reads.png
+
+The butterfly of the extracted cell at fs_hot, 0.55 V and 70 C, the corner with the
+smallest hold SNM (hold bench, nominal; ``make plots``):
+
+.. image:: img/butterfly.png
+
+The model's margin and read time against the cells per RBL, with the transistor columns
+(``make model-curves``; doc/porting.rst):
+
+.. image:: img/model_cells.png
+
+The drawn 16 x 16 array (layout/plot_array.py):
+
+.. image:: img/kabrbl_array.png
+
+Control logic implementation
+----------------------------
+
+The control logic is synthesised by Yosys onto the kit's sg13g2 standard cells, and the
+macro bench simulates those cells as transistors at the corner's supply. The kit's
+standard-cell Liberty starts at 1.08 V (slow, 125 C) and 1.32 V (fast, -40 C), and there is
+none at 0.55 V. The OpenROAD flow (flow/run.py) therefore places, routes and times the
+logic at the kit's slow and fast Liberty corners with a 5 % derate, and shows nothing about
+its timing at 0.55 V, which the macro bench shows on transistors. Its clock tree also
+rebuilds the hand-placed buffers on CLK and PRE_N, so the routed netlist differs from the
+simulated one.
+
+.. list-table:: OpenROAD flow of the control logic (kit Liberty corners, 5 % derate)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing violations (router DRC, unrouted nets, antenna)
+     - 0
+   * - Setup slack, slow corner (1.08 V, 125 C)
+     - 0.282 ns
+   * - Hold slack, slow corner
+     - 0.417 ns
+   * - Setup slack, fast corner (1.32 V, -40 C)
+     - 0.120 ns
+   * - Hold slack, fast corner
+     - 0.168 ns
+
+The worst setup paths are MEN and WEN reaching their latches just before the latches open
+at the falling edge. A later arrival borrows time through the open latch, so these paths
+are not tight. The worst hold paths are the checks that the SDC puts on each enable gate,
+which the flow met with delay cells. The self-checking testbench (row logic_bench) runs
+directed and random read, write and idle cycles over every tile and row on the RTL and on
+the synthesised netlist with no failed check.

@@ -43,7 +43,8 @@ The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
 the rbl, hold and write benches hold the lone cell kabrbl_cell, extracted with its tie.
 Every other block is a schematic with estimated wire loads, and the 112-row load carries
-the extracted wire of a row. No figure comes from the model yet.
+the extracted wire of a row. Figures tagged model come from the RBL model, whose
+parameters the model bench takes from block simulations at the same corner.
 
 | Row | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|---|
@@ -55,11 +56,14 @@ the extracted wire of a row. No figure comes from the model yet.
 | write_margin | write margin on WL, mean minus 3 sigma, 50 samples | at least 55 mV | 58.8 mV | ss_cold, 0 C | extracted cell |
 | standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.424 nA | ff_hot | extracted array |
 | read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.903 pJ | tt | extracted array |
-| model_agreement | model RBL margin against transistors | at most 15 % | not built | | |
-| margin_256 (stretch) | RBL margin, 256 cells (model) | at least 50 mV | not built | | |
+| model_agreement | model RBL margin against a 128-cell transistor column | at most 15 % | 1.09 % | ss_cold | model against extracted cell |
+| margin_256 (stretch) | RBL margin, 256 cells | at least 50 mV | 347.4 mV | ss_cold | model |
 | read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 144.7 ns, missed | ss_cold | extracted array |
-| logic_bench, logic_reset | control logic bench and reset test | 0 | not built | | |
-| flow_* | routing and slack of the control logic | 0 | not built | | |
+| logic_bench | failed checks of the control logic's testbench, RTL and netlist | 0 | 0 | | RTL and Yosys netlist in Icarus |
+| logic_reset | outputs unknown after the power-up sequence | 0 | 0 | | RTL and Yosys netlist in Icarus |
+| flow_routing | routing violations of the control logic | 0 | 0 | | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | setup and hold slack, kit slow Liberty, 5 % derate | at least 0 ns | 0.282, 0.417 ns | 1.08 V, 125 C | OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | setup and hold slack, kit fast Liberty, 5 % derate | at least 0 ns | 0.120, 0.168 ns | 1.32 V, -40 C | OpenROAD flow |
 | rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 535.6 mV | ss_cold | extracted array |
 | decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | schematic |
 | function_inverse | read-back errors, inverse written and read, one-bit change | 0 | 0 | all five | extracted array |
@@ -71,6 +75,9 @@ the extracted wire of a row. No figure comes from the model yet.
 | rbl_wire | extracted RBL wire a row, worst column | at most 0.8 fF | 0.602 fF | | extracted array |
 | latchup_tie_distance | N+ outside an NWell to a substrate tie (LU.b) | at most 20 um | 14.9 um | | drawn array |
 | wide_line_spacing | spaces below the wide-line rules | 0 | 0 | | drawn array |
+| model_read_time | model read time of a 128-cell column, read stack at mean plus 3 sigma | at most 95 ns | 73.8 ns | ss_cold | model |
+| model_margin_256, model_margin_512 | model margin against transistor columns of 256 and 512 cells | at most 15 % | 7.7 %, 7.8 % | ss_cold | model against extracted cell |
+| model_time_256, model_time_512 | model read time against transistor columns, RWL held until the trip | at most 15 % | 5.3 %, 6.1 % | ff_hot | model against extracted cell |
 
 The rows from decoder_one_hot down are the project's own. Value and corner are the worst
 over the corners that the row names. The layout rows are measured by kabrbl/kitrules.py
@@ -88,11 +95,25 @@ cell and the 10 us WL ramp lowered the nominal margin to about 112 mV. The read 
 under mismatch is 91.4 ns of 95, and the heavier RWL of the drawn row costs 2.7 ns of it.
 Read access is 144.7 ns of 150.
 
+The four planted faults are each caught by their row in the same run: a decoder NAND3 on
+the wrong predecode line (decoder_one_hot), a missing tie column in the drawn array
+(latchup_tie_distance, 29.7 um), the sense stage's pull-up drawn at L 30 um in place of
+3 um (model_read_time, 260.5 ns, while model_agreement stays met because the model follows
+the transistors), and WE registered from WEN without MEN (logic_bench, 3,192 failed
+checks).
+
+The control logic is timed by the OpenROAD flow at the kit's Liberty corners only, which
+start at 1.08 V. Its timing at 0.55 V is shown by the macro bench on transistors. The
+flow's clock tree rebuilds the hand-placed buffers on CLK and PRE_N, so the routed
+netlist is not the one that the macro bench simulates (doc/design_notes.rst).
+
 ## Running it
 
 You need the tools of the IHP SG13G2 flow on PATH (xschem, ngspice 45, Yosys with
-read_slang, Magic), the kit under PDK_ROOT (default /opt/pdk), Python 3 with NumPy, pytest
-and the klayout module, and `signoff`, the sign-off command that judges the project. Only
+read_slang, Magic, Icarus Verilog, OpenROAD), OpenROAD-flow-scripts under FLOW_HOME
+(default /opt/orfs/flow), the kit under PDK_ROOT (default /opt/pdk), Python 3 with NumPy,
+pytest and the klayout module, and `signoff`, the sign-off command that judges the
+project. Only
 a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
@@ -117,7 +138,11 @@ the cell, its tie and the array into build/layout (never committed). `make gener
 types out the regular sources again (the decoder, array and periphery schematics and the
 macro, march, leak and array_rbl decks), and a test checks that the committed copies are
 current. `make crossings` and `make second-seed` run the checks outside CI that
-doc/crossings.rst records.
+doc/crossings.rst records. `make model-curves` runs the model bench over supply at
+ss_cold and at the other corners and plots the curves of doc/porting.rst. `make logic`
+and `make flow` run the control logic's testbenches and its OpenROAD flow outside the
+sign-off. `make timing` runs the setup and hold benches of doc/timing.rst, and
+`make plots` the runs behind the datasheet's plots (with matplotlib).
 
 ## Ports
 
@@ -218,6 +243,11 @@ should be run at every corner before it lands.
 
 ## Documents
 
+- doc/datasheet.rst: the user guide, with ports, operation, timing, the power-up sequence
+  and every figure by corner, tagged model, schematic or extracted.
+- doc/porting.rst: the reasons for 0.55 V and 128 cells per RBL, from the model and the
+  transistor columns, and what a port must simulate again.
+- doc/timing.rst: setup and hold of the inputs on transistors at ss_cold and ff_hot.
 - doc/design_review.rst: the faults found in the plan, their fixes, and what covers them.
 - doc/design_notes.rst: each design failure met on the way, with its cause and fix, and
   each try at the CPU time of the sign-off run.
