@@ -16,7 +16,7 @@ Every figure in this datasheet is tagged with its source:
   same corner.
 
 No figure is trimmed. Unless a row says otherwise, the figures come from the run of
-``bash .ci/run`` on a clean clone of commit a004060 on 2026-12-26 (signoff run on
+``bash .ci/run`` on a clean clone of commit e0a4b44 on 2026-12-26 (signoff run on
 signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
 build/signoff/kabrbl and build/signoff/kabrbl_array.
 
@@ -182,8 +182,9 @@ latches open, but no bench has run one.
 
 Each value is the worse of ss_cold and ff_hot plus 10 ns, rounded up to 5 ns. The slow
 corner sets every one of them: the simulated setup is 28.7 to 37.3 ns there and the hold
-20.7 to 22.1 ns, because the address latch closes only once the buffered clock inside the
-control logic has risen. The 10 ns covers mismatch, the address bus's wire and slower input
+20.7 to 22.1 ns. The setup is set by the delay that a late address adds to the new row
+line. The hold is long because the address latch closes only once the buffered clock
+inside the control logic has risen, about 20 ns after CLK at ss_cold. The 10 ns covers mismatch, the address bus's wire and slower input
 edges, which the runs leave out. doc/timing.rst gives the criterion, the simulated bits and
 the run (``make timing``, 2026-12-26). Inputs that change at the falling edge, as in normal
 use, have 95 ns of setup and 105 ns of hold.
@@ -202,8 +203,9 @@ the first rising edge of CLK. Apply this sequence before the first access:
 Every output of the control logic is then defined (no row enable, SCLK low, precharge on,
 WE low, D equal to DIN at that rising edge), and you can apply the first command at that
 falling edge. DOUT is not defined until the first read. The reset test in Icarus
-(row logic_reset) applies exactly this sequence to the RTL and to the synthesised netlist
-and finds no unknown output.
+(row logic_reset) starts the RTL and the synthesised netlist with every register and latch
+unknown, applies steps 2 and 3 exactly, and finds no unknown output after them. Icarus has
+no supply, so step 1 is not simulated.
 
 Electrical characteristics
 --------------------------
@@ -441,11 +443,11 @@ simulates transistor columns of 128, 256 and 512 cells to check it.
      - 361.4
      - 534.6
    * - Read time, 128 cells, model (ns)
-     - 18.1
+     - 18.2
      - 68.2
-     - 9.8
-     - 28.3
-     - 27.2
+     - 9.9
+     - 28.4
+     - 27.3
    * - Read time, 128 cells, transistors (ns)
      - 18.7
      - 69.5
@@ -466,7 +468,7 @@ simulates transistor columns of 128, 256 and 512 cells to check it.
      - 28.4
 
 Over the five corners and 128, 256 and 512 cells the model's margin agrees with the
-transistors within 7.8 % and its read time within 6.1 %. The transistor read times hold
+transistors within 7.8 % and its read time within 5.9 %. The transistor read times hold
 RWL high and the precharge off until the sense output switches.
 
 The column failure rate is the probability that a column of 128 cells holds a cell whose

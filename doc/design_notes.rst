@@ -275,5 +275,8 @@ Low phase
   DOUT changes up to 39 ns after CLK falls at ss_cold.
 
 With these levers the clean-clone CI run of commit 7ac7eb8 took 178 CPU minutes, the
-macro, macro_inverse and march benches about 118 of them (README, Benches and CPU time).
+macro, macro_inverse and march benches about 118 of them. With the model, logic and flow
+benches and their faults added, the clean-clone run of commit e0a4b44 took 191, of which
+the new benches took about 4 and the same macro benches 125 (README, Benches and CPU
+time).
 

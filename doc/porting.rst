@@ -95,7 +95,7 @@ the RBL rather than drain it, because their node A sits at VDD, so leakage never
 cell count here. The read time and the margin at the slow corner do.
 
 Within the specification's range the model agrees with the transistors within 7.8 % on the
-margin and 6.1 % on the read time at 128, 256 and 512 cells. At 0.50 V the margin is small
+margin and 5.9 % on the read time at 128, 256 and 512 cells. At 0.50 V the margin is small
 and the model's 57 mV against 38 mV is 49 % off, because both are the difference of two
 nearly equal levels. The read time there still agrees within 5 %.
 

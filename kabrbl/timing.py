@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from kabrbl import pattern, read_wrdata, stimulus
+from kabrbl import pattern, stimulus
+from kabrbl.decoder import read_waveforms
 
 ROWS = 16
 TILES = 8
@@ -333,15 +334,9 @@ def deck(test_list, offsets, root, header, netlist, pdk_root):
 def load(path):
     """{name: column} of a waveform file, v(x) named x; raises TimingError when unreadable or short of a column."""
     try:
-        names, data = read_wrdata(path)
+        waves = read_waveforms(path)
     except (OSError, ValueError) as error:
         raise TimingError(f"unreadable waveforms: {error}") from None
-    waves = {}
-    for name, column in zip(names, data.T):
-        name = name.lower()
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        waves[name] = column
     needed = ["time", "vdd", "clk", "sclk", *REGISTERS, *LINES]
     missing = [name for name in needed if name not in waves]
     if missing:

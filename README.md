@@ -33,11 +33,12 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 ## Results
 
 All figures below come from one run of both sign-off configurations on 2026-12-26, on a
-clean clone of commit 7ac7eb8 (`bash .ci/run` with an empty HOME, reports in
-build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were SIGNOFF OPEN for
-signoff/kabrbl.toml, where every row that has its bench is met and the open items are
-listed in signoff/pending, and SIGNOFF PASS for signoff/kabrbl_array.toml. Later commits
-change only documents and comments.
+clean clone of commit e0a4b44 (`bash .ci/run` with an empty HOME, reports in
+build/signoff/kabrbl and build/signoff/kabrbl_array). Both verdicts were SIGNOFF PASS.
+signoff/pending still holds two rows of the project's own: the CPU time of the whole run,
+above its budget, and a limit of the sign-off tool on extracted capacitors. Later commits
+change only documents and the waveform reading of the setup and hold bench, which runs
+outside CI.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
@@ -77,7 +78,7 @@ parameters the model bench takes from block simulations at the same corner.
 | wide_line_spacing | spaces below the wide-line rules | 0 | 0 | | drawn array |
 | model_read_time | model read time of a 128-cell column, read stack at mean plus 3 sigma | at most 95 ns | 73.8 ns | ss_cold | model |
 | model_margin_256, model_margin_512 | model margin against transistor columns of 256 and 512 cells | at most 15 % | 7.7 %, 7.8 % | ss_cold | model against extracted cell |
-| model_time_256, model_time_512 | model read time against transistor columns, RWL held until the trip | at most 15 % | 5.3 %, 6.1 % | ff_hot | model against extracted cell |
+| model_time_256, model_time_512 | model read time against transistor columns, RWL held until the trip | at most 15 % | 5.0 %, 5.9 % | ff_hot | model against extracted cell |
 
 The rows from decoder_one_hot down are the project's own. Value and corner are the worst
 over the corners that the row names. The layout rows are measured by kabrbl/kitrules.py
@@ -98,7 +99,7 @@ Read access is 144.7 ns of 150.
 The four planted faults are each caught by their row in the same run: a decoder NAND3 on
 the wrong predecode line (decoder_one_hot), a missing tie column in the drawn array
 (latchup_tie_distance, 29.7 um), the sense stage's pull-up drawn at L 30 um in place of
-3 um (model_read_time, 260.5 ns, while model_agreement stays met because the model follows
+3 um (model_read_time, 260.4 ns, while model_agreement stays met because the model follows
 the transistors), and WE registered from WEN without MEN (logic_bench, 3,192 failed
 checks).
 
@@ -210,23 +211,27 @@ Every bench is a plain ngspice deck in benches/. Figures that Python takes from 
 
 Each time below is the wall time of single-threaded runs in the run named under Results,
 from the times of each run's files, with eight runs side by side on eight cores, which is
-close to their CPU time. The whole run of both configurations took 178 CPU minutes (user
-and system time of `make test`, builds and Python tests included; the runs below sum to
-172) and 26 minutes of wall time on eight cores, so about 90 minutes on a machine with two.
+close to their CPU time (the flow runs on two threads). The whole run of both
+configurations took 191 CPU minutes (user and system time of `make test`, builds and
+Python tests included; the runs below sum to 188) and 30 minutes of wall time on eight
+cores, so about 96 minutes on a machine with two.
 
 | Bench | Runs in CI | Time | Figures |
 |---|---|---|---|
-| macro | 5 corners | 9.7 to 10.9 min each, 51.0 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
-| macro_inverse | 5 corners | 10.7 to 11.8 min each, 56.3 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
-| march | tt | 11.2 min | errors |
-| write | 5 corners, 0 C and 70 C, 50 samples | 3.1 s each, 25.5 min in all | margin_mv |
-| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 7.1 s each, 12.0 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
-| array_rbl | tt, ss_cold, ff_hot | 2.9 to 3.1 min each, 9.0 min in all | diff_mv, trip_ns |
-| hold | 5 corners, 0 C and 70 C, 50 samples | about 0.4 s each, 2 to 4 min in all | snm_mv |
-| leak | ff_hot | 2.7 min | per_bit_na and each block's share |
-| decoder | 5 corners | 0.5 min each, 2.4 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
+| macro | 5 corners | 10.6 to 11.8 min each, 55.8 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
+| macro_inverse | 5 corners | 10.9 to 12.2 min each, 57.6 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
+| march | tt | 11.4 min | errors |
+| write | 5 corners, 0 C and 70 C, 50 samples | 3.0 s each, 25.4 min in all | margin_mv |
+| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 7.9 s each, 13.3 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
+| array_rbl | tt, ss_cold, ff_hot | 3.6 to 3.9 min each, 11.4 min in all | diff_mv, trip_ns |
+| hold | 5 corners, 0 C and 70 C, 50 samples | about 0.5 s each, 4.5 min in all | snm_mv |
+| leak | ff_hot | 3.1 min | per_bit_na and each block's share |
+| decoder | 5 corners | 0.6 min each, 2.9 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
+| model | 5 corners | 0.3 min each, 1.6 min in all | error_pct, margin and read time at 128, 256 and 512 cells, read_time_3sigma_ns, column_fail_ppm |
+| logic | once | 1 s | failures, unknown_outputs |
+| flow | once, two threads | 0.9 min of wall time | route_violations, setup and hold slack at the slow and fast corners |
 | drawn | once | 1 s | lub_distance_um, wide_spacing_violations, rbl_wire_ff |
-| planted decoder fault | 5 corners | 37 s of wall time, about 3 min in all | caught by decoder_one_hot |
+| planted faults, kabrbl | decoder 5 corners, model ss_cold, logic once | 88 s of wall time, about 3.5 min in all | caught by decoder_one_hot, model_read_time, logic_bench |
 | planted layout fault | once | 6 s | caught by latchup_tie_distance |
 | DRC, LVS, extraction | both cells | 0.3 min | |
 
@@ -234,8 +239,12 @@ A hold run is shorter than the one-second resolution of the file times: they sum
 2.0 minutes, while the same 500 runs with seed 1, run with `signoff sim` for
 doc/crossings.rst, took 3.7 CPU minutes.
 
-The sum is above the budget of 150 CPU minutes for what exists after the array is drawn,
-which is listed in signoff/pending. Every device is a PSP103 instance, the macro holds
+The sum is above the budget of 180 CPU minutes for a whole sign-off run, which is listed
+in signoff/pending. The model, logic and flow benches with their faults take about 4 of
+the 30 minutes that they were given, and the rest is the transistor benches of the macro
+and its blocks. Those same decks took 172 minutes in the clean-clone run of the commit
+that landed before, and 185 here, so the CPU time of the same work moved by 8 % between
+two runs. Every device is a PSP103 instance, the macro holds
 about 4,800 of them, and the levers tried are in doc/design_notes.rst (CPU time of the
 sign-off run). The macro and march decks converge with trtol 20 only with the Newton
 test's voltage tolerance at 0.1 mV, for a cause not yet known, so a change to those decks
