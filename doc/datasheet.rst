@@ -479,8 +479,9 @@ the model still reads in time. At ss_cold a stack must be 7.9 sigma weak to miss
 gives 1.3e-13 a column (1.3e-7 ppm). At the other corners no stack within 8 sigma misses,
 and the figure printed (8e-14) is that bound. This rate counts the read stack's mismatch
 alone. The rbl bench, where every device of the cell and the sense stage varies, gives 91.4
-ns for the mean plus 3 sigma at ss_cold, so the sense stage's own spread sets the read
-budget, and you should not read the rate above as the yield of the whole read path.
+ns for the mean plus 3 sigma at ss_cold against 73.8 ns in the model, so the devices that
+this rate leaves out spread the read time more than the read stack does. Do not read the
+rate as the yield of the whole read path.
 
 Plots
 -----
