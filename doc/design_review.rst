@@ -161,8 +161,9 @@ CI budget, and *minor* where a margin or a figure was at risk.
        simulator for the read energy, a lighter row and a faster WL ramp in the write
        bench, and no operating point in the leak bench (design notes, CPU time of the
        sign-off run).
-     - The CPU table in the README and its sum, 191 CPU minutes with the model, logic
-       and flow, above the budget of 180, so listed in signoff/pending (cpu_budget).
+     - The CPU table in the README and its sum, 191 and 213 CPU minutes in two runs with
+       the model, logic and flow, above the budget of 180, so listed in signoff/pending
+       (cpu_budget).
    * - 17
      - Thin margins on the schematic: standby leakage 1.423 of 1.5 nA a bit, read energy
        0.944 of 1 pJ, read access 143.7 of 150 ns, read time under mismatch 86.6 of
