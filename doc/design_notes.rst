@@ -278,6 +278,6 @@ With these levers the clean-clone CI run of commit 7ac7eb8 took 178 CPU minutes,
 macro, macro_inverse and march benches about 118 of them. With the model, logic and flow
 benches and their faults added, the clean-clone run of commit e0a4b44 took 191, of which
 the new benches took about 4 and the same macro benches 125. A second run of the same
-benches took 213, the transistor benches 5 to 17 % slower, so the figure moves by about a tenth from
-run to run (README, Benches and CPU time).
+benches took 213, the transistor benches 5 to 17 % slower, so the figure moves by about a
+tenth from run to run (README, Benches and CPU time).
 
