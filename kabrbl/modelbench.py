@@ -468,11 +468,14 @@ def run(folder, paths, vdd):
           f"cell {np.interp(vdd / 2, column.rbl, column.cell) * 1e15:.3f} fF, "
           f"column {np.interp(vdd / 2, column.rbl, column.column) * 1e15:.2f} fF", flush=True)
 
+    # Predict every cell count once, for the checkpoints and for the curve
+    predicted = {cells: (margin(column, cells), float(read_time(column, cells, stop=MODEL_STOP)[0]))
+                 for cells in sorted(set(CURVE_CELLS) | set(CELLS))}
+
     figures = {}
     for cells in CELLS:
         reference = transistor_column(folder, paths, vdd, cells)
-        predicted_margin = margin(column, cells)
-        predicted_time = float(read_time(column, cells, stop=MODEL_STOP)[0])
+        predicted_margin, predicted_time = predicted[cells]
         print(f"model: {cells} cells, margin {predicted_margin * 1e3:.1f} mV (transistors "
               f"{reference['margin'] * 1e3:.1f}), read time {predicted_time * 1e9:.1f} ns "
               f"(transistors {reference['read_time'] * 1e9:.1f})", flush=True)
@@ -488,19 +491,19 @@ def run(folder, paths, vdd):
     with open(folder / "curve.csv", "w") as stream:
         stream.write("cells,margin_mv,read_time_ns,source\n")
         for cells in CURVE_CELLS:
-            stream.write(f"{cells},{margin(column, cells) * 1e3:.2f},"
-                         f"{bounded(float(read_time(column, cells, stop=MODEL_STOP)[0]), MODEL_STOP):.2f},model\n")
+            predicted_margin, predicted_time = predicted[cells]
+            stream.write(f"{cells},{predicted_margin * 1e3:.2f},{bounded(predicted_time, MODEL_STOP):.2f},model\n")
         for cells in CELLS:
             stream.write(f"{cells},{figures[f'transistor_margin{cells}_mv']:.2f},"
                          f"{figures[f'transistor_read_time{cells}_ns']:.2f},transistors\n")
 
     # Read time of a 128-cell column under read stack mismatch
-    log_strength = np.log(strength)
+    log_sigma = float(np.std(np.log(strength), ddof=1))
     times = read_time(column, CELLS[0], strength, stop=MODEL_STOP)
-    figures["stack_sigma_pct"] = float(np.std(log_strength, ddof=1) * 100)
+    figures["stack_sigma_pct"] = log_sigma * 100
     spread = float(np.mean(times) + 3 * np.std(times, ddof=1)) if np.all(np.isfinite(times)) else math.inf
     figures["read_time_3sigma_ns"] = bounded(spread, MODEL_STOP)
-    failure, exact = column_failure(column, CELLS[0], float(np.std(log_strength, ddof=1)), READ_BUDGET)
+    failure, exact = column_failure(column, CELLS[0], log_sigma, READ_BUDGET)
     if not exact:
         print("model: no read stack within 8 sigma misses the budget, so column_fail_ppm is an upper bound")
     figures["column_fail_ppm"] = failure * 1e6
