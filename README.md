@@ -37,8 +37,9 @@ clean clone of commit e0a4b44 (`bash .ci/run` with an empty HOME, reports in
 build/signoff/kabrbl and build/signoff/kabrbl_array). Both verdicts were SIGNOFF PASS.
 signoff/pending still holds two rows of the project's own: the CPU time of the whole run,
 above its budget, and a limit of the sign-off tool on extracted capacitors. Later commits
-change only documents and the waveform reading of the setup and hold bench, which runs
-outside CI.
+change only documents, the waveform reading of the setup and hold bench, which runs
+outside CI, and the order of the model bench's own computations, which leaves its figures
+as they were.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
