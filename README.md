@@ -247,7 +247,8 @@ and its blocks. Those same decks took 172 minutes in the clean-clone run of the 
 that landed before, and 185 here. A second clean-clone run, of commit 6fc99a3 (documents
 only since e0a4b44, same figures), took 213 CPU minutes and 33 minutes of wall time, with
 the transistor benches 5 to 17 % slower and the longest run 13.9 minutes. The CPU time of
-the same work moves that much from run to run on this machine. Every device is a PSP103
+the same work moves that much from run to run on this machine. A third run, of commit
+0aa868e, took 184 CPU minutes and 29 minutes of wall time with the same figures. Every device is a PSP103
 instance, the macro holds about 4,800 of them, and the levers tried are in
 doc/design_notes.rst (CPU time of the sign-off run). The macro and march decks converge
 with trtol 20 only with the Newton test's voltage tolerance at 0.1 mV, for a cause not yet
