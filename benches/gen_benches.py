@@ -9,6 +9,7 @@ sys.path.insert(0, str(HERE.parent))
 from kabrbl import pattern  # noqa: E402
 from kabrbl.readback import CHARGE_FARADS  # noqa: E402
 from xschem.gen_array import COLUMN_PITCH_UM, METAL_FF_PER_UM  # noqa: E402
+from xschem.gen_rowdec import ROW_NAND, WL_DRIVER  # noqa: E402
 
 BITS = pattern.WORD_BITS
 ROWS = pattern.ROWS
@@ -24,6 +25,17 @@ STATES = [("data0_driven", 0, 1, 0), ("data1_driven", 1, 1, 0), ("data0_floating
 SETTLE = "2u"
 LINES = ("bl", "blb", "rbl")
 SHARES = ("cells", "rowdec", "columns", "sense", "logic")
+
+# Write bench: CLK rise, end of the first probe, and the bisection's start, first step and most probes
+WRITE_RISE_NS = 10
+WRITE_STOP_NS = 240
+WRITE_START_MV = 120
+WRITE_STEP_MV = 32
+WRITE_PROBES = 16
+WRITE_LOWEST_MV = -200
+WRITE_STEP_MAX_NS = 5
+CELL_PG, CELL_PU, CELL_PD = (0.2, 0.13), (0.15, 1.0), (0.2, 0.13)
+WRITE_JUDGED = ("xcell0.q", "xcell0.qb", "xcell1.q", "xcell1.qb", "vddc")
 
 
 def bus(prefix, width=BITS):
@@ -244,9 +256,240 @@ def array_rbl():
     return "\n".join(lines) + "\n"
 
 
+def mos(name, drain, gate, source, kind, size, count=1, bulk=None):
+    width, length = size
+    bulk = bulk or ("0" if kind == "n" else "vdd")
+    multiple = f" m={count}" if count > 1 else ""
+    return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind}mos w={width:g}u l={length:g}u{multiple}"
+
+
+def register_state(q, d):
+    """Settled inner nodes of the kit's sg13g2_dfrbpq_1 holding q, with CLK low and d at its input."""
+    return {"net5": q, "net3": q, "net12": q, "net2": 1 - q, "net1": 1 - q, "db": 1 - d, "net6": 1 - d, "net7": 1 - d,
+            "net4": d, "clkneg": 1, "clkpos": 0}
+
+
+def write():
+    # Measured cells: column 0 holds 1 and is written 0, column 1 holds 0 and is written 1.
+    # The other 14 hold alternate data and are written with what they hold.
+    held = [1, 0] + [bit % 2 for bit in range(2, BITS)]
+    written = [0, 1] + held[2:]
+    others = BITS - 2
+    lines = ["* kabrbl write bench: one row written as the macro writes it, margin on WL by bisection "
+             "(typed out by benches/gen_benches.py)",
+             ".include ../build/netlist/kabrbl_cell.spice",
+             ".include ../build/netlist/kabrbl_header.spice",
+             ".include ../build/netlist/kabrbl_col.spice",
+             ".include ../build/netlist/kabrbl_rowload.spice",
+             ".include sg13g2_stdcell.spice",
+             f".param trise={WRITE_RISE_NS:g}e-9 tfall={{trise+{pattern.HIGH_NS:g}e-9}}",
+             "",
+             "* Supplies; the search sets the WL driver's supply to VDD less dv",
+             "vsupply vdd 0 {vdd}",
+             "vwordline wl_high 0 {vdd}",
+             "",
+             "* Clock through an input buffer, one write cycle with the shortest high phase",
+             "vclk clk_src 0 pwl(0 0 {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0)",
+             "xin_clk clk clk_src vdd 0 sg13g2_buf_1",
+             "",
+             "* Control logic cells of the write path, as synthesised: clock buffer, WE and data registers,",
+             "* and tile 0's write enable NAND2 and inverter. The data changed at the falling edge before.",
+             "xclock_buffer clk_buffered clk vdd 0 sg13g2_buf_4",
+             "xwrite_gate wlen_n clk vdd vdd 0 sg13g2_nand2_2",
+             "xwrite_driver wlen wlen_n vdd 0 sg13g2_inv_4",
+             "xreg_we we clk_buffered vdd vdd vdd 0 sg13g2_dfrbpq_1"]
+    lines += [f"xreg_d{bit} d{bit} clk_buffered din{bit} vdd vdd 0 sg13g2_dfrbpq_1" for bit in (0, 1)]
+    lines += [f"vdin{bit} din{bit}_src 0 {{vdd*{written[bit]}}}" for bit in (0, 1)]
+    lines += [f"xin_din{bit} din{bit} din{bit}_src vdd 0 sg13g2_buf_1" for bit in (0, 1)]
+    lines += ["",
+              "* Gate load of the other 16 NAND2 gates on CLK: seven tiles' write and eight read enables, SCLK",
+              mos("xclk_load_p", "vdd", "clk", "vdd", "p", (1.12, 0.13), 16),
+              mos("xclk_load_n", "clk_load_d", "clk", "clk_load_s", "n", (0.84, 0.13), 16),
+              "",
+              "* The other loads on clk_buffered: the first two stages of 14 data registers, and the nine",
+              "* latch gate inverters with their latches' first stage (kit sizes)",
+              mos("xregs_n1", "regs_clkneg", "clk_buffered", "0", "n", (0.74, 0.13), others),
+              mos("xregs_p1", "regs_clkneg", "clk_buffered", "vdd", "p", (1.12, 0.13), others),
+              mos("xregs_n2", "regs_clkpos", "regs_clkneg", "0", "n", (0.74, 0.13), others),
+              mos("xregs_p2", "regs_clkpos", "regs_clkneg", "vdd", "p", (1.12, 0.13), others),
+              mos("xlatches_n1", "latches_gate", "clk_buffered", "0", "n", (0.74, 0.13), 9),
+              mos("xlatches_p1", "latches_gate", "clk_buffered", "vdd", "p", (1.12, 0.13), 9),
+              mos("xlatches_n2", "latches_gate_b", "latches_gate", "0", "n", (0.74, 0.13), 9),
+              mos("xlatches_p2", "latches_gate_b", "latches_gate", "vdd", "p", (0.84, 0.13), 9),
+              "",
+              "* Decoder slice, row 0: NAND3 (WLEN next to the output), a WL driver of the slice's sizes on",
+              "* a supply dv below VDD, and the row header on WL. The predecoded lines settled in the low phase.",
+              mos("xnand_p0", "wlb", "wlen", "vdd", "p", ROW_NAND["p"]),
+              mos("xnand_p1", "wlb", "vdd", "vdd", "p", ROW_NAND["p"]),
+              mos("xnand_p2", "wlb", "vdd", "vdd", "p", ROW_NAND["p"]),
+              mos("xnand_n0", "wlb", "wlen", "wlb_s1", "n", ROW_NAND["n"]),
+              mos("xnand_n1", "wlb_s1", "vdd", "wlb_s2", "n", ROW_NAND["n"]),
+              mos("xnand_n2", "wlb_s2", "vdd", "0", "n", ROW_NAND["n"]),
+              mos("xdriver_p", "wl", "wlb", "wl_high", "p", WL_DRIVER["p"], bulk="wl_high"),
+              mos("xdriver_n", "wl", "wlb", "0", "n", WL_DRIVER["n"]),
+              "xheader wl vddc vdd 0 kabrbl_header",
+              "",
+              "* Gate load of the slice's other 15 NAND3 gates on WLEN, whose outputs stay high",
+              mos("xnand_load_p", "vdd", "wlen", "vdd", "p", ROW_NAND["p"], ROWS - 1),
+              mos("xnand_load_n", "vdd", "wlen", "wlen_load_s", "n", ROW_NAND["n"], ROWS - 1),
+              "",
+              "* Row 0: cells 0 and 1 extracted, which carry their wire of WL and VDDC. The other 14 are",
+              "* written with the data that they hold, so they stand as one cell of 14-fold devices on",
+              "* their columns' bit lines, with their extracted 2.04 fF of WL and 1.29 fF of VDDC wire a cell."]
+    lines += [f"xcell{bit} wl 0 bl{bit} blb{bit} rbl{bit} vddc vdd 0 kabrbl_cell" for bit in (0, 1)]
+    lines += [mos("xheld_pg_high", "others_high", "wl", "held_high", "n", CELL_PG, others),
+              mos("xheld_pg_low", "others_low", "wl", "held_low", "n", CELL_PG, others),
+              mos("xheld_pu_high", "held_high", "held_low", "vddc", "p", CELL_PU, others),
+              mos("xheld_pu_low", "held_low", "held_high", "vddc", "p", CELL_PU, others),
+              mos("xheld_pd_high", "held_high", "held_low", "0", "n", CELL_PD, others),
+              mos("xheld_pd_low", "held_low", "held_high", "0", "n", CELL_PD, others),
+              f"xheld_wl wl 0 cparasitic C={others * 2.04:.3g}f",
+              f"xheld_vddc vddc 0 cparasitic C={others * 1.29:.3g}f"]
+    lines += ["",
+              "* Column slices 0 and 1, with the wire of WE along 16 columns; the precharge is on through a write"]
+    lines += [f"xcol{bit} d{bit} we pre_n bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_col" for bit in (0, 1)]
+    lines += [f"xwire_we we 0 cparasitic C={LINE_WIRE_FF:.3g}f",
+              "",
+              "* The other 14 columns as one of 14-fold devices: the WE inverter and the driver stacks of",
+              "* a low and a high bit line, each with 127 rows' PG and the wire of 128 rows",
+              mos("xothers_pweb", "others_web", "we", "vdd", "p", (0.3, 0.13), others),
+              mos("xothers_nweb", "others_web", "we", "0", "n", (0.3, 0.13), others),
+              mos("xothers_low_en", "others_low", "we", "others_low_n", "n", (1.0, 0.26), others),
+              mos("xothers_low", "others_low_n", "vdd", "0", "n", (1.0, 0.26), others),
+              mos("xothers_high_en", "others_high", "others_web", "others_high_p", "p", (1.0, 0.13), others),
+              mos("xothers_high", "others_high_p", "0", "vdd", "p", (1.0, 0.13), others),
+              mos("xothers_high_off_en", "others_high", "we", "others_high_n", "n", (1.0, 0.26), others),
+              mos("xothers_high_off", "others_high_n", "0", "0", "n", (1.0, 0.26), others),
+              mos("xothers_low_pg", "others_low", "0", "0", "n", CELL_PG, others * (ROWS * 8 - 1)),
+              mos("xothers_high_pg", "others_high", "0", "0", "n", CELL_PG, others * (ROWS * 8 - 1)),
+              f"xothers_low_wire others_low 0 cparasitic C={others * ROWS * 8 * 0.62:.4g}f",
+              f"xothers_high_wire others_high 0 cparasitic C={others * ROWS * 8 * 0.54:.4g}f",
+              "vprecharge pre_src 0 0",
+              "xin_pre pre_n pre_src vdd 0 sg13g2_buf_4",
+              "",
+              "* Columns 0 and 1 whole: the other 112 rows, and the tile's other 15 rows with their wire at",
+              "* the drawn array's extracted 0.62 fF (BL) and 0.54 fF (BLB) a row"]
+    for bit in (0, 1):
+        lines += [f"xload{bit} bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_rowload",
+                  mos(f"xtile_pgl{bit}", f"bl{bit}", "0", "0", "n", (0.2, 0.13), ROWS - 1),
+                  mos(f"xtile_pgr{bit}", f"blb{bit}", "0", "0", "n", (0.2, 0.13), ROWS - 1),
+                  f"xtile_bl{bit} bl{bit} 0 cparasitic C={(ROWS - 1) * 0.62:.3g}f",
+                  f"xtile_blb{bit} blb{bit} 0 cparasitic C={(ROWS - 1) * 0.54:.3g}f"]
+    # Start every node of the write path settled at the end of the low phase, a read cycle
+    state = {"clk": 0, "clk_buffered": 0, "wlen_n": 1, "wlen": 0, "wlb": 1, "wl": 0, "vddc": 1, "pre_n": 0,
+             "others_low": 0, "others_high": 1, "others_web": 1, "others_high_p": 1,
+             "held_high": 1, "held_low": 0, "regs_clkneg": 1, "regs_clkpos": 0, "latches_gate": 1, "latches_gate_b": 0,
+             "xin_clk.net1": 1, "xclock_buffer.net1": 1, "xin_pre.net1": 1}
+    for instance, output, q, d in [("xreg_we", "we", 0, 1)] + [(f"xreg_d{bit}", f"d{bit}", held[bit], written[bit]) for bit in (0, 1)]:
+        state |= {output: q} | {f"{instance}.{node}": level for node, level in register_state(q, d).items()}
+    for bit in (0, 1):
+        state |= {f"din{bit}": written[bit], f"xin_din{bit}.net1": 1 - written[bit], f"rbl{bit}": 1,
+                  f"bl{bit}": held[bit], f"blb{bit}": 1 - held[bit], f"xcell{bit}.q": held[bit],
+                  f"xcell{bit}.qb": 1 - held[bit], f"xcell{bit}.a": 1, f"xcol{bit}.web": 1, f"xcol{bit}.db": 1 - held[bit],
+                  f"xcol{bit}.bl_p": held[bit], f"xcol{bit}.blb_p": 1 - held[bit]}
+    nodes = [f"v({node})={{vdd*{level}}}" for node, level in state.items()]
+    lines += ["",
+              "* Start from the end of the low phase after a read: the cells hold the old data, the bit lines",
+              "* float where the last write left them, and every other node has settled"]
+    lines += [".ic " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
+    lines += ["",
+              "* reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin",
+              "* within 1 mV at ss_cold",
+              ".option klu reltol=1e-3 trtol=20 vntol=1e-4",
+              ".save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)",
+              ".csparam supply={vdd}",
+              "",
+              ".control",
+              "set num_threads=1",
+              "",
+              "* Bisect dv to 1 mV: widen the step from the first probe until a write and a failure",
+              "* bracket the margin, then halve. A probe writes when, 50 ns after WL has fallen, both",
+              "* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC.",
+              "* A WL that never reaches half its high level writes nothing. After the first probe each",
+              "* run stops 10 ns after the judging time, as long as the judging time fits.",
+              f"let dv = {WRITE_START_MV / 1000:g}",
+              f"let step = {WRITE_STEP_MV / 1000:g}",
+              "let passed = 0",
+              "let failed = 0",
+              "let highest_pass = 0",
+              "let lowest_fail = 0",
+              "let probes = 0",
+              f"let stop = {WRITE_STOP_NS:g}n",
+              f"while probes < {WRITE_PROBES}",
+              "  let wl_high = supply - dv",
+              "  alter vwordline dc=$&wl_high",
+              f"  tran 1n $&stop 0 {WRITE_STEP_MAX_NS:g}n uic",
+              "  let level = wl_high / 2",
+              "  let wl_fall = -1",
+              "  meas tran wl_fall when v(wl)=$&level fall=last > /dev/null",
+              "  let writes = 0",
+              "  if wl_fall gt 0",
+              "    let judge = wl_fall + 50n",
+              f"    if judge gt {WRITE_STOP_NS - 1:g}n",
+              "      echo write: WL fell too late to judge the write",
+              "      quit 1",
+              "    end",
+              "    if judge gt stop - 1n",
+              f"      let stop = {WRITE_STOP_NS:g}n",
+              "      continue",
+              "    end",
+              "    if probes eq 0",
+              "      let stop = judge + 10n",
+              "    end",
+              f"    let judged = vector({len(WRITE_JUDGED)})"]
+    for index, node in enumerate(WRITE_JUDGED):
+        lines += ["    let state = -10",
+                  f"    meas tran state find v({node}) at=$&judge > /dev/null",
+                  f"    let judged[{index}] = state"]
+    lines += ["    if vecmin(judged) lt -5",
+              "      echo write: a node could not be measured at the judging time",
+              "      quit 1",
+              "    end",
+              "    let writes = (judged[0] - judged[1] lt -supply/2) and (judged[2] - judged[3] gt supply/2)",
+              "    let writes = writes and (judged[4] gt 0.9*supply)",
+              "  end",
+              "  let probes = probes + 1",
+              "  echo write: probe $&probes dv $&dv V writes $&writes",
+              "  if writes",
+              "    let highest_pass = dv",
+              "    let passed = 1",
+              "  else",
+              "    let lowest_fail = dv",
+              "    let failed = 1",
+              "  end",
+              "  if passed and failed",
+              "    if lowest_fail - highest_pass lt 0.0015",
+              "      break",
+              "    end",
+              "    let dv = (highest_pass + lowest_fail) / 2",
+              "  else",
+              "    if writes",
+              "      let dv = dv + step",
+              "    else",
+              "      let dv = dv - step",
+              "    end",
+              "    let step = 2 * step",
+              f"    if dv lt {WRITE_LOWEST_MV / 1000:g} or dv gt supply",
+              "      break",
+              "    end",
+              "  end",
+              "end",
+              "if passed and failed",
+              "  if lowest_fail - highest_pass lt 0.0015",
+              "    let margin_mv = 1000 * highest_pass",
+              "    print margin_mv",
+              "  end",
+              "else",
+              "  echo write: no bracket of the margin within the probes",
+              "end",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
-    decks = {name: deck(name) for name in TITLES} | {"leak": leak(), "array_rbl": array_rbl()}
+    decks = {name: deck(name) for name in TITLES} | {"leak": leak(), "array_rbl": array_rbl(), "write": write()}
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
         print(f"gen_benches: wrote {folder / name}.sp")
