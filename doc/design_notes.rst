@@ -123,14 +123,92 @@ Cell and row supply
 -------------------
 
 Write bench stops at a flip
-  With gear integration the write bench stopped with "timestep too small" in about one
-  run in 170, at a cell flip or a WL edge, each time at another sample. Trapezoidal
-  integration stopped once in 100 runs at tt, and trapezoidal steps of at most 50 ns with
-  1 pS from each node to ground still stopped once in 500 runs, on node VDDC at a WL fall
-  at ss_cold. The bench now limits the step to 20 ns, and all 500 runs of the five
-  corners pass. The margin moves by under 5 mV between these settings, against 36 mV of
-  headroom over the specification's limit at the worst corner (ss_cold, 0 C). A run
-  takes about 11 CPU seconds, so the write row costs CI about three CPU hours.
+  With gear integration the first write bench, which ramped WL over 10 us (since
+  replaced, see Write within the macro's timing), stopped with "timestep too small" in
+  about one run in 170, at a cell flip or a WL edge, each time at another sample.
+  Trapezoidal integration stopped once in 100 runs at tt, and trapezoidal steps of at most
+  50 ns with 1 pS from each node to ground still stopped once in 500 runs, on node VDDC at
+  a WL fall at ss_cold. That bench limited the step to 20 ns, and all 500 runs of the five
+  corners passed, with the margin moving by under 5 mV between these settings.
+
+Write within the macro's timing
+-------------------------------
+
+Write margin on a slow ramp
+  The first write bench ramped WL from an ideal source over 10 us and took the WL level
+  at the flip. The row assist is dynamic: while WL is high the header is off and only the
+  row's own cells discharge VDDC, so a slow ramp deepens the collapse, and the margin grew
+  with the ramp (18 mV from 10 to 20 us). Its second measure also took a crossing during
+  the pulse as a write, even where the cell flipped back. The bench now writes one row as
+  the macro does: CLK through an input buffer, the synthesised netlist's clock buffer, WE
+  and data registers and tile 0's enable NAND2 and inverter, the slice's NAND3 and a WL
+  driver of the slice's sizes on a supply dv below VDD, the row header on WL, two
+  extracted cells on whole columns (slices, 112-row loads, the tile's other 15 rows), and
+  the other 14 cells and columns as 14-fold devices. The previous cycle is a read, so WE
+  rises from low and both bit lines of a measured column swing from the old data. A write
+  counts only when, 50 ns after WL has fallen, both cells hold the new data with Q and QB
+  more than VDD/2 apart on a recovered VDDC. The margin is the largest dv that writes both
+  cells, bisected to 1 mV within one run. At ss_cold and 0 C the nominal margin fell from
+  about 112 mV to 53 mV. With 50 samples the row reads 1.8 mV at ss_cold and 0 C (mean
+  44.5 mV, sigma 14.2 mV) and 49.8 mV at sf_cold and 0 C, against the specification's
+  55 mV, and holds at the other eight conditions (signoff sim of the write bench at commit
+  4b10404). The row stands in signoff/pending.
+
+Where the write time goes
+  At ss_cold and 0 C, from CLK at its input buffer's output, WLEN rises after 12 ns, WL
+  after 27 ns, WE after 42 ns (one register drives 16 column slices), and the falling bit
+  line crosses VDD/2 after 62 ns and reaches 50 mV after 77 ns. The rising one crosses
+  VDD/2 49 ns after the falling one. WL falls 23 ns after CLK falls, so the bit lines have
+  about 68 ns with WL high. With WL at VDD - dv the PG works below threshold, and near
+  the margin the old high node is still falling when WL falls. Such a write completes only
+  after WL has fallen, from a small difference between Q and QB, so the pair's mismatch
+  decides it.
+
+Attempt 1: row supply collapsed by a full-swing assist
+  An inverter on each row's WLB drove a full-swing copy of WL to the header, which took a
+  0.3/0.13 um NMOS from VDDC to VSS, so a lowered WL no longer weakened the assist and
+  VDDC fell near VSS within 20 ns. The nominal margin at ss_cold and 0 C rose from 53 to
+  80 mV, but with 50 samples the row read 15.4 mV (mean 68.1 mV, sigma 17.5 mV), and
+  88.4 mV at sf_cold. With VDDC near VSS the new high node cannot rise while WL is high,
+  so both storage nodes end near VSS and the write is again decided after WL falls. The
+  cells that the row writes with their own data go through the same race, which puts
+  data at risk in a macro write. Not kept.
+
+Attempt 2: a stronger PG
+  A wider or longer PG carries more current below threshold. At ss_cold and 0 C the
+  nominal margin was 67 mV with W 0.3 um, 80 mV with 0.4 um, 106 mV with L 0.2 um and
+  116 mV with L 0.3 um, against 53 mV at 0.2/0.13 um (with the assist of attempt 1, W
+  0.4 um gave 98 mV). The lv NMOS threshold falls with L, so the PG's off current at
+  ff_hot (0.66 V, 70 C, VDD across it) rises from 0.166 nA to 0.199 nA (W 0.3 um),
+  0.254 nA (W 0.4 um), 0.602 nA (L 0.2 um) and 1.428 nA (L 0.3 um). One PG of each cell
+  leaks in the worst data state, so every variant but W 0.3 um takes the standby current
+  over its 1.5 nA a bit (1.424 nA today), and W 0.3 um alone gives too little. Not kept.
+
+Attempt 3: negative bit line
+  A new control output, CLK gated by the latched write like WLEN, started a line of kit
+  delay gates in a block beside the columns. When the line ran out, a footer (NMOS, 8 um)
+  between the columns' NMOS stacks and VSS opened and a MIM capacitor pulled the shared
+  node and every low bit line below VSS until CLK fell. An ideal source in its place, -60
+  mV from 95 ns after CLK (when the bit lines are down) until CLK falls, showed what the
+  boost can give: 99 mV nominal at ss_cold and 0 C, and with 50 samples 64.3 mV (mean
+  93.2 mV, sigma 9.6 mV). The real block did not come close. With eight delay gates, a
+  0.25 pF capacitor, the assist of attempt 1 and a WL driver PMOS of 3 um at L 0.5 um, the
+  boost reached -50 mV only 15 ns before CLK fell: 111 mV nominal, 23.5 mV with 50
+  samples (mean 95.5 mV, sigma 24.0 mV). Without the assist, with seven gates, 0.3 pF
+  and a stronger plate driver, it was 98 mV nominal and 24.0 mV with 50 samples (mean
+  85.5 mV, sigma 20.5 mV, 79.0 mV at sf_cold); with six gates 20.9 mV. In the weakest
+  samples the line and the register path vary by more than the 30 ns between the bit
+  lines settling and CLK falling, so the boost comes too late or too early. Not kept.
+
+Other levers
+  A longer high phase helps little and costs read access one for one: 40 and 80 ns more
+  gave 69 and 80 mV nominal at ss_cold and 0 C. On the circuit of attempt 3, a PMOS stack
+  three times wider brought the rising bit line to VDD within the pulse and moved the
+  margin by 1 mV, and neither a slower WL fall nor a deeper or shallower VDDC collapse
+  moved it. What limits the write is the PG below threshold within about 68 ns. The next
+  designs to try are a negative bit line timed by each column's own low bit line, which
+  the ideal source shows would meet the row, an earlier WE and data path, and a WL held
+  into the low phase for writes with the row address held.
 
 RBL model
 ---------
@@ -261,12 +339,18 @@ Truncation-error tolerance
   from 15.7 to 2.7 CPU minutes with the standby current 0.13 % higher.
 
 Write bench
-  The other 15 cells of the row are held by two buffers on their bit lines in place of
-  15 column slices with their loads, while the measured cell keeps its whole column.
-  At the five corners and both temperatures the nominal margin did not move by more
-  than 0.01 mV, and a run takes 2.4 times less time. The WL ramp is 10 us in place of
-  20 us, which halves the time again and lowers the nominal margin by 1 to 18 mV, so the
-  figure is stricter. A run now takes about 3 CPU seconds.
+  The ramp bench took about 3 CPU seconds a run. The bench within the macro's timing
+  bisects dv in each run, about eight probes of a 230 ns transient. Its first cut took 23
+  CPU seconds a run: each probe ran "reset", which reads the kit's models again (0.4 s),
+  and an operating point with gmin stepping (1 s). Each probe now sets the WL driver's
+  supply with "alter" and starts from initial conditions on every node of the write path,
+  the 14 cells that hold their data stand as one cell of 14-fold devices, reltol 1e-3,
+  trtol 20 and vntol 0.1 mV take 40 % off each probe with the nominal margin within 1 mV,
+  the bisection starts at 120 mV with a first step of 32 mV, and after the first probe each
+  transient stops 10 ns after the judging time. The 500 runs of the row then took 39.3 CPU
+  minutes, with the margins of every run unchanged by the last two levers. Trapezoidal
+  integration took 35 minutes but stopped 4 of the 500 runs at a CLK edge with "timestep
+  too small", so the bench keeps gear.
 
 Low phase
   The low phase was not shortened. Of the 160 time points of a cycle, about 70 fall in

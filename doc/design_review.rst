@@ -7,7 +7,10 @@ that they could show. A second reading of the plan and the specification, also w
 simulation, added cases 12 to 15. After the first cut, the netlists, waveforms and a
 clean-clone CI run were read against the plan of the next steps, which added cases 16
 to 20. The plan of the model, the logic's checks and the datasheet was read the same way
-before they were built, which added cases 22 to 24. The table keeps every case that held, with the fix and the bench or run that now
+before they were built, which added cases 22 to 24. The signed-off macro was then read
+against what it does, with a write and the whole macro's address load simulated as the
+macro has them, which added cases 25 to 38; the cases of the write step are entered
+here. The table keeps every case that held, with the fix and the bench or run that now
 covers it.
 
 Severity is *serious* where the macro would misread, miss a binding row, or overrun the
@@ -237,3 +240,51 @@ CI budget, and *minor* where a margin or a figure was at risk.
        unchanged.
      - row logic_reset: the power-up test in Icarus applies exactly that sequence on the
        RTL and on the Yosys netlist and counts every unknown output bit.
+   * - 25
+     - The write margin was taken on a 10 us WL ramp from an ideal source. The row assist is
+       dynamic, so a slow ramp deepens the VDDC collapse and raises the figure. With WL
+       below VDD from a driver of the slice's sizes, inside the macro's own write window,
+       half of 50 mismatch samples never wrote at ss_cold.
+     - serious
+     - The write bench writes one row as the macro does: the synthesised netlist's clock
+       buffer, WE and data registers and enable gates, the slice's NAND3 and a WL driver on
+       a supply dv below VDD, whole columns for the two measured cells. The margin is
+       bisected within each run. The honest figure misses the row at ss_cold and sf_cold,
+       0 C, and three attempts at a mend are recorded in the design notes (Write within
+       the macro's timing); the row stands in signoff/pending.
+     - row write_margin, every corner, 0 C and 70 C, 50 samples (1.8 mV at ss_cold, 0 C
+       in signoff sim of commit 4b10404).
+   * - 26
+     - The write bench's second measure took a crossing of Q and QB during the pulse as a
+       write, even where the cell flipped back.
+     - serious
+     - A probe writes only when, 50 ns after WL has fallen, both measured cells hold the
+       new data with Q and QB more than VDD/2 apart on a recovered VDDC.
+     - the write bench, every probe of every run.
+   * - 31
+     - With Debian's standard PATH, where python3 is Debian's own, .ci/run stopped at its
+       first pip install with "externally-managed-environment".
+     - serious
+     - .ci/run installs numpy, pytest and klayout into a virtual environment under
+       build/venv after the clean step and puts it first on PATH, so the benches' scripts
+       run with it too.
+     - .ci/run on a clean clone with an empty HOME, with Debian's standard PATH and with
+       the machine's own.
+   * - 33
+     - The write mend can take neither a longer high phase (read access has 5.3 ns of room)
+       nor data latched before CLK rises (case 9).
+     - serious
+     - The attempts kept to the allowed levers: a full-swing VDDC collapse, a stronger PG
+       against the standby current, a negative bit line, the WL driver and the rising bit
+       line's drivers. A longer high phase was simulated only to size its effect. No
+       attempt met the row with the other rows kept, so the circuit is unchanged.
+     - design notes (Write within the macro's timing), rows read_access and write_order
+       in CI.
+   * - 34
+     - A bisection of 500 write runs at 3 s a probe would take about 175 CPU minutes.
+     - serious
+     - Two measured cells in one run give both directions, the WL driver's supply is set
+       with alter rather than reset, every probe starts from initial conditions, the other
+       14 cells stand as one cell of 14-fold devices, and each transient stops 10 ns after
+       its judging time. The row's 500 runs take 39.3 CPU minutes.
+     - README (Benches and CPU time) and the CPU time of the clean-clone CI run.
