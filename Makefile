@@ -7,13 +7,19 @@ PYTHON ?= python3
 
 BUILD := build
 NETLIST := $(BUILD)/netlist
+
+# Python packages live in a virtual environment under build/, because Debian's own python3
+# refuses pip outside one. Recipes find it first on PATH once it exists, and so do the
+# scripts that the sign-off runs.
+VENV := $(BUILD)/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN WE D PRE_N SCLK
 
 BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
 
-.PHONY: all netlists stimuli generated layout clean test macro-tt
+.PHONY: all netlists stimuli generated layout clean test macro-tt venv
 all: netlists layout
 
 netlists: $(BLOCKS:%=$(NETLIST)/%.spice) $(NETLIST)/kabrbl_ctrl.spice stimuli
@@ -55,15 +61,22 @@ $(BUILD)/stimulus/%.sp: kabrbl/stimulus.py kabrbl/pattern.py $(NETLIST)/kabrbl_c
 $(NETLIST) $(HOME)/.xschem:
 	mkdir -p $@
 
+# Install NumPy, pytest and klayout into the virtual environment
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$@ -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+
 # Every Python test, then the whole sign-off
 JOBS ?= $(shell nproc)
 CONFIGS := signoff/kabrbl.toml signoff/kabrbl_array.toml
-test: netlists layout
+test: venv netlists layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # The whole macro at the typical corner: write and read back, access time, energy
-macro-tt: netlists layout
+macro-tt: venv netlists layout
 	signoff sim signoff/kabrbl.toml macro --corner tt --out $(BUILD)/signoff/macro-tt
 
 # Run the RBL model over supply at ss_cold and at the other corners, and plot it against the cells per RBL

@@ -263,6 +263,12 @@ def mos(name, drain, gate, source, kind, size, count=1, bulk=None):
     return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind}mos w={width:g}u l={length:g}u{multiple}"
 
 
+def inverter(name, out, inp, n_size, p_size, count=1):
+    """An inverter of kit devices, NMOS first, named NAME_n and NAME_p or by the two names given."""
+    n_name, p_name = (f"{name}_n", f"{name}_p") if isinstance(name, str) else name
+    return [mos(n_name, out, inp, "0", "n", n_size, count), mos(p_name, out, inp, "vdd", "p", p_size, count)]
+
+
 def register_state(q, d):
     """Settled inner nodes of the kit's sg13g2_dfrbpq_1 holding q, with CLK low and d at its input."""
     return {"net5": q, "net3": q, "net12": q, "net2": 1 - q, "net1": 1 - q, "db": 1 - d, "net6": 1 - d, "net7": 1 - d,
@@ -308,14 +314,10 @@ def write():
               "",
               "* The other loads on clk_buffered: the first two stages of 14 data registers, and the nine",
               "* latch gate inverters with their latches' first stage (kit sizes)",
-              mos("xregs_n1", "regs_clkneg", "clk_buffered", "0", "n", (0.74, 0.13), others),
-              mos("xregs_p1", "regs_clkneg", "clk_buffered", "vdd", "p", (1.12, 0.13), others),
-              mos("xregs_n2", "regs_clkpos", "regs_clkneg", "0", "n", (0.74, 0.13), others),
-              mos("xregs_p2", "regs_clkpos", "regs_clkneg", "vdd", "p", (1.12, 0.13), others),
-              mos("xlatches_n1", "latches_gate", "clk_buffered", "0", "n", (0.74, 0.13), 9),
-              mos("xlatches_p1", "latches_gate", "clk_buffered", "vdd", "p", (1.12, 0.13), 9),
-              mos("xlatches_n2", "latches_gate_b", "latches_gate", "0", "n", (0.74, 0.13), 9),
-              mos("xlatches_p2", "latches_gate_b", "latches_gate", "vdd", "p", (0.84, 0.13), 9),
+              *inverter(("xregs_n1", "xregs_p1"), "regs_clkneg", "clk_buffered", (0.74, 0.13), (1.12, 0.13), others),
+              *inverter(("xregs_n2", "xregs_p2"), "regs_clkpos", "regs_clkneg", (0.74, 0.13), (1.12, 0.13), others),
+              *inverter(("xlatches_n1", "xlatches_p1"), "latches_gate", "clk_buffered", (0.74, 0.13), (1.12, 0.13), 9),
+              *inverter(("xlatches_n2", "xlatches_p2"), "latches_gate_b", "latches_gate", (0.74, 0.13), (0.84, 0.13), 9),
               "",
               "* Decoder slice, row 0: NAND3 (WLEN next to the output), a WL driver of the slice's sizes on",
               "* a supply dv below VDD, and the row header on WL. The predecoded lines settled in the low phase.",
@@ -394,7 +396,7 @@ def write():
     lines += [".ic " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
     lines += ["",
               "* reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin",
-              "* within 1 mV at ss_cold",
+              "* within 1 mV at ss_cold. trtol 40 stopped 2 of the 500 runs at a CLK edge.",
               ".option klu reltol=1e-3 trtol=20 vntol=1e-4",
               ".save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)",
               ".csparam supply={vdd}",

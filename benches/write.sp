@@ -125,7 +125,7 @@ xtile_blb1 blb1 0 cparasitic C=8.1f
 .ic v(xcol1.db)={vdd*1} v(xcol1.bl_p)={vdd*0} v(xcol1.blb_p)={vdd*1}
 
 * reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin
-* within 1 mV at ss_cold
+* within 1 mV at ss_cold. trtol 40 stopped 2 of the 500 runs at a CLK edge.
 .option klu reltol=1e-3 trtol=20 vntol=1e-4
 .save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)
 .csparam supply={vdd}

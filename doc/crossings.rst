@@ -567,6 +567,10 @@ Write margin at ss_cold, 0 C
   nominal margin at ss_cold and 0 C, the 10 us ramp takes 18 mV and the extracted cell
   about 16 mV. Another draw can miss the row, so the write path needs more margin
   before the row can be relied on.
+  Every write figure on this page comes from that ramp bench. The write bench that
+  replaced it writes one row as the macro does, and in CI itself it misses the row at
+  ss_cold and sf_cold, 0 C (design notes, Write within the macro's timing). Its crossings
+  and second seed have not been run.
 
 Read time at ss_cold
   The read_time_mismatch row is met with 3.7 ns to spare with seed 1 and 10.3 ns with

@@ -16,7 +16,7 @@ Every figure in this datasheet is tagged with its source:
   same corner.
 
 No figure is trimmed. Unless a row says otherwise, the figures come from the run of
-``bash .ci/run`` on a clean clone of commit e0a4b44 on 2026-12-26 (signoff run on
+``bash .ci/run`` on a clean clone of commit 571fd17 on 2026-12-26 (signoff run on
 signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
 build/signoff/kabrbl and build/signoff/kabrbl_array.
 
@@ -238,9 +238,10 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
      - 173.5 mV
      - fs_hot, 0.55 V, 70 C
      - extracted (cell)
-   * - Write margin on WL, mean minus 3 sigma of 50 samples
+   * - Write margin on WL within a write as the macro makes it, mean minus 3 sigma of 50
+       samples
      - at least 55 mV
-     - 58.8 mV
+     - 1.8 mV, missed
      - ss_cold, 0.55 V, 0 C
      - extracted (cell)
    * - Standby leakage a bit, CLK parked low, MEN low
@@ -351,20 +352,25 @@ extracted cell. Every corner is run at 0.55 V, at 0 C and at 70 C.
      - 197.2
      - 173.5
    * - Write margin at 0 C (mV)
-     - 135.8
-     - 58.8
-     - 184.5
-     - 88.0
-     - 178.4
+     - 94.9
+     - 1.8
+     - 160.9
+     - 49.8
+     - 119.2
    * - Write margin at 70 C (mV)
-     - 179.3
-     - 124.2
-     - 198.9
-     - 132.5
-     - 223.2
+     - 148.6
+     - 70.2
+     - 197.7
+     - 104.8
+     - 175.7
 
-The write margin at ss and 0 C has little room. With a second seed, run outside CI, it
-is 55.7 mV (doc/crossings.rst).
+The write margin is the largest drop of WL below VDD that still writes one row as the
+macro does: CLK through the control logic's cells, the decoder slice's NAND3 and a WL
+driver on a supply that much below VDD, the bit lines from their column slices, and the
+cells judged 50 ns after WL has fallen. It misses the specification's 55 mV at ss and
+sf, 0 C, where the write access devices work below threshold within the high phase. No
+circuit change has met it yet, and the row is open in signoff/pending. With WL at VDD
+and no mismatch, the macro bench writes and reads back every word at every corner.
 
 Read time under mismatch, CLK rising to the sense output, mean plus 3 sigma of 50
 samples on the extracted cell, every device of the cell and the sense stage varying: 91.4

@@ -340,17 +340,19 @@ Truncation-error tolerance
 
 Write bench
   The ramp bench took about 3 CPU seconds a run. The bench within the macro's timing
-  bisects dv in each run, about eight probes of a 230 ns transient. Its first cut took 23
-  CPU seconds a run: each probe ran "reset", which reads the kit's models again (0.4 s),
-  and an operating point with gmin stepping (1 s). Each probe now sets the WL driver's
-  supply with "alter" and starts from initial conditions on every node of the write path,
-  the 14 cells that hold their data stand as one cell of 14-fold devices, reltol 1e-3,
-  trtol 20 and vntol 0.1 mV take 40 % off each probe with the nominal margin within 1 mV,
-  the bisection starts at 120 mV with a first step of 32 mV, and after the first probe each
-  transient stops 10 ns after the judging time. The 500 runs of the row then took 39.3 CPU
-  minutes, with the margins of every run unchanged by the last two levers. Trapezoidal
-  integration took 35 minutes but stopped 4 of the 500 runs at a CLK edge with "timestep
-  too small", so the bench keeps gear.
+  bisects dv in each run, about eight probes of a 230 ns transient, and its first cut took
+  23 CPU seconds a run: each probe ran "reset", which reads the kit's models again
+  (0.4 s), and an operating point with gmin stepping (1 s). Each probe now sets the WL
+  driver's supply with "alter" and starts from initial conditions on every node of the
+  write path, the 14 cells that hold their data stand as one cell of 14-fold devices,
+  reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe with the nominal margin
+  within 1 mV, the bisection starts at 120 mV with a first step of 32 mV (8.4 probes a run
+  on average), and after the first probe each transient stops 10 ns after its judging
+  time. The row's 500 runs take 39.3 CPU minutes with eight runs side by side. Tried and
+  dropped: trapezoidal integration (35 minutes, but 4 of the 500 runs stopped at a CLK
+  edge with "timestep too small"), trtol 40 (33 minutes, 2 runs stopped the same way),
+  the first probe stopped at 215 ns (no saving), and a start chosen by temperature (4 %
+  fewer probes, but ngspice gives a deck no handle on its temperature).
 
 Low phase
   The low phase was not shortened. Of the 160 time points of a cycle, about 70 fall in

@@ -33,13 +33,14 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 ## Results
 
 All figures below come from one run of both sign-off configurations on 2026-12-26, on a
-clean clone of commit e0a4b44 (`bash .ci/run` with an empty HOME, reports in
-build/signoff/kabrbl and build/signoff/kabrbl_array). Both verdicts were SIGNOFF PASS.
-signoff/pending still holds two rows of the project's own: the CPU time of the whole run,
-above its budget, and a limit of the sign-off tool on extracted capacitors. Later commits
-change only documents, the waveform reading of the setup and hold bench, which runs
-outside CI, and the order of the model bench's own computations, which leaves its figures
-as they were.
+clean clone of commit 571fd17 (`bash .ci/run` with an empty HOME and Debian's standard
+PATH, reports in build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were
+SIGNOFF OPEN for signoff/kabrbl.toml and SIGNOFF PASS for signoff/kabrbl_array.toml.
+signoff/pending holds the write margin, which the write bench now takes within the
+macro's own write and which misses its limit at two conditions, and two rows of the
+project's own: the CPU time of the whole run, above its budget, and a limit of the
+sign-off tool on extracted capacitors. Later commits change only documents and the
+form of the write bench's generator, which types out the same deck.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
@@ -55,7 +56,7 @@ parameters the model bench takes from block simulations at the same corner.
 | read_access | CLK to DOUT | at most 150 ns | 144.7 ns | ss_cold | extracted array |
 | rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.4 mV | ff_hot | extracted cell |
 | hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 173.5 mV | fs_hot, 70 C | extracted cell |
-| write_margin | write margin on WL, mean minus 3 sigma, 50 samples | at least 55 mV | 58.8 mV | ss_cold, 0 C | extracted cell |
+| write_margin | write margin on WL within the macro's write, mean minus 3 sigma, 50 samples | at least 55 mV | 1.8 mV, missed (49.8 mV at sf_cold, 0 C) | ss_cold, 0 C | extracted cell |
 | standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.424 nA | ff_hot | extracted array |
 | read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.903 pJ | tt | extracted array |
 | model_agreement | model RBL margin against a 128-cell transistor column | at most 15 % | 1.09 % | ss_cold | model against extracted cell |
@@ -91,11 +92,17 @@ decoder, 0.043 for the columns, 0.014 for the sense stages and 0.163 for the log
 CLK parked high after a read it is 3.72 nA a bit, because the RBLs stay discharged, so
 park CLK low. One RBL of the macro is 118.7 fF at tt and 125.7 fF at ss_cold.
 
-Three rows have little room. The write margin at ss_cold and 0 C is 58.8 mV with the
-seed of CI and 55.7 mV with a second seed (doc/crossings.rst), because the extracted
-cell and the 10 us WL ramp lowered the nominal margin to about 112 mV. The read time
-under mismatch is 91.4 ns of 95, and the heavier RWL of the drawn row costs 2.7 ns of it.
-Read access is 144.7 ns of 150.
+The write margin misses its limit. The write bench writes one row as the macro does,
+from the real control cells and the slice's NAND3 to a WL driver on a supply dv below
+VDD, and judges the cells 50 ns after WL has fallen. At ss_cold and 0 C the bit lines
+have about 68 ns with WL high, the PG works below threshold, and the nominal margin is
+53 mV, so mean minus 3 sigma is 1.8 mV (49.8 mV at sf_cold and 0 C). The ramp bench
+that it replaces gave 58.8 mV. Three attempts at a mend, a full-swing collapse of the row
+supply, a stronger PG and a negative bit line from a delay line, reached 24.0 mV at best
+or broke the standby limit (doc/design_notes.rst, Write within the macro's timing), so
+the circuit is unchanged and the row stands in signoff/pending with that record. Two
+other rows have little room: the read time under mismatch is 91.4 ns of 95, and the
+heavier RWL of the drawn row costs 2.7 ns of it, and read access is 144.7 ns of 150.
 
 The four planted faults are each caught by their row in the same run: a decoder NAND3 on
 the wrong predecode line (decoder_one_hot), a missing tie column in the drawn array
@@ -128,7 +135,9 @@ Run every test and the whole sign-off, on a fresh machine:
 
     bash .ci/run
 
-.ci/run installs the Debian and Python packages that are missing, then runs `make test`
+.ci/run installs the Debian packages that are missing, cleans the tree and installs NumPy,
+pytest and klayout into a virtual environment, build/venv, which it puts first on PATH,
+because Debian's own python3 refuses pip outside one. It then runs `make test`
 (the Python tests, then `signoff run` on signoff/kabrbl.toml and on
 signoff/kabrbl_array.toml), prints the CPU time of the whole run and prints
 signoff/pending. It needs no HOME of its own.
