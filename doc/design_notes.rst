@@ -352,7 +352,7 @@ Write bench
   dropped: trapezoidal integration (35 minutes, but 4 of the 500 runs stopped at a CLK
   edge with "timestep too small"), trtol 40 (33 minutes, 2 runs stopped the same way),
   the first probe stopped at 215 ns (no saving), and a start chosen by temperature (4 %
-  fewer probes, but ngspice gives a deck no handle on its temperature).
+  fewer probes, but a .csparam of the temperature stopped ngspice 45).
 
 Low phase
   The low phase was not shortened. Of the 160 time points of a cycle, about 70 fall in
