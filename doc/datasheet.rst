@@ -16,7 +16,7 @@ Every figure in this datasheet is tagged with its source:
   same corner.
 
 No figure is trimmed. Unless a row says otherwise, the figures come from the run of
-``bash .ci/run`` on a clean clone of commit 571fd17 on 2026-12-26 (signoff run on
+``bash .ci/run`` on a clean clone of commit 81e0038 on 2026-12-26 (signoff run on
 signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
 build/signoff/kabrbl and build/signoff/kabrbl_array.
 

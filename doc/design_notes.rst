@@ -151,8 +151,8 @@ Write margin on a slow ramp
   cells, bisected to 1 mV within one run. At ss_cold and 0 C the nominal margin fell from
   about 112 mV to 53 mV. With 50 samples the row reads 1.8 mV at ss_cold and 0 C (mean
   44.5 mV, sigma 14.2 mV) and 49.8 mV at sf_cold and 0 C, against the specification's
-  55 mV, and holds at the other eight conditions (signoff sim of the write bench at commit
-  4b10404). The row stands in signoff/pending.
+  55 mV, and holds at the other eight conditions (clean-clone CI runs of commits 571fd17
+  and 81e0038). The row stands in signoff/pending.
 
 Where the write time goes
   At ss_cold and 0 C, from CLK at its input buffer's output, WLEN rises after 12 ns, WL

@@ -253,7 +253,7 @@ CI budget, and *minor* where a margin or a figure was at risk.
        0 C, and three attempts at a mend are recorded in the design notes (Write within
        the macro's timing); the row stands in signoff/pending.
      - row write_margin, every corner, 0 C and 70 C, 50 samples (1.8 mV at ss_cold, 0 C
-       in signoff sim of commit 4b10404).
+       in the clean-clone CI run of commit 81e0038).
    * - 26
      - The write bench's second measure took a crossing of Q and QB during the pulse as a
        write, even where the cell flipped back.

@@ -33,14 +33,13 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 ## Results
 
 All figures below come from one run of both sign-off configurations on 2026-12-26, on a
-clean clone of commit 571fd17 (`bash .ci/run` with an empty HOME and Debian's standard
+clean clone of commit 81e0038 (`bash .ci/run` with an empty HOME and Debian's standard
 PATH, reports in build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were
 SIGNOFF OPEN for signoff/kabrbl.toml and SIGNOFF PASS for signoff/kabrbl_array.toml.
 signoff/pending holds the write margin, which the write bench now takes within the
 macro's own write and which misses its limit at two conditions, and two rows of the
 project's own: the CPU time of the whole run, above its budget, and a limit of the
-sign-off tool on extracted capacitors. Later commits change only documents and the
-form of the write bench's generator, which types out the same deck.
+sign-off tool on extracted capacitors. Later commits change only documents.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
@@ -135,12 +134,14 @@ Run every test and the whole sign-off, on a fresh machine:
 
     bash .ci/run
 
-.ci/run installs the Debian packages that are missing, cleans the tree and installs NumPy,
-pytest and klayout into a virtual environment, build/venv, which it puts first on PATH,
-because Debian's own python3 refuses pip outside one. It then runs `make test`
+.ci/run installs the Debian packages that are missing, cleans the tree and runs `make test`
 (the Python tests, then `signoff run` on signoff/kabrbl.toml and on
 signoff/kabrbl_array.toml), prints the CPU time of the whole run and prints
-signoff/pending. It needs no HOME of its own.
+signoff/pending. It needs no HOME of its own. `make test` and `make macro-tt` first
+install NumPy, pytest and klayout into a virtual environment, build/venv, which the
+Makefile puts first on PATH, because Debian's own python3 refuses pip outside one. Both
+commands pass with Debian's standard PATH, where python3 is Debian's own, as well as with
+a PATH that leads to another Python 3.
 
 `make netlists` builds every netlist from source: xschem writes the blocks, Yosys maps the
 control logic onto sg13g2 standard cells, and kabrbl/netlist.py turns that into a SPICE
@@ -222,46 +223,46 @@ Every bench is a plain ngspice deck in benches/. Figures that Python takes from 
 Each time below is the wall time of single-threaded runs in the run named under Results,
 from the times of each run's files, with eight runs side by side on eight cores, which is
 close to their CPU time (the flow runs on two threads). The whole run of both
-configurations took 191 CPU minutes (user and system time of `make test`, builds and
-Python tests included; the runs below sum to 188) and 30 minutes of wall time on eight
-cores, so about 96 minutes on a machine with two.
+configurations took 215.5 CPU minutes (user and system time of `make test`, the virtual
+environment, builds and Python tests included; the runs below sum to 218) and 33 minutes
+of wall time on eight cores, so about 108 minutes on a machine with two.
 
 | Bench | Runs in CI | Time | Figures |
 |---|---|---|---|
-| macro | 5 corners | 10.6 to 11.8 min each, 55.8 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
-| macro_inverse | 5 corners | 10.9 to 12.2 min each, 57.6 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
-| march | tt | 11.4 min | errors |
-| write | 5 corners, 0 C and 70 C, 50 samples | 3.0 s each, 25.4 min in all | margin_mv |
-| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 7.9 s each, 13.3 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
-| array_rbl | tt, ss_cold, ff_hot | 3.6 to 3.9 min each, 11.4 min in all | diff_mv, trip_ns |
-| hold | 5 corners, 0 C and 70 C, 50 samples | about 0.5 s each, 4.5 min in all | snm_mv |
-| leak | ff_hot | 3.1 min | per_bit_na and each block's share |
-| decoder | 5 corners | 0.6 min each, 2.9 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
-| model | 5 corners | 0.3 min each, 1.6 min in all | error_pct, margin and read time at 128, 256 and 512 cells, read_time_3sigma_ns, column_fail_ppm |
+| macro | 5 corners | 11.4 to 12.7 min each, 61.0 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
+| macro_inverse | 5 corners | 11.8 to 13.7 min each, 64.2 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
+| march | tt | 13.0 min | errors |
+| write | 5 corners, 0 C and 70 C, 50 samples | 5.0 s each, 41.8 min in all | margin_mv |
+| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 8.2 s each, 13.7 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
+| array_rbl | tt, ss_cold, ff_hot | 3.4 to 3.5 min each, 10.4 min in all | diff_mv, trip_ns |
+| hold | 5 corners, 0 C and 70 C, 50 samples | about 0.9 s each, 7.8 min in all | snm_mv |
+| leak | ff_hot | 3.4 min | per_bit_na and each block's share |
+| decoder | 5 corners | 0.6 to 0.7 min each, 3.2 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
+| model | 5 corners | about 0.3 min each | error_pct, margin and read time at 128, 256 and 512 cells, read_time_3sigma_ns, column_fail_ppm |
 | logic | once | 1 s | failures, unknown_outputs |
-| flow | once, two threads | 0.9 min of wall time | route_violations, setup and hold slack at the slow and fast corners |
+| flow | once, two threads | about 1 min of wall time | route_violations, setup and hold slack at the slow and fast corners |
 | drawn | once | 1 s | lub_distance_um, wide_spacing_violations, rbl_wire_ff |
-| planted faults, kabrbl | decoder 5 corners, model ss_cold, logic once | 88 s of wall time, about 3.5 min in all | caught by decoder_one_hot, model_read_time, logic_bench |
-| planted layout fault | once | 6 s | caught by latchup_tie_distance |
+| planted faults, kabrbl | decoder 5 corners, model ss_cold, logic once | 90 s of wall time | caught by decoder_one_hot, model_read_time, logic_bench |
+| planted layout fault | once | 8 s | caught by latchup_tie_distance |
 | DRC, LVS, extraction | both cells | 0.3 min | |
 
-A hold run is shorter than the one-second resolution of the file times: they sum to
-2.0 minutes, while the same 500 runs with seed 1, run with `signoff sim` for
-doc/crossings.rst, took 3.7 CPU minutes.
+The model, logic, flow and drawn benches write no deck, so the file times give no sum for
+them; their times are those of earlier runs. The write bench was measured alone before it
+went in: its 500 runs took 39.3 CPU minutes with eight side by side, against 25.4 for the
+ramp bench that it replaces.
 
 The sum is above the budget of 180 CPU minutes for a whole sign-off run, which is listed
-in signoff/pending. The model, logic and flow benches with their faults take about 4 of
-the 30 minutes that they were given, and the rest is the transistor benches of the macro
-and its blocks. Those same decks took 172 minutes in the clean-clone run of the commit
-that landed before, and 185 here. A second clean-clone run, of commit 6fc99a3 (documents
-only since e0a4b44, same figures), took 213 CPU minutes and 33 minutes of wall time, with
-the transistor benches 5 to 17 % slower and the longest run 13.9 minutes. The CPU time of
-the same work moves that much from run to run on this machine. A third run, of commit
-0aa868e, took 184 CPU minutes and 29 minutes of wall time with the same figures. Every device is a PSP103
-instance, the macro holds about 4,800 of them, and the levers tried are in
-doc/design_notes.rst (CPU time of the sign-off run). The macro and march decks converge
-with trtol 20 only with the Newton test's voltage tolerance at 0.1 mV, for a cause not yet
-known, so a change to those decks should be run at every corner before it lands.
+in signoff/pending. With the ramp bench, three clean-clone runs of the same benches took
+191, 213 and 184 CPU minutes (commits e0a4b44, 6fc99a3 and 0aa868e); the CPU time of the
+same work moves by about a tenth from run to run on this machine. The write bench added
+about 15 minutes: the clean-clone run of commit 571fd17 took 220.0 CPU minutes and the
+one named under Results 215.5. A run of commit 81e0038 with the machine's own PATH
+(Python 3.11 in place of Debian's 3.13), also with an empty HOME, took 199.4 CPU minutes
+and 32 minutes of wall time, with the same verdicts and figures. Every device is a PSP103 instance,
+the macro holds about 4,800 of them, and the levers tried are in doc/design_notes.rst
+(CPU time of the sign-off run). The macro and march decks converge with trtol 20 only
+with the Newton test's voltage tolerance at 0.1 mV, for a cause not yet known, so a
+change to those decks should be run at every corner before it lands.
 
 ## Documents
 
