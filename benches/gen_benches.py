@@ -35,6 +35,8 @@ WRITE_PROBES = 16
 WRITE_LOWEST_MV = -200
 WRITE_STEP_MAX_NS = 5
 CELL_PG, CELL_PU, CELL_PD = (0.2, 0.13), (0.15, 1.0), (0.2, 0.13)
+# Extracted wire of the drawn array in fF: BL and BLB a row, WL and VDDC a cell
+BL_WIRE_FF, BLB_WIRE_FF, WL_WIRE_FF, VDDC_WIRE_FF = 0.62, 0.54, 2.04, 1.29
 WRITE_JUDGED = ("xcell0.q", "xcell0.qb", "xcell1.q", "xcell1.qb", "vddc")
 
 
@@ -337,7 +339,8 @@ def write():
               "",
               "* Row 0: cells 0 and 1 extracted, which carry their wire of WL and VDDC. The other 14 are",
               "* written with the data that they hold, so they stand as one cell of 14-fold devices on",
-              "* their columns' bit lines, with their extracted 2.04 fF of WL and 1.29 fF of VDDC wire a cell."]
+              f"* their columns' bit lines, with their extracted {WL_WIRE_FF:g} fF of WL and "
+              f"{VDDC_WIRE_FF:g} fF of VDDC wire a cell."]
     lines += [f"xcell{bit} wl 0 bl{bit} blb{bit} rbl{bit} vddc vdd 0 kabrbl_cell" for bit in (0, 1)]
     lines += [mos("xheld_pg_high", "others_high", "wl", "held_high", "n", CELL_PG, others),
               mos("xheld_pg_low", "others_low", "wl", "held_low", "n", CELL_PG, others),
@@ -345,8 +348,8 @@ def write():
               mos("xheld_pu_low", "held_low", "held_high", "vddc", "p", CELL_PU, others),
               mos("xheld_pd_high", "held_high", "held_low", "0", "n", CELL_PD, others),
               mos("xheld_pd_low", "held_low", "held_high", "0", "n", CELL_PD, others),
-              f"xheld_wl wl 0 cparasitic C={others * 2.04:.3g}f",
-              f"xheld_vddc vddc 0 cparasitic C={others * 1.29:.3g}f"]
+              f"xheld_wl wl 0 cparasitic C={others * WL_WIRE_FF:.3g}f",
+              f"xheld_vddc vddc 0 cparasitic C={others * VDDC_WIRE_FF:.3g}f"]
     lines += ["",
               "* Column slices 0 and 1, with the wire of WE along 16 columns; the precharge is on through a write"]
     lines += [f"xcol{bit} d{bit} we pre_n bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_col" for bit in (0, 1)]
@@ -364,19 +367,19 @@ def write():
               mos("xothers_high_off", "others_high_n", "0", "0", "n", (1.0, 0.26), others),
               mos("xothers_low_pg", "others_low", "0", "0", "n", CELL_PG, others * (ROWS * 8 - 1)),
               mos("xothers_high_pg", "others_high", "0", "0", "n", CELL_PG, others * (ROWS * 8 - 1)),
-              f"xothers_low_wire others_low 0 cparasitic C={others * ROWS * 8 * 0.62:.4g}f",
-              f"xothers_high_wire others_high 0 cparasitic C={others * ROWS * 8 * 0.54:.4g}f",
+              f"xothers_low_wire others_low 0 cparasitic C={others * ROWS * 8 * BL_WIRE_FF:.4g}f",
+              f"xothers_high_wire others_high 0 cparasitic C={others * ROWS * 8 * BLB_WIRE_FF:.4g}f",
               "vprecharge pre_src 0 0",
               "xin_pre pre_n pre_src vdd 0 sg13g2_buf_4",
               "",
               "* Columns 0 and 1 whole: the other 112 rows, and the tile's other 15 rows with their wire at",
-              "* the drawn array's extracted 0.62 fF (BL) and 0.54 fF (BLB) a row"]
+              f"* the drawn array's extracted {BL_WIRE_FF:g} fF (BL) and {BLB_WIRE_FF:g} fF (BLB) a row"]
     for bit in (0, 1):
         lines += [f"xload{bit} bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_rowload",
-                  mos(f"xtile_pgl{bit}", f"bl{bit}", "0", "0", "n", (0.2, 0.13), ROWS - 1),
-                  mos(f"xtile_pgr{bit}", f"blb{bit}", "0", "0", "n", (0.2, 0.13), ROWS - 1),
-                  f"xtile_bl{bit} bl{bit} 0 cparasitic C={(ROWS - 1) * 0.62:.3g}f",
-                  f"xtile_blb{bit} blb{bit} 0 cparasitic C={(ROWS - 1) * 0.54:.3g}f"]
+                  mos(f"xtile_pgl{bit}", f"bl{bit}", "0", "0", "n", CELL_PG, ROWS - 1),
+                  mos(f"xtile_pgr{bit}", f"blb{bit}", "0", "0", "n", CELL_PG, ROWS - 1),
+                  f"xtile_bl{bit} bl{bit} 0 cparasitic C={(ROWS - 1) * BL_WIRE_FF:.3g}f",
+                  f"xtile_blb{bit} blb{bit} 0 cparasitic C={(ROWS - 1) * BLB_WIRE_FF:.3g}f"]
     # Start every node of the write path settled at the end of the low phase, a read cycle
     state = {"clk": 0, "clk_buffered": 0, "wlen_n": 1, "wlen": 0, "wlb": 1, "wl": 0, "vddc": 1, "pre_n": 0,
              "others_low": 0, "others_high": 1, "others_web": 1, "others_high_p": 1,
