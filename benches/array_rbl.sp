@@ -106,7 +106,8 @@ xsense15 rbl15 sclk dout15 vdd 0 kabrbl_sense
 xload15 bl15 blb15 rbl15 vdd 0 kabrbl_rowload
 xdout15 dout15_load dout15 vdd 0 sg13g2_buf_1
 
-* Stored data, precharged RBLs, and sense latches that hold 0 before the first read
+* Stored data, precharged RBLs, sense latches that hold 0 before the first read, and the
+* stand-in cells settled in the low phase
 .ic v(xarray.xcell_0_0.q)={vdd*1} v(xarray.xcell_0_0.qb)={vdd*0} v(xarray.xcell_0_1.q)={vdd*0} v(xarray.xcell_0_1.qb)={vdd*1} v(xarray.xcell_0_2.q)={vdd*1} v(xarray.xcell_0_2.qb)={vdd*0} v(xarray.xcell_0_3.q)={vdd*0} v(xarray.xcell_0_3.qb)={vdd*1} v(xarray.xcell_0_4.q)={vdd*1} v(xarray.xcell_0_4.qb)={vdd*0} v(xarray.xcell_0_5.q)={vdd*0} v(xarray.xcell_0_5.qb)={vdd*1} v(xarray.xcell_0_6.q)={vdd*1} v(xarray.xcell_0_6.qb)={vdd*0} v(xarray.xcell_0_7.q)={vdd*0} v(xarray.xcell_0_7.qb)={vdd*1} v(xarray.xcell_0_8.q)={vdd*1} v(xarray.xcell_0_8.qb)={vdd*0} v(xarray.xcell_0_9.q)={vdd*0} v(xarray.xcell_0_9.qb)={vdd*1} v(xarray.xcell_0_10.q)={vdd*1} v(xarray.xcell_0_10.qb)={vdd*0} v(xarray.xcell_0_11.q)={vdd*0} v(xarray.xcell_0_11.qb)={vdd*1} v(xarray.xcell_0_12.q)={vdd*1} v(xarray.xcell_0_12.qb)={vdd*0} v(xarray.xcell_0_13.q)={vdd*0} v(xarray.xcell_0_13.qb)={vdd*1} v(xarray.xcell_0_14.q)={vdd*1} v(xarray.xcell_0_14.qb)={vdd*0} v(xarray.xcell_0_15.q)={vdd*0} v(xarray.xcell_0_15.qb)={vdd*1}
 .ic v(xarray.xcell_1_0.q)={vdd*0} v(xarray.xcell_1_0.qb)={vdd*1} v(xarray.xcell_1_1.q)={vdd*1} v(xarray.xcell_1_1.qb)={vdd*0} v(xarray.xcell_1_2.q)={vdd*0} v(xarray.xcell_1_2.qb)={vdd*1} v(xarray.xcell_1_3.q)={vdd*1} v(xarray.xcell_1_3.qb)={vdd*0} v(xarray.xcell_1_4.q)={vdd*0} v(xarray.xcell_1_4.qb)={vdd*1} v(xarray.xcell_1_5.q)={vdd*1} v(xarray.xcell_1_5.qb)={vdd*0} v(xarray.xcell_1_6.q)={vdd*0} v(xarray.xcell_1_6.qb)={vdd*1} v(xarray.xcell_1_7.q)={vdd*1} v(xarray.xcell_1_7.qb)={vdd*0} v(xarray.xcell_1_8.q)={vdd*0} v(xarray.xcell_1_8.qb)={vdd*1} v(xarray.xcell_1_9.q)={vdd*1} v(xarray.xcell_1_9.qb)={vdd*0} v(xarray.xcell_1_10.q)={vdd*0} v(xarray.xcell_1_10.qb)={vdd*1} v(xarray.xcell_1_11.q)={vdd*1} v(xarray.xcell_1_11.qb)={vdd*0} v(xarray.xcell_1_12.q)={vdd*0} v(xarray.xcell_1_12.qb)={vdd*1} v(xarray.xcell_1_13.q)={vdd*1} v(xarray.xcell_1_13.qb)={vdd*0} v(xarray.xcell_1_14.q)={vdd*0} v(xarray.xcell_1_14.qb)={vdd*1} v(xarray.xcell_1_15.q)={vdd*1} v(xarray.xcell_1_15.qb)={vdd*0}
 .ic v(xarray.xcell_2_0.q)={vdd*0} v(xarray.xcell_2_0.qb)={vdd*1} v(xarray.xcell_2_1.q)={vdd*0} v(xarray.xcell_2_1.qb)={vdd*1} v(xarray.xcell_2_2.q)={vdd*0} v(xarray.xcell_2_2.qb)={vdd*1} v(xarray.xcell_2_3.q)={vdd*0} v(xarray.xcell_2_3.qb)={vdd*1} v(xarray.xcell_2_4.q)={vdd*0} v(xarray.xcell_2_4.qb)={vdd*1} v(xarray.xcell_2_5.q)={vdd*0} v(xarray.xcell_2_5.qb)={vdd*1} v(xarray.xcell_2_6.q)={vdd*0} v(xarray.xcell_2_6.qb)={vdd*1} v(xarray.xcell_2_7.q)={vdd*0} v(xarray.xcell_2_7.qb)={vdd*1} v(xarray.xcell_2_8.q)={vdd*0} v(xarray.xcell_2_8.qb)={vdd*1} v(xarray.xcell_2_9.q)={vdd*0} v(xarray.xcell_2_9.qb)={vdd*1} v(xarray.xcell_2_10.q)={vdd*0} v(xarray.xcell_2_10.qb)={vdd*1} v(xarray.xcell_2_11.q)={vdd*0} v(xarray.xcell_2_11.qb)={vdd*1} v(xarray.xcell_2_12.q)={vdd*0} v(xarray.xcell_2_12.qb)={vdd*1} v(xarray.xcell_2_13.q)={vdd*0} v(xarray.xcell_2_13.qb)={vdd*1} v(xarray.xcell_2_14.q)={vdd*0} v(xarray.xcell_2_14.qb)={vdd*1} v(xarray.xcell_2_15.q)={vdd*0} v(xarray.xcell_2_15.qb)={vdd*1}
@@ -140,13 +141,19 @@ xdout15 dout15_load dout15 vdd 0 sg13g2_buf_1
 .ic v(xsense13.m)={vdd} v(xsense13.mb)=0 v(xsense13.s)=0 v(xsense13.sb)={vdd}
 .ic v(xsense14.m)={vdd} v(xsense14.mb)=0 v(xsense14.s)=0 v(xsense14.sb)={vdd}
 .ic v(xsense15.m)={vdd} v(xsense15.mb)=0 v(xsense15.s)=0 v(xsense15.sb)={vdd}
+.ic v(xclk1.net1)={vdd*1} v(clk_a)={vdd*0} v(xclk2.net1)={vdd*1} v(clk)={vdd*0} v(xrden.net1)={vdd*0} v(rden)={vdd*1} v(xsel0.net1)={vdd*0} v(sel0)={vdd*1}
+.ic v(xsel1.net1)={vdd*1} v(sel1)={vdd*0} v(xsand.net4)={vdd*1} v(xsand.net2)={vdd*0} v(sclk_a)={vdd*0} v(xsbuf.net1)={vdd*1} v(sclk)={vdd*0} v(xpre1.net1)={vdd*1}
+.ic v(pre_a)={vdd*0} v(xpre2.net1)={vdd*1} v(pre_n)={vdd*0} v(xrand.net4)={vdd*1} v(xrand.net2)={vdd*0} v(rwlen_a)={vdd*0} v(xrbuf.net1)={vdd*1} v(rwlen)={vdd*0}
+.ic v(xdec0.net2)={vdd*0} v(xdec0.net3)={vdd*0} v(rwlb0)={vdd*1} v(rwl0)={vdd*0} v(xdec1.net2)={vdd*0} v(xdec1.net3)={vdd*0} v(rwlb1)={vdd*1} v(rwl1)={vdd*0}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout)
-tran 2n 700n 0 2n
+* Start from the initial conditions. The operating point, with gmin stepping over the whole
+* array, took more than half of the run.
+tran 2n 700n 0 2n uic
 wrdata array_rbl_wave.txt v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout)
 .endc
 .end

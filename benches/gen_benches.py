@@ -31,6 +31,12 @@ WRITE_RISE_NS = 10
 WRITE_STOP_NS = 240
 WRITE_START_MV = 120
 WRITE_STEP_MV = 32
+# Nominal write margin in mV at 0.55 V, 0 C and 70 C (signoff sim write --samples 0), by the kit's
+# sg13g2_lv_nmos_dphibo, which tells the process corner. There the search starts at the margin,
+# interpolated in temperature, with a shorter first step.
+WRITE_NOMINAL_MV = {0.9915: (135, 190), 1.2070: (53, 116), 0.8137: (200, 243), 1.0993: (99, 153), 0.9026: (141, 200)}
+WRITE_NEAR_STEP_MV = 15
+WRITE_HOT_C = 70
 WRITE_PROBES = 16
 WRITE_LOWEST_MV = -200
 WRITE_STEP_MAX_NS = 5
@@ -97,8 +103,9 @@ def deck(name):
               ".option klu rshunt=1e12 trtol=20 vntol=1e-4", ".tran 1n {tstop} 0 25n uic", "", ".control", "set num_threads=1", "run"]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(vectors)} qmacro"]
     if name == "macro":
-        lines += ["", "* Take the RBL capacitance from its admittance at 10 MHz in standby",
-                  "op", "ac lin 1 10meg 10meg", "let rbl_cap_ff = 1e15*imag(1/v(rbl0))/(2*pi*1e7)", "print rbl_cap_ff"]
+        lines += ["", "* Take the RBL capacitance from its admittance at 10 MHz in standby. The AC analysis finds its",
+                  "* own operating point, so none is run ahead of it.",
+                  "ac lin 1 10meg 10meg", "let rbl_cap_ff = 1e15*imag(1/v(rbl0))/(2*pi*1e7)", "print rbl_cap_ff"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -245,16 +252,28 @@ def array_rbl():
                   f"{net('xsense', bit)} {rbl} sclk {dout} vdd 0 kabrbl_sense",
                   f"xload{net('', bit)} {bl} {blb} {rbl} vdd 0 kabrbl_rowload",
                   f"xdout{net('', bit)} {dout}_load {dout} vdd 0 sg13g2_buf_1"]
-    lines += ["", "* Stored data, precharged RBLs, and sense latches that hold 0 before the first read"]
+    lines += ["", "* Stored data, precharged RBLs, sense latches that hold 0 before the first read, and the",
+              "* stand-in cells settled in the low phase"]
     lines += [".ic " + " ".join(f"v(xarray.xcell_{row}_{bit}.q)={{vdd*{rows.get(row, 0) >> bit & 1}}} "
                                 f"v(xarray.xcell_{row}_{bit}.qb)={{vdd*{1 - (rows.get(row, 0) >> bit & 1)}}}"
                                 for bit in range(BITS)) for row in range(ROWS)]
     lines += [".ic " + " ".join(f"v({net('rbl', bit)})={{vdd}}" for bit in range(BITS))]
     lines += [f".ic v({net('xsense', bit)}.m)={{vdd}} v({net('xsense', bit)}.mb)=0 v({net('xsense', bit)}.s)=0 "
               f"v({net('xsense', bit)}.sb)={{vdd}}" for bit in range(BITS)]
+    # Clock, enable and decoder stand-ins as in the low phase before the first read, with row 0 selected
+    low_phase = {"xclk1.net1": 1, "clk_a": 0, "xclk2.net1": 1, "clk": 0, "xrden.net1": 0, "rden": 1,
+                 "xsel0.net1": 0, "sel0": 1, "xsel1.net1": 1, "sel1": 0,
+                 "xsand.net4": 1, "xsand.net2": 0, "sclk_a": 0, "xsbuf.net1": 1, "sclk": 0,
+                 "xpre1.net1": 1, "pre_a": 0, "xpre2.net1": 1, "pre_n": 0,
+                 "xrand.net4": 1, "xrand.net2": 0, "rwlen_a": 0, "xrbuf.net1": 1, "rwlen": 0,
+                 "xdec0.net2": 0, "xdec0.net3": 0, "rwlb0": 1, "rwl0": 0, "xdec1.net2": 0, "xdec1.net3": 0, "rwlb1": 1, "rwl1": 0}
+    nodes = [f"v({node})={{vdd*{level}}}" for node, level in low_phase.items()]
+    lines += [".ic " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
     vectors = "v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout)"
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-              "tran 2n 700n 0 2n", f"wrdata array_rbl_wave.txt {vectors}", ".endc", ".end"]
+              "* Start from the initial conditions. The operating point, with gmin stepping over the whole",
+              "* array, took more than half of the run.",
+              "tran 2n 700n 0 2n uic", f"wrdata array_rbl_wave.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -403,6 +422,7 @@ def write():
               ".option klu reltol=1e-3 trtol=20 vntol=1e-4",
               ".save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)",
               ".csparam supply={vdd}",
+              ".csparam process={sg13g2_lv_nmos_dphibo}",
               "",
               ".control",
               "set num_threads=1",
@@ -411,10 +431,17 @@ def write():
               "* bracket the margin, then halve. A probe writes when, 50 ns after WL has fallen, both",
               "* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC.",
               "* A WL that never reaches half its high level writes nothing. After the first probe each",
-              "* run stops 10 ns after the judging time, as long as the judging time fits.",
+              "* run stops 10 ns after the judging time, as long as the judging time fits. At a corner of",
+              "* the kit the search starts near the nominal margin.",
               f"let dv = {WRITE_START_MV / 1000:g}",
               f"let step = {WRITE_STEP_MV / 1000:g}",
-              "let passed = 0",
+              "let celsius = $temp"]
+    for process, (cold, hot) in WRITE_NOMINAL_MV.items():
+        lines += [f"if abs(process - {process:g}) lt 1e-3",
+                  f"  let dv = {cold / 1000:g} + {(hot - cold) / 1000:g} * celsius / {WRITE_HOT_C}",
+                  f"  let step = {WRITE_NEAR_STEP_MV / 1000:g}",
+                  "end"]
+    lines += ["let passed = 0",
               "let failed = 0",
               "let highest_pass = 0",
               "let lowest_fail = 0",

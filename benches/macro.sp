@@ -359,8 +359,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata macro.dat clk sclk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 qmacro
 
-* Take the RBL capacitance from its admittance at 10 MHz in standby
-op
+* Take the RBL capacitance from its admittance at 10 MHz in standby. The AC analysis finds its
+* own operating point, so none is run ahead of it.
 ac lin 1 10meg 10meg
 let rbl_cap_ff = 1e15*imag(1/v(rbl0))/(2*pi*1e7)
 print rbl_cap_ff

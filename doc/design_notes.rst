@@ -367,3 +367,89 @@ the new benches took about 4 and the same macro benches 125. A second run of the
 benches took 213, the transistor benches 5 to 17 % slower, so the figure moves by about a
 tenth from run to run (README, Benches and CPU time).
 
+
+Two-core run
+------------
+
+A clean-clone run of commit b76f026 held to two cores took 141.9 minutes, against CI's
+120, because the whole run is close to its CPU time divided by two. The macro decks are
+more than half of it, so they were profiled first.
+
+Where the macro decks spend their time
+  The checkerboard half at tt, run alone with ``rusage all`` on commit b76f026, took
+  920 s of transient: 3,477 accepted time points (108 a cycle), 1,080 points rejected by
+  the truncation-error test (24 % of the 4,557 tried), and 21,531 Newton iterations, 4.7
+  a point tried. Loading the devices took 87 % of it (801 s, about 37 ms an iteration for
+  4,768 PSP103 instances, 2,560 of them in the array and 992 in the control logic), the
+  LU factorisation 9 % and the truncation-error test 2 %. A profile of the running
+  process put 60 % of its samples in the kit's compiled PSP103 and 8 % in the maths
+  library's pow and log. The time points crowd at the clock edges: 46 of the 108 fall in
+  the 15 ns after CLK rises (clock buffer, WLEN and RWLEN, the slice, WL, the registers
+  and the bit lines) and 43 in the 15 ns after CLK falls (capture, DOUT, PRE_N, WL falling
+  and every input changing). Each corner of an input's PWL restarts the integration at
+  order one, which costs about eight points an edge. The rest of the cycle takes about 19
+  points.
+
+No Newton failure
+  itl4 20 and 40 in place of 10 gave the same 21,531 iterations and the same figures, so
+  no time point ever ran out of Newton iterations, and every rejected point was rejected
+  by the truncation-error test. The Newton tolerances hardly change the count. On the
+  write bench at ss_cold, one run of nine probes took 4,111 iterations at vntol 0.1 mV,
+  3,985 at 1 mV and 3,948 at 10 mV, about five a point, while an inverter of kit devices
+  on short forced steps needs two. The iterations most likely follow how far the nodes
+  move in a step, which leaves the truncation-error test as the only setting that moves
+  the count of iterations.
+
+Inverse half
+  The inverse half takes the same number of time points a cycle as the checkerboard
+  half (97.1 against 96.8 at ss_cold, 106.7 against 106.1 at ff_hot, commit b76f026). It
+  runs 35 cycles against 32, so it takes about 9 % longer, less the AC analysis of the
+  checkerboard half. Its larger share in the two-core run (16 to 17 minutes against 13)
+  is not explained by its own work. On this machine the same deck at ss_cold and ff_hot
+  took 870 and 941 s while the checkerboard half took 1,075 and 1,072 s with more runs
+  beside it, so the time of a run follows the load on the machine by a fifth or more.
+
+Looser truncation-error tests
+  Every try was run on the extracted array at the corners where earlier tries had
+  stopped, and none is kept. reltol 1e-3 (trtol 20, vntol 0.1 mV) stopped with "timestep
+  too small" at ss_cold (27 ns into the run) and sf_cold (228 ns), and at ff_hot the
+  inverse half ran in half the time but read 4 errors, because DOUT[3] crossed VDD/2
+  before the capture. trtol 50 stopped at ss_cold (953 ns), sf_cold (1.82 us) and tt
+  (3.73 us); before it stopped at tt it needed 13.1 iterations a point, so a looser test
+  also costs iterations. trtol 35 converged at ss_cold (18 % fewer accepted points,
+  access 145.13 against 144.69 ns) and stopped at sf_cold (1.22 us). abstol 1 nA stopped
+  at ss_cold with trtol 20 (146 ns) and with trtol 50 (132 ns). With itl4 40, trtol 50
+  stopped at exactly the same time point with the same iteration count as with 10: the
+  step was cut to 3e-20 s by the truncation-error test, not by Newton. The node that
+  ngspice names, CLK or the inner node of the CLK input buffer, is the first node of the
+  netlist, and with that buffer replaced by a resistor it named the address input A[3]
+  instead, so the failure is not local to the CLK path. Without the 1 pS shunts, and with
+  the default solver in place of KLU, the trtol 50 run stopped sooner (553 ns). The macro
+  and march decks keep trtol 20 with vntol 0.1 mV.
+
+Operating points
+  The macro deck ran an operating point before its AC analysis, which finds its own, so
+  the RBL capacitance was solved twice with gmin stepping (51 s at tt for both). Only the
+  AC analysis is left, and rbl_cap_ff is the same to every digit printed (118.73 fF at tt,
+  125.74 at ss_cold, 119.21 at sf_cold). The array_rbl bench solved an operating point of
+  the whole array with gmin stepping before its transient, 175 of its 300 s at tt. It now
+  starts from initial conditions, with the clock, enable and decoder stand-ins set as in
+  the low phase, because from 0 V their buffers' inner nodes made a CLK edge at the
+  start. Measured on this machine with three runs side by side, a run takes 113 to 128 s
+  in place of 236 to 256 s. diff_mv moves from 535.6 to 536.2 mV and trip_ns from 69.84 to
+  69.49 ns at ss_cold, trip_ns from 18.79 to 18.74 ns at tt, and ff_hot is unchanged
+  (655.5 mV, 10.46 ns).
+
+Write bisection start
+  The search started every corner at 120 mV with a 32 mV step, while the nominal margins
+  run from 53 mV (ss, 0 C) to 243 mV (ff, 70 C). It now starts at the nominal margin of
+  its corner, interpolated in temperature between 0 C and 70 C, with a 15 mV step. The
+  corner is told by the kit's sg13g2_lv_nmos_dphibo, which differs at every process
+  corner, and a corner that is not in the table starts as before. At ss_cold with 50
+  samples at each temperature the 100 runs took 6.62 probes on average against 8.14, and
+  8.8 CPU minutes against 10.5 with six runs side by side. The figure moves by less than
+  the 1.5 mV at which the search stops, because the probes now fall on another grid:
+  mean minus 3 sigma at ss_cold and 0 C is 1.90 mV against 1.85 mV, sigma 14.2 mV in both.
+  The nominal margins of the table come from ``signoff sim signoff/kabrbl.toml write
+  --samples 0 --at vdd=0.55 --at temp=0,70`` and must be taken again when the write path
+  changes, or the search only takes longer.

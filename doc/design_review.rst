@@ -10,8 +10,9 @@ to 20. The plan of the model, the logic's checks and the datasheet was read the 
 before they were built, which added cases 22 to 24. The signed-off macro was then read
 against what it does, with a write and the whole macro's address load simulated as the
 macro has them, which added cases 25 to 38; the cases of the write step are entered
-here. The table keeps every case that held, with the fix and the bench or run that now
-covers it.
+here. A reading of the write within the macro's timing and of a two-core CI run added
+cases 39 to 48, of which 45 and 48 are entered here. The table keeps every case that
+held, with the fix and the bench or run that now covers it.
 
 Severity is *serious* where the macro would misread, miss a binding row, or overrun the
 CI budget, and *minor* where a margin or a figure was at risk.
@@ -288,3 +289,24 @@ CI budget, and *minor* where a margin or a figure was at risk.
        14 cells stand as one cell of 14-fold devices, and each transient stops 10 ns after
        its judging time. The row's 500 runs take 39.3 CPU minutes.
      - README (Benches and CPU time) and the CPU time of the clean-clone CI run.
+   * - 45
+     - The write bench's bisection started every corner at 120 mV with a 32 mV step, about
+       nine probes at ss_cold, while the nominal margins run from 53 to 243 mV.
+     - minor
+     - Each corner of the kit starts at its nominal margin, interpolated in temperature,
+       with a 15 mV step (design notes, Two-core run). At ss_cold the 100 runs take 6.62
+       probes on average in place of 8.14, and the figure moves by less than the search's
+       1.5 mV resolution.
+     - write bench at ss_cold with 50 samples at 0 C and 70 C, old and new deck side by
+       side; README (Benches and CPU time).
+   * - 48
+     - A clean-clone run held to two cores took 141.9 minutes against CI's 120, so a
+       landing from a two-core machine fails on time alone. The macro decks are more
+       than half of it.
+     - serious
+     - The macro decks were profiled (design notes, Two-core run). Their time sits in the
+       device loads at the clock edges, no Newton iteration limit is ever reached, and every
+       looser truncation-error test tried stopped a run at some corner, so they keep their
+       settings. The savings taken are the write search's start, the macro deck's
+       redundant operating point and the array_rbl bench's operating point.
+     - the clean-clone run held to two cores (README, Benches and CPU time).
