@@ -16,8 +16,8 @@ Every figure in this datasheet is tagged with its source:
   same corner.
 
 No figure is trimmed. Unless a row says otherwise, the figures come from the run of
-``bash .ci/run`` on a clean clone of commit 81e0038 on 2026-12-26 (signoff run on
-signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
+``bash .ci/run`` on a clean clone of commit 8f7fc5c on 2026-12-26, held to two cores
+(signoff run on signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
 build/signoff/kabrbl and build/signoff/kabrbl_array.
 
 Organisation
@@ -241,7 +241,7 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
    * - Write margin on WL within a write as the macro makes it, mean minus 3 sigma of 50
        samples
      - at least 55 mV
-     - 1.8 mV, missed
+     - 1.9 mV, missed
      - ss_cold, 0.55 V, 0 C
      - extracted (cell)
    * - Standby leakage a bit, CLK parked low, MEN low
@@ -353,15 +353,15 @@ extracted cell. Every corner is run at 0.55 V, at 0 C and at 70 C.
      - 173.5
    * - Write margin at 0 C (mV)
      - 94.9
-     - 1.8
-     - 160.9
+     - 1.9
+     - 160.8
      - 49.8
-     - 119.2
+     - 119.1
    * - Write margin at 70 C (mV)
-     - 148.6
-     - 70.2
-     - 197.7
-     - 104.8
+     - 148.5
+     - 70.0
+     - 197.6
+     - 104.9
      - 175.7
 
 The write margin is the largest drop of WL below VDD that still writes one row as the

@@ -401,9 +401,11 @@ No Newton failure
   the count of iterations.
 
 Inverse half
-  The inverse half takes the same number of time points a cycle as the checkerboard
-  half (97.1 against 96.8 at ss_cold, 106.7 against 106.1 at ff_hot, commit b76f026). It
-  runs 35 cycles against 32, so it takes about 9 % longer, less the AC analysis of the
+  The inverse half does the same work a cycle as the checkerboard half. At tt it took
+  23,798 Newton iterations for its 35 cycles, 680 a cycle against 673, with 24 % of its
+  points rejected as in the checkerboard half, and it accepted 97.1 points a cycle
+  against 96.8 at ss_cold and 106.7 against 106.1 at ff_hot (commit b76f026). It runs 35
+  cycles against 32, so it takes about 9 % longer, less the AC analysis of the
   checkerboard half. Its larger share in the two-core run (16 to 17 minutes against 13)
   is not explained by its own work. On this machine the same deck at ss_cold and ff_hot
   took 870 and 941 s while the checkerboard half took 1,075 and 1,072 s with more runs
@@ -453,3 +455,12 @@ Write bisection start
   The nominal margins of the table come from ``signoff sim signoff/kabrbl.toml write
   --samples 0 --at vdd=0.55 --at temp=0,70`` and must be taken again when the write path
   changes, or the search only takes longer.
+
+With these savings a clean-clone run of commit 8f7fc5c held to two cores took 120.5
+minutes and 232.8 CPU minutes, against 130.8 minutes and 251.7 CPU minutes for commit b76f026 run beside
+it at the same time on two other cores, with the same verdicts and every row's figure
+the same but the write margin's (README, Benches and CPU time). The write bench went from
+40.7 to 34.5 minutes and the array_rbl bench from 16.9 to 7.9 minutes; the
+macro, macro_inverse and march decks took 155 minutes in both runs. The two-core goal of
+90 minutes is not met. It cannot be met while the macro decks keep their settings,
+because they alone take about 78 minutes of wall time on two cores.

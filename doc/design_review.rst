@@ -309,4 +309,7 @@ CI budget, and *minor* where a margin or a figure was at risk.
        looser truncation-error test tried stopped a run at some corner, so they keep their
        settings. The savings taken are the write search's start, the macro deck's
        redundant operating point and the array_rbl bench's operating point.
-     - the clean-clone run held to two cores (README, Benches and CPU time).
+     - a clean-clone run of 8f7fc5c held to two cores, 120.5 minutes and 232.8 CPU
+       minutes, beside one of b76f026 at the same time, 130.8 minutes and 251.7 CPU
+       minutes, with the same verdicts (README, Benches and CPU time). The goal of 90
+       minutes is not met, and cpu_budget stays in signoff/pending.

@@ -33,13 +33,22 @@ rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
 ## Results
 
 All figures below come from one run of both sign-off configurations on 2026-12-26, on a
-clean clone of commit 81e0038 (`bash .ci/run` with an empty HOME and Debian's standard
-PATH, reports in build/signoff/kabrbl and build/signoff/kabrbl_array). The verdicts were
-SIGNOFF OPEN for signoff/kabrbl.toml and SIGNOFF PASS for signoff/kabrbl_array.toml.
-signoff/pending holds the write margin, which the write bench now takes within the
-macro's own write and which misses its limit at two conditions, and two rows of the
-project's own: the CPU time of the whole run, above its budget, and a limit of the
-sign-off tool on extracted capacitors. Later commits change only documents.
+clean clone of commit 8f7fc5c (`bash .ci/run` with an empty HOME and Debian's standard
+PATH, held to two cores, reports in build/signoff/kabrbl and build/signoff/kabrbl_array).
+The verdicts were SIGNOFF OPEN for signoff/kabrbl.toml and SIGNOFF PASS for
+signoff/kabrbl_array.toml. signoff/pending holds the write margin, which the write bench
+takes within the macro's own write and which misses its limit at two conditions, and
+three rows of the project's own: the CPU time of the whole run, above its budget, a
+limit of the sign-off tool on extracted capacitors, and the stretch row of read access.
+Later commits change only documents.
+
+Against the run of commit 81e0038 that the previous figures came from, two figures
+moved. The write search now starts at each corner's nominal margin, so its probes fall
+on another grid and each condition's mean minus 3 sigma moves by at most 0.2 mV (1.90
+in place of 1.85 mV at ss_cold and 0 C, 49.80 in place of 49.75 mV at sf_cold and 0 C,
+in the runs of 8f7fc5c and b76f026 made side by side). The array_rbl bench now starts
+from initial conditions in place of an operating point, and rbl_difference_drawn moves
+from 535.6 to 536.2 mV at ss_cold. Every other figure is the same to the digits printed.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
@@ -55,7 +64,7 @@ parameters the model bench takes from block simulations at the same corner.
 | read_access | CLK to DOUT | at most 150 ns | 144.7 ns | ss_cold | extracted array |
 | rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.4 mV | ff_hot | extracted cell |
 | hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 173.5 mV | fs_hot, 70 C | extracted cell |
-| write_margin | write margin on WL within the macro's write, mean minus 3 sigma, 50 samples | at least 55 mV | 1.8 mV, missed (49.8 mV at sf_cold, 0 C) | ss_cold, 0 C | extracted cell |
+| write_margin | write margin on WL within the macro's write, mean minus 3 sigma, 50 samples | at least 55 mV | 1.9 mV, missed (49.8 mV at sf_cold, 0 C) | ss_cold, 0 C | extracted cell |
 | standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.424 nA | ff_hot | extracted array |
 | read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.903 pJ | tt | extracted array |
 | model_agreement | model RBL margin against a 128-cell transistor column | at most 15 % | 1.09 % | ss_cold | model against extracted cell |
@@ -66,7 +75,7 @@ parameters the model bench takes from block simulations at the same corner.
 | flow_routing | routing violations of the control logic | 0 | 0 | | OpenROAD flow |
 | flow_setup_slow, flow_hold_slow | setup and hold slack, kit slow Liberty, 5 % derate | at least 0 ns | 0.282, 0.417 ns | 1.08 V, 125 C | OpenROAD flow |
 | flow_setup_fast, flow_hold_fast | setup and hold slack, kit fast Liberty, 5 % derate | at least 0 ns | 0.120, 0.168 ns | 1.32 V, -40 C | OpenROAD flow |
-| rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 535.6 mV | ss_cold | extracted array |
+| rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 536.2 mV | ss_cold | extracted array |
 | decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | schematic |
 | function_inverse | read-back errors, inverse written and read, one-bit change | 0 | 0 | all five | extracted array |
 | read_access_inverse | CLK to DOUT, second half | at most 150 ns | 144.8 ns | ss_cold | extracted array |
@@ -95,7 +104,7 @@ The write margin misses its limit. The write bench writes one row as the macro d
 from the real control cells and the slice's NAND3 to a WL driver on a supply dv below
 VDD, and judges the cells 50 ns after WL has fallen. At ss_cold and 0 C the bit lines
 have about 68 ns with WL high, the PG works below threshold, and the nominal margin is
-53 mV, so mean minus 3 sigma is 1.8 mV (49.8 mV at sf_cold and 0 C). The ramp bench
+53 mV, so mean minus 3 sigma is 1.9 mV (49.8 mV at sf_cold and 0 C). The ramp bench
 that it replaces gave 58.8 mV. Three attempts at a mend, a full-swing collapse of the row
 supply, a stronger PG and a negative bit line from a delay line, reached 24.0 mV at best
 or broke the standby limit (doc/design_notes.rst, Write within the macro's timing), so
@@ -221,48 +230,54 @@ Every bench is a plain ngspice deck in benches/. Figures that Python takes from 
 (kabrbl/kitrules.py and wirecap.py) are product code with tests in tests/.
 
 Each time below is the wall time of single-threaded runs in the run named under Results,
-from the times of each run's files, with eight runs side by side on eight cores, which is
-close to their CPU time (the flow runs on two threads). The whole run of both
-configurations took 215.5 CPU minutes (user and system time of `make test`, the virtual
-environment, builds and Python tests included; the runs below sum to 218) and 33 minutes
-of wall time on eight cores, so about 108 minutes on a machine with two.
+held to two cores (`taskset -c 0,1 bash .ci/run`), from the times of each run's files. The
+same run of commit b76f026, the state before these savings, was made at the same time on
+two other cores of the same machine, and its times stand in brackets. The whole run of
+8f7fc5c took 120.5 minutes of wall time and 232.8 CPU minutes (user and system time of
+`make test`, the virtual environment, builds and Python tests included), against 130.8
+minutes and 251.7 CPU minutes for b76f026. A clean-clone run of b76f026 held to two cores
+on an earlier day took 141.9 minutes and 273.5 CPU minutes, and runs of the same benches
+on eight cores took 199 to 247 CPU minutes on different days, so the load on the shared
+machine moves these figures by a fifth or more. Compare a change only with a run of the
+old version made at the same time.
 
 | Bench | Runs in CI | Time | Figures |
 |---|---|---|---|
-| macro | 5 corners | 11.4 to 12.7 min each, 61.0 min in all | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
-| macro_inverse | 5 corners | 11.8 to 13.7 min each, 64.2 min in all | errors, access_ns, energy_pj, wl_to_bl_ns |
-| march | tt | 13.0 min | errors |
-| write | 5 corners, 0 C and 70 C, 50 samples | 5.0 s each, 41.8 min in all | margin_mv |
-| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 8.2 s each, 13.7 min in all | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
-| array_rbl | tt, ss_cold, ff_hot | 3.4 to 3.5 min each, 10.4 min in all | diff_mv, trip_ns |
-| hold | 5 corners, 0 C and 70 C, 50 samples | about 0.9 s each, 7.8 min in all | snm_mv |
-| leak | ff_hot | 3.4 min | per_bit_na and each block's share |
-| decoder | 5 corners | 0.6 to 0.7 min each, 3.2 min in all | not_one_hot, wl_delay_ns, rwl_delay_ns |
+| macro | 5 corners | 14.0 to 14.9 min each, 71.4 min in all (71.7) | errors, access_ns, energy_pj, wl_to_bl_ns, rbl_cap_ff |
+| macro_inverse | 5 corners | 13.0 to 14.8 min each, 69.4 min in all (71.1) | errors, access_ns, energy_pj, wl_to_bl_ns |
+| march | tt | 14.1 min (14.2) | errors |
+| write | 5 corners, 0 C and 70 C, 50 samples | 4.1 s each, 34.5 min in all (4.9 s, 40.7) | margin_mv |
+| rbl | ff_hot, and 50 samples at ss_cold and sf_cold | 9.7 s each, 16.4 min in all (18.2) | diff_mv, trip_ns, stack_ua, rbl_cap_ff |
+| array_rbl | tt, ss_cold, ff_hot | 2.5 to 2.7 min each, 7.9 min in all (5.0 to 6.1 min each, 16.9) | diff_mv, trip_ns |
+| hold | 5 corners, 0 C and 70 C, 50 samples | 0.5 s each, 4.3 min in all (4.2) | snm_mv |
+| leak | ff_hot | 2.9 min (3.0) | per_bit_na and each block's share |
+| decoder | 5 corners | 0.5 to 0.6 min each, 2.7 min in all (3.2) | not_one_hot, wl_delay_ns, rwl_delay_ns |
 | model | 5 corners | about 0.3 min each | error_pct, margin and read time at 128, 256 and 512 cells, read_time_3sigma_ns, column_fail_ppm |
 | logic | once | 1 s | failures, unknown_outputs |
 | flow | once, two threads | about 1 min of wall time | route_violations, setup and hold slack at the slow and fast corners |
 | drawn | once | 1 s | lub_distance_um, wide_spacing_violations, rbl_wire_ff |
-| planted faults, kabrbl | decoder 5 corners, model ss_cold, logic once | 90 s of wall time | caught by decoder_one_hot, model_read_time, logic_bench |
+| planted faults, kabrbl | decoder 5 corners, model ss_cold, logic once | 261 s of wall time | caught by decoder_one_hot, model_read_time, logic_bench |
 | planted layout fault | once | 8 s | caught by latchup_tie_distance |
 | DRC, LVS, extraction | both cells | 0.3 min | |
 
 The model, logic, flow and drawn benches write no deck, so the file times give no sum for
-them; their times are those of earlier runs. The write bench was measured alone before it
-went in: its 500 runs took 39.3 CPU minutes with eight side by side, against 25.4 for the
-ramp bench that it replaces.
+them; their times are those of earlier runs. Three changes save time without moving a
+row's corner, sample or load (doc/design_notes.rst, Two-core run): the write search
+starts at each corner's nominal margin with a 15 mV step (6.6 probes a run in place of
+8.1), the macro deck no longer solves an operating point ahead of its AC analysis, and
+the array_rbl bench starts from initial conditions in place of an operating point of the
+whole array. The macro, macro_inverse and march decks are 155 of the 233 CPU minutes,
+and they stay as they were: their time sits in loading 4,768 PSP103 devices about five
+times a time point at the clock edges, and every looser truncation-error test tried
+stopped a run at some corner with "timestep too small".
 
-The sum is above the budget of 180 CPU minutes for a whole sign-off run, which is listed
-in signoff/pending. With the ramp bench, three clean-clone runs of the same benches took
-191, 213 and 184 CPU minutes (commits e0a4b44, 6fc99a3 and 0aa868e); the CPU time of the
-same work moves by about a tenth from run to run on this machine. The write bench added
-about 15 minutes: the clean-clone run of commit 571fd17 took 220.0 CPU minutes and the
-one named under Results 215.5. A run of commit 81e0038 with the machine's own PATH
-(Python 3.11 in place of Debian's 3.13), also with an empty HOME, took 199.4 CPU minutes
-and 32 minutes of wall time, with the same verdicts and figures. Every device is a PSP103 instance,
-the macro holds about 4,800 of them, and the levers tried are in doc/design_notes.rst
-(CPU time of the sign-off run). The macro and march decks converge with trtol 20 only
-with the Newton test's voltage tolerance at 0.1 mV, for a cause not yet known, so a
-change to those decks should be run at every corner before it lands.
+The run is above the budget of 180 CPU minutes and above 220, and on two cores it is at
+CI's limit of 120 minutes, so cpu_budget stays in signoff/pending with every try.
+Every device is a PSP103 instance, the macro holds 4,768 of them, and the levers tried
+are in doc/design_notes.rst (CPU time of the sign-off run, Two-core run). The macro and
+march decks converge with trtol 20 only with the Newton test's voltage tolerance at
+0.1 mV, for a cause not yet known, so a change to those decks should be run at every
+corner before it lands.
 
 ## Documents
 
