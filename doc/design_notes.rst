@@ -409,7 +409,9 @@ Inverse half
   checkerboard half. Its larger share in the two-core run (16 to 17 minutes against 13)
   is not explained by its own work. On this machine the same deck at ss_cold and ff_hot
   took 870 and 941 s while the checkerboard half took 1,075 and 1,072 s with more runs
-  beside it, so the time of a run follows the load on the machine by a fifth or more.
+  beside it, so the time of a run follows the load on the machine by a fifth or more. In
+  the two-core runs of 8f7fc5c and b76f026 made side by side, the inverse half took 69.4
+  and 71.1 minutes over its five corners, and the checkerboard half 71.4 and 71.7.
 
 Looser truncation-error tests
   Every try was run on the extracted array at the corners where earlier tries had
