@@ -425,11 +425,11 @@ Looser truncation-error tests
   at ss_cold with trtol 20 (146 ns) and with trtol 50 (132 ns). With itl4 40, trtol 50
   stopped at exactly the same time point with the same iteration count as with 10: the
   step was cut to 3e-20 s by the truncation-error test, not by Newton. The node that
-  ngspice names, CLK or the inner node of the CLK input buffer, is the first node of the
-  netlist, and with that buffer replaced by a resistor it named the address input A[3]
-  instead, so the failure is not local to the CLK path. Without the 1 pS shunts, and with
-  the default solver in place of KLU, the trtol 50 run stopped sooner (553 ns). The macro
-  and march decks keep trtol 20 with vntol 0.1 mV.
+  ngspice names changes with the netlist: CLK or the inner node of the CLK input buffer,
+  and the latched address bit A[3] once that buffer was replaced by a resistor in a
+  trial deck, so the failure is most likely not local to the CLK path. Without the 1 pS
+  shunts, and with the default solver in place of KLU, the trtol 50 run stopped sooner
+  (553 ns). The macro and march decks keep trtol 20 with vntol 0.1 mV.
 
 Operating points
   The macro deck ran an operating point before its AC analysis, which finds its own, so
@@ -459,10 +459,10 @@ Write bisection start
   changes, or the search only takes longer.
 
 With these savings a clean-clone run of commit 8f7fc5c held to two cores took 120.5
-minutes and 232.8 CPU minutes, against 130.8 minutes and 251.7 CPU minutes for commit b76f026 run beside
-it at the same time on two other cores, with the same verdicts and every row's figure
-the same but the write margin's (README, Benches and CPU time). The write bench went from
-40.7 to 34.5 minutes and the array_rbl bench from 16.9 to 7.9 minutes; the
-macro, macro_inverse and march decks took 155 minutes in both runs. The two-core goal of
-90 minutes is not met. It cannot be met while the macro decks keep their settings,
-because they alone take about 78 minutes of wall time on two cores.
+minutes and 232.8 CPU minutes, against 130.8 minutes and 251.7 CPU minutes for commit
+b76f026 run beside it at the same time on two other cores, with the same verdicts and
+every row's figure the same but the write margin's (README, Benches and CPU time). The
+write bench went from 40.7 to 34.5 minutes and the array_rbl bench from 16.9 to 7.9
+minutes; the macro, macro_inverse and march decks took 155 minutes in both runs. The
+two-core goal of 90 minutes is not met. It cannot be met while the macro decks keep their
+settings, because they alone take about 78 minutes of wall time on two cores.
