@@ -240,9 +240,9 @@ on an earlier day took 141.9 minutes and 273.5 CPU minutes, and runs of the same
 on eight cores took 199 to 247 CPU minutes on different days, so the load on the shared
 machine moves these figures by a fifth or more. The same commit's documents-only successor
 5c4d58d, run on a clean clone on all eight cores right after, took 47.5 minutes and 317.3
-CPU minutes with the same verdicts and the same figures, because eight runs side by side
-slow each run by about a third against two. Compare a change only with a run of the old
-version made at the same time.
+CPU minutes with the same verdicts and the same figures, most likely because eight runs
+side by side slow each run by about a third against two. Compare a change only with a run
+of the old version made at the same time.
 
 | Bench | Runs in CI | Time | Figures |
 |---|---|---|---|
