@@ -46,6 +46,12 @@ BL_WIRE_FF, BLB_WIRE_FF, WL_WIRE_FF, VDDC_WIRE_FF = 0.62, 0.54, 2.04, 1.29
 WRITE_JUDGED = ("xcell0.q", "xcell0.qb", "xcell1.q", "xcell1.qb", "vddc")
 
 
+def initial_conditions(levels, per_line):
+    """.ic lines that start each node at VDD times its level, per_line nodes a line."""
+    nodes = [f"v({node})={{vdd*{level}}}" for node, level in levels.items()]
+    return [".ic " + " ".join(nodes[start:start + per_line]) for start in range(0, len(nodes), per_line)]
+
+
 def bus(prefix, width=BITS):
     return " ".join(f"{prefix}{bit}" for bit in reversed(range(width)))
 
@@ -267,8 +273,7 @@ def array_rbl():
                  "xpre1.net1": 1, "pre_a": 0, "xpre2.net1": 1, "pre_n": 0,
                  "xrand.net4": 1, "xrand.net2": 0, "rwlen_a": 0, "xrbuf.net1": 1, "rwlen": 0,
                  "xdec0.net2": 0, "xdec0.net3": 0, "rwlb0": 1, "rwl0": 0, "xdec1.net2": 0, "xdec1.net3": 0, "rwlb1": 1, "rwl1": 0}
-    nodes = [f"v({node})={{vdd*{level}}}" for node, level in low_phase.items()]
-    lines += [".ic " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+    lines += initial_conditions(low_phase, 8)
     vectors = "v(vdd) v(clk) v(sclk) v(rbl) v(xsense.so) v(dout)"
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
               "* Start from the initial conditions. The operating point, with gmin stepping over the whole",
@@ -411,11 +416,10 @@ def write():
                   f"bl{bit}": held[bit], f"blb{bit}": 1 - held[bit], f"xcell{bit}.q": held[bit],
                   f"xcell{bit}.qb": 1 - held[bit], f"xcell{bit}.a": 1, f"xcol{bit}.web": 1, f"xcol{bit}.db": 1 - held[bit],
                   f"xcol{bit}.bl_p": held[bit], f"xcol{bit}.blb_p": 1 - held[bit]}
-    nodes = [f"v({node})={{vdd*{level}}}" for node, level in state.items()]
     lines += ["",
               "* Start from the end of the low phase after a read: the cells hold the old data, the bit lines",
               "* float where the last write left them, and every other node has settled"]
-    lines += [".ic " + " ".join(nodes[start:start + 6]) for start in range(0, len(nodes), 6)]
+    lines += initial_conditions(state, 6)
     lines += ["",
               "* reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin",
               "* within 1 mV at ss_cold. trtol 40 stopped 2 of the 500 runs at a CLK edge.",
