@@ -411,9 +411,8 @@ def write():
               "* cells are written with the data that they hold."]
     lines += [mos(f"xothers_bst{index}", "vdd" if kind == "p" else f"others_bst{index}", "bst",
                   "vdd" if kind == "p" else "0", kind, size, others) for index, (kind, size) in enumerate(BST_GATES)]
-    lines += ["* and their line detectors' header and pull-downs on their WEB",
-              mos("xothers_detector_header", "others_detector_header", "others_web", "vdd", "p", (1.0, 0.13), others),
-              mos("xothers_detector_low", "others_detector_low", "others_web", "0", "n", (0.15, 0.13), 2 * others)]
+    lines += ["* and the foot of their line detectors on WE",
+              mos("xothers_detector_foot", "others_detector_foot", "we", "0", "n", (0.15, 0.13), others)]
     lines += [
               "",
               "* The other 14 columns as one of 14-fold devices: the WE inverter and the driver stacks of",

@@ -93,9 +93,8 @@ xwire_bst bst 0 cparasitic C=23.9f
 * cells are written with the data that they hold.
 xothers_bst0 vdd bst vdd vdd sg13_lv_pmos w=1u l=0.13u m=14
 xothers_bst1 others_bst1 bst 0 0 sg13_lv_nmos w=1u l=0.13u m=14
-* and their line detectors' header and pull-downs on their WEB
-xothers_detector_header others_detector_header others_web vdd vdd sg13_lv_pmos w=1u l=0.13u m=14
-xothers_detector_low others_detector_low others_web 0 0 sg13_lv_nmos w=0.15u l=0.13u m=28
+* and the foot of their line detectors on WE
+xothers_detector_foot others_detector_foot we 0 0 sg13_lv_nmos w=0.15u l=0.13u m=14
 
 * The other 14 columns as one of 14-fold devices: the WE inverter and the driver stacks of
 * a low and a high bit line, each with 127 rows' PG and the wire of 128 rows

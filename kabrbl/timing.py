@@ -231,14 +231,13 @@ xrwlenn vss rwlen vss vss sg13_lv_nmos w=0.6u l=0.18u m=16
 
 * Inputs of the other 15 columns and of all 16 sense stages (kabrbl_col and kabrbl_sense sizes):
 * the WE inverter with the enable PMOS gates it drives, the enable NMOS gates, the line detectors'
-* header and pull-downs, the precharge PMOS gates, and the first two SCLK inverters
+* foot, the precharge PMOS gates, and the first two SCLK inverters
 .subckt column_inputs we pre_n sclk vdd vss
 xwebp web we vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=15
 xwebn web we vss vss sg13_lv_nmos w=0.3u l=0.13u m=15
 xenp vdd web vdd vdd sg13_lv_pmos w=1u l=0.13u m=30
 xenn vss we vss vss sg13_lv_nmos w=1u l=0.26u m=30
-xdeth header web vdd vdd sg13_lv_pmos w=1u l=0.13u m=15
-xdetl low web vss vss sg13_lv_nmos w=0.15u l=0.13u m=30
+xfootn foot we vss vss sg13_lv_nmos w=0.6u l=0.13u m=15
 xprep vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.2u m=15
 xckbp ckb sclk vdd vdd sg13_lv_pmos w=0.3u l=0.3u m=16
 xckbn ckb sclk vss vss sg13_lv_nmos w=0.3u l=0.13u m=16

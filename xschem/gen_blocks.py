@@ -83,21 +83,16 @@ def col():
     M('P_PL2','p',950,200,'PLATE','FIRE','VDD','VDD','1u','0.13u')
     M('N_PL2','n',950,300,'PLATE','FIRE','VSS','VSS','1u','0.13u')
     s.text('Plate two stages after the footer,\nso the footer is off before the plate falls',700,350,0.2)
-    s.text('Line detectors: an inverter on each bit line, its PMOS under a header that WEB switches, and\n'
-           'its output pulled low by WEB. While WE is high the drivers hold both lines at the rails, so the\n'
-           'detectors draw nothing and BLN and BLBN are fresh by the time BST rises; while WE is low the\n'
-           'lines float, the header is off and BLN and BLBN are held low, so no detector output floats (with\n'
-           'a foot on WE they floated in reads, and the inverse half stopped with timestep too small at tt).\n'
-           'PMOS at L 1 um puts the switching point low at every corner (ss_cold, where the lv PMOS is\n'
-           'weakest, near 40 mV), so the footer opens only once the line has settled: with L 0.13 um the\n'
-           'boost started at ff_hot while the line still fell',-300,450,0.25)
-    M('P_LH','p',-200,650,'LB_P','WEB','VDD','VDD','1u','0.13u')
-    M('N_LBR','n',550,650,'BLN','WEB','VSS','VSS','0.15u','0.13u')
-    M('N_LBBR','n',800,650,'BLBN','WEB','VSS','VSS','0.15u','0.13u')
-    M('P_LB','p',50,600,'BLN','BL','LB_P','VDD','0.3u','1u')
-    M('N_LB','n',50,700,'BLN','BL','VSS','VSS','0.3u','0.13u')
-    M('P_LBB','p',300,600,'BLBN','BLB','LB_P','VDD','0.3u','1u')
-    M('N_LBB','n',300,700,'BLBN','BLB','VSS','VSS','0.3u','0.13u')
+    s.text('Line detectors: an inverter on each bit line, footed by WE. While WE is high the drivers hold\n'
+           'both lines at the rails, so the detectors draw nothing, and BLN and BLBN are fresh by the time BST\n'
+           'rises; while WE is low the lines float and the foot is off. PMOS at L 1 um puts the switching\n'
+           'point low at every corner (ss_cold, where the lv PMOS is weakest, near 40 mV), so the footer opens\n'
+           'only once the line has settled: with L 0.13 um the boost started at ff_hot while the line still fell',-300,450,0.25)
+    M('N_LEN','n',-200,650,'LB_S','WE','VSS','VSS','0.15u','0.13u')
+    M('P_LB','p',50,600,'BLN','BL','VDD','VDD','0.3u','1u')
+    M('N_LB','n',50,700,'BLN','BL','LB_S','VSS','0.3u','0.13u')
+    M('P_LBB','p',300,600,'BLBN','BLB','VDD','VDD','0.3u','1u')
+    M('N_LBB','n',300,700,'BLBN','BLB','LB_S','VSS','0.3u','0.13u')
     s.text('FIRE_N = not (BST and ((DB and BLN) or (D and BLBN))): the line that D drives low is low.\n'
            'A new D un-fires at once, since the other line is still high; the three-high NMOS stack\n'
            'sets about 10 ns from BLN to the footer at ss_cold',-300,800,0.25)
