@@ -41,67 +41,67 @@ xdrv1 rwl1 rwlb1 vdd 0 sg13g2_inv_2
 xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl1 rwl0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl vdd 0 kabrbl_array
 
 * Every column with its periphery, its 112-row load and a buffer on its output
-xcol 0 0 0 pre_n bl blb rbl vdd 0 kabrbl_col
+xcol 0 0 pre_n bl blb rbl vdd 0 kabrbl_col
 xsense rbl sclk dout vdd 0 kabrbl_sense
 xload bl blb rbl vdd 0 kabrbl_rowload
 xdout dout_load dout vdd 0 sg13g2_buf_1
-xcol1 0 0 0 pre_n bl1 blb1 rbl1 vdd 0 kabrbl_col
+xcol1 0 0 pre_n bl1 blb1 rbl1 vdd 0 kabrbl_col
 xsense1 rbl1 sclk dout1 vdd 0 kabrbl_sense
 xload1 bl1 blb1 rbl1 vdd 0 kabrbl_rowload
 xdout1 dout1_load dout1 vdd 0 sg13g2_buf_1
-xcol2 0 0 0 pre_n bl2 blb2 rbl2 vdd 0 kabrbl_col
+xcol2 0 0 pre_n bl2 blb2 rbl2 vdd 0 kabrbl_col
 xsense2 rbl2 sclk dout2 vdd 0 kabrbl_sense
 xload2 bl2 blb2 rbl2 vdd 0 kabrbl_rowload
 xdout2 dout2_load dout2 vdd 0 sg13g2_buf_1
-xcol3 0 0 0 pre_n bl3 blb3 rbl3 vdd 0 kabrbl_col
+xcol3 0 0 pre_n bl3 blb3 rbl3 vdd 0 kabrbl_col
 xsense3 rbl3 sclk dout3 vdd 0 kabrbl_sense
 xload3 bl3 blb3 rbl3 vdd 0 kabrbl_rowload
 xdout3 dout3_load dout3 vdd 0 sg13g2_buf_1
-xcol4 0 0 0 pre_n bl4 blb4 rbl4 vdd 0 kabrbl_col
+xcol4 0 0 pre_n bl4 blb4 rbl4 vdd 0 kabrbl_col
 xsense4 rbl4 sclk dout4 vdd 0 kabrbl_sense
 xload4 bl4 blb4 rbl4 vdd 0 kabrbl_rowload
 xdout4 dout4_load dout4 vdd 0 sg13g2_buf_1
-xcol5 0 0 0 pre_n bl5 blb5 rbl5 vdd 0 kabrbl_col
+xcol5 0 0 pre_n bl5 blb5 rbl5 vdd 0 kabrbl_col
 xsense5 rbl5 sclk dout5 vdd 0 kabrbl_sense
 xload5 bl5 blb5 rbl5 vdd 0 kabrbl_rowload
 xdout5 dout5_load dout5 vdd 0 sg13g2_buf_1
-xcol6 0 0 0 pre_n bl6 blb6 rbl6 vdd 0 kabrbl_col
+xcol6 0 0 pre_n bl6 blb6 rbl6 vdd 0 kabrbl_col
 xsense6 rbl6 sclk dout6 vdd 0 kabrbl_sense
 xload6 bl6 blb6 rbl6 vdd 0 kabrbl_rowload
 xdout6 dout6_load dout6 vdd 0 sg13g2_buf_1
-xcol7 0 0 0 pre_n bl7 blb7 rbl7 vdd 0 kabrbl_col
+xcol7 0 0 pre_n bl7 blb7 rbl7 vdd 0 kabrbl_col
 xsense7 rbl7 sclk dout7 vdd 0 kabrbl_sense
 xload7 bl7 blb7 rbl7 vdd 0 kabrbl_rowload
 xdout7 dout7_load dout7 vdd 0 sg13g2_buf_1
-xcol8 0 0 0 pre_n bl8 blb8 rbl8 vdd 0 kabrbl_col
+xcol8 0 0 pre_n bl8 blb8 rbl8 vdd 0 kabrbl_col
 xsense8 rbl8 sclk dout8 vdd 0 kabrbl_sense
 xload8 bl8 blb8 rbl8 vdd 0 kabrbl_rowload
 xdout8 dout8_load dout8 vdd 0 sg13g2_buf_1
-xcol9 0 0 0 pre_n bl9 blb9 rbl9 vdd 0 kabrbl_col
+xcol9 0 0 pre_n bl9 blb9 rbl9 vdd 0 kabrbl_col
 xsense9 rbl9 sclk dout9 vdd 0 kabrbl_sense
 xload9 bl9 blb9 rbl9 vdd 0 kabrbl_rowload
 xdout9 dout9_load dout9 vdd 0 sg13g2_buf_1
-xcol10 0 0 0 pre_n bl10 blb10 rbl10 vdd 0 kabrbl_col
+xcol10 0 0 pre_n bl10 blb10 rbl10 vdd 0 kabrbl_col
 xsense10 rbl10 sclk dout10 vdd 0 kabrbl_sense
 xload10 bl10 blb10 rbl10 vdd 0 kabrbl_rowload
 xdout10 dout10_load dout10 vdd 0 sg13g2_buf_1
-xcol11 0 0 0 pre_n bl11 blb11 rbl11 vdd 0 kabrbl_col
+xcol11 0 0 pre_n bl11 blb11 rbl11 vdd 0 kabrbl_col
 xsense11 rbl11 sclk dout11 vdd 0 kabrbl_sense
 xload11 bl11 blb11 rbl11 vdd 0 kabrbl_rowload
 xdout11 dout11_load dout11 vdd 0 sg13g2_buf_1
-xcol12 0 0 0 pre_n bl12 blb12 rbl12 vdd 0 kabrbl_col
+xcol12 0 0 pre_n bl12 blb12 rbl12 vdd 0 kabrbl_col
 xsense12 rbl12 sclk dout12 vdd 0 kabrbl_sense
 xload12 bl12 blb12 rbl12 vdd 0 kabrbl_rowload
 xdout12 dout12_load dout12 vdd 0 sg13g2_buf_1
-xcol13 0 0 0 pre_n bl13 blb13 rbl13 vdd 0 kabrbl_col
+xcol13 0 0 pre_n bl13 blb13 rbl13 vdd 0 kabrbl_col
 xsense13 rbl13 sclk dout13 vdd 0 kabrbl_sense
 xload13 bl13 blb13 rbl13 vdd 0 kabrbl_rowload
 xdout13 dout13_load dout13 vdd 0 sg13g2_buf_1
-xcol14 0 0 0 pre_n bl14 blb14 rbl14 vdd 0 kabrbl_col
+xcol14 0 0 pre_n bl14 blb14 rbl14 vdd 0 kabrbl_col
 xsense14 rbl14 sclk dout14 vdd 0 kabrbl_sense
 xload14 bl14 blb14 rbl14 vdd 0 kabrbl_rowload
 xdout14 dout14_load dout14 vdd 0 sg13g2_buf_1
-xcol15 0 0 0 pre_n bl15 blb15 rbl15 vdd 0 kabrbl_col
+xcol15 0 0 pre_n bl15 blb15 rbl15 vdd 0 kabrbl_col
 xsense15 rbl15 sclk dout15 vdd 0 kabrbl_sense
 xload15 bl15 blb15 rbl15 vdd 0 kabrbl_rowload
 xdout15 dout15_load dout15 vdd 0 sg13g2_buf_1

@@ -19,11 +19,9 @@ CHARGE = f"{CHARGE_FARADS * 1e9:g}n"
 LINE_WIRE_FF = BITS * COLUMN_PITCH_UM * METAL_FF_PER_UM
 STARTS = {"macro": "every cell at 0", "macro_inverse": "the checkerboard", "march": "every cell at 0"}
 
-# Standby states of the leak bench: (name, stored data, BL/BLB driven with the inverse word, CLK parked high,
-# checkerboard). The checkerboard state holds the tile as after a checkerboard write ending at row 15: the cells
-# alternate by row and column, and each column's lines hold row 15's bit.
-STATES = [("data0_driven", 0, 1, 0, 0), ("data1_driven", 1, 1, 0, 0), ("data0_floating", 0, 0, 0, 0),
-          ("data1_floating", 1, 0, 0, 0), ("checkerboard_driven", 0, 1, 0, 1), ("parked_high", 0, 1, 1, 0)]
+# Standby states of the leak bench: (name, stored data, BL/BLB driven with the inverse word, CLK parked high)
+STATES = [("data0_driven", 0, 1, 0), ("data1_driven", 1, 1, 0), ("data0_floating", 0, 0, 0), ("data1_floating", 1, 0, 0),
+          ("parked_high", 0, 1, 1)]
 SETTLE = "2u"
 LINES = ("bl", "blb", "rbl")
 SHARES = ("cells", "rowdec", "columns", "sense", "logic")
@@ -36,7 +34,7 @@ WRITE_STEP_MV = 32
 # Nominal write margin in mV at 0.55 V, 0 C and 70 C (signoff sim write --samples 0), by the kit's
 # sg13g2_lv_nmos_dphibo, which tells the process corner. There the search starts at the margin,
 # interpolated in temperature, with a shorter first step.
-WRITE_NOMINAL_MV = {0.9915: (172, 225), 1.2070: (112, 169), 0.8137: (227, 243), 1.0993: (161, 201), 0.9026: (154, 213)}
+WRITE_NOMINAL_MV = {0.9915: (135, 190), 1.2070: (53, 116), 0.8137: (200, 243), 1.0993: (99, 153), 0.9026: (141, 200)}
 WRITE_NEAR_STEP_MV = 15
 WRITE_HOT_C = 70
 WRITE_PROBES = 16
@@ -45,9 +43,7 @@ WRITE_STEP_MAX_NS = 5
 CELL_PG, CELL_PU, CELL_PD = (0.2, 0.13), (0.15, 1.0), (0.2, 0.13)
 # Extracted wire of the drawn array in fF: BL and BLB a row, WL and VDDC a cell
 BL_WIRE_FF, BLB_WIRE_FF, WL_WIRE_FF, VDDC_WIRE_FF = 0.62, 0.54, 2.04, 1.29
-WRITE_JUDGED = ("xcell0.q", "xcell0.qb", "xcell1.q", "xcell1.qb", "vddc", "xcell_unselected.q", "xcell_unselected.qb")
-# Gate load that each column puts on BST (kabrbl_col: P_F0 and N_F0)
-BST_GATES = (("p", (1.0, 0.13)), ("n", (1.0, 0.13)))
+WRITE_JUDGED = ("xcell0.q", "xcell0.qb", "xcell1.q", "xcell1.qb", "vddc")
 
 
 def initial_conditions(levels, per_line):
@@ -75,19 +71,18 @@ def deck(name):
              "vddio vddio 0 {vdd}",
              "",
              "* Hold the upper address bits at tile 0",
-             f"xctrl clk men wen {bus('addr', 7)} {bus('din')} a3 a2 a1 a0 {bus('wlen', 8)} {bus('rwlen', 8)} we {bus('d')} pre_n sclk nblen vdd 0 kabrbl_ctrl",
+             f"xctrl clk men wen {bus('addr', 7)} {bus('din')} a3 a2 a1 a0 {bus('wlen', 8)} {bus('rwlen', 8)} we {bus('d')} pre_n sclk vdd 0 kabrbl_ctrl",
              "",
              "* Place the array at the top level, where initial conditions reach its extracted cells",
              f"xarray {bus('wl')} {bus('rwl')} {bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} vdd 0 kabrbl_array",
              f"xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk {bus('d')} vdd 0 {bus('dout')} {bus('wl')} {bus('rwl')} "
-             f"{bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} nblen kabrbl_periph",
+             f"{bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} kabrbl_periph",
              "",
              "* Load every column with the other 112 rows"]
     lines += [f"xload{bit} bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_rowload" for bit in range(BITS)]
     lines += ["", "* Load every output with a buffer input"]
     lines += [f"xout{bit} dout{bit}_load dout{bit} vddio 0 sg13g2_buf_1" for bit in range(BITS)]
     vectors = ["clk", "sclk"] + [f"dout{bit}" for bit in range(BITS)] + [f"bl{bit}" for bit in range(BITS)]
-    vectors += [f"blb{bit}" for bit in range(BITS)]
     vectors += [f"wl{row}" for row in range(ROWS)]
     saves = [f"v({vector})" for vector in vectors + ["qmacro"]]
     lines += ["", "* Integrate the supply charge in the simulator, in step with its own integration of every",
@@ -111,10 +106,7 @@ def deck(name):
               "* Newton test (vntol 0.1 mV in place of 1 uV), which saves a quarter to a third of the time with access and",
               "* energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with 10 uV, stopped runs with",
               "* \"timestep too small\" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.",
-              "* With the columns' negative bit line, the march at tt stopped in a read (4.53 us) with 1 pS and with a",
-              "* slower plate driver, and ran through with 10 pS from each node to ground, about 30 nA over the",
-              "* macro's nodes, 0.3 % of a read's energy.",
-              ".option klu rshunt=1e11 trtol=20 vntol=1e-4", ".tran 1n {tstop} 0 25n uic", "", ".control", "set num_threads=1", "run"]
+              ".option klu rshunt=1e12 trtol=20 vntol=1e-4", ".tran 1n {tstop} 0 25n uic", "", ".control", "set num_threads=1", "run"]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(vectors)} qmacro"]
     if name == "macro":
         lines += ["", "* Take the RBL capacitance from its admittance at 10 MHz in standby. The AC analysis finds its",
@@ -131,8 +123,7 @@ def leak():
              ".include ../build/netlist/kabrbl_array.spice",
              ".include ../build/netlist/kabrbl_col.spice",
              ".include ../build/netlist/kabrbl_sense.spice",
-             ".include ../build/netlist/kabrbl_boost.spice",
-             ".param data=0 drive=1 parked=0 checker=0",
+             ".param data=0 drive=1 parked=0",
              "",
              "* Supply every block on its own",
              "vcells vdd_cells 0 {vdd}",
@@ -148,21 +139,17 @@ def leak():
              "xin_clk clk clk_src vddio 0 sg13g2_buf_1",
              "xin_men men men_src vddio 0 sg13g2_buf_1",
              f"xctrl clk men 0 {' '.join(['0'] * 23)} {bus('logic_a', 4)} {bus('logic_wlen', 8)} {bus('logic_rwlen', 8)} logic_we "
-             f"{bus('logic_d')} logic_pre_n logic_sclk logic_nblen vdd_logic 0 kabrbl_ctrl",
+             f"{bus('logic_d')} logic_pre_n logic_sclk vdd_logic 0 kabrbl_ctrl",
              "",
-             "* Hold the tile as after a last write of the inverse word or of a checkerboard row, or after a read",
-             "* with CLK parked high. The boost window stays off in standby.",
+             "* Hold the tile as after a last write of the inverse word, or after a read with CLK parked high",
              "vlow_src low_src 0 0",
              "vparked_src parked_src 0 {vdd*parked}",
              "vwe_src we_src 0 {vdd*drive}",
              "vd_src d_src 0 {vdd*(1-data)}",
-             "vd_odd_src d_odd_src 0 {vdd*abs(1-data-checker)}",
              "xin_low low low_src vddio 0 sg13g2_buf_1",
              "xin_parked parked parked_src vddio 0 sg13g2_buf_1",
              "xin_we we we_src vddio 0 sg13g2_buf_1",
              "xin_d d d_src vddio 0 sg13g2_buf_1",
-             "xin_d_odd d_odd d_odd_src vddio 0 sg13g2_buf_1",
-             "xboost low we bst vdd_columns 0 kabrbl_boost",
              f"xrowdec low low low low low parked {bus('wl')} {bus('rwl')} {bus('vddc_dec')} vdd_rowdec 0 kabrbl_rowdec",
              "",
              "* Measure the row supply and bit-line currents into the array"]
@@ -172,13 +159,11 @@ def leak():
               "* sense stages and output loads",
               f"xarray {bus('wl')} {bus('rwl')} {bus('vddc')} {bus('bl_array')} {bus('blb_array')} {bus('rbl_array')} "
               "vdd_cells 0 kabrbl_array"]
-    lines += [f"xcol_{bit} {'d_odd' if bit % 2 else 'd'} we bst parked bl{bit} blb{bit} rbl{bit} vdd_columns 0 kabrbl_col"
-              for bit in range(BITS)]
+    lines += [f"xcol_{bit} d we parked bl{bit} blb{bit} rbl{bit} vdd_columns 0 kabrbl_col" for bit in range(BITS)]
     lines += [f"xsense_{bit} rbl{bit} parked dout{bit} vdd_sense 0 kabrbl_sense" for bit in range(BITS)]
     lines += [f"xout{bit} dout{bit}_load dout{bit} vddio 0 sg13g2_buf_1" for bit in range(BITS)]
     lines += ["", "* Start every cell in the stored state"]
-    lines += [f".ic v(xarray.xcell_{row}_{bit}.q)={{vdd*abs(data-checker*{(row + bit) % 2})}} "
-              f"v(xarray.xcell_{row}_{bit}.qb)={{vdd*(1-abs(data-checker*{(row + bit) % 2}))}}"
+    lines += [f".ic v(xarray.xcell_{row}_{bit}.q)={{vdd*data}} v(xarray.xcell_{row}_{bit}.qb)={{vdd*(1-data)}}"
               for row in range(ROWS) for bit in range(BITS)]
     saves = ["i(vcells)", "i(vrowdec)", "i(vcolumns)", "i(vsense)", "i(vlogic)"] + [f"i(vvddc{row})" for row in range(ROWS)]
     saves += [f"i(v{line}{bit})" for line in LINES for bit in range(BITS)]
@@ -187,10 +172,9 @@ def leak():
               "* point, which took four fifths of the run. The 2 us transient settles every node: the standby current",
               "* came out 0.13 % above the run from an operating point, most of it in the sense stages' share.",
               ".option trtol=20", f".tran 50n {SETTLE} uic", "", ".control", "set num_threads=1"]
-    for index, (name, data, drive, parked, checker) in enumerate(STATES):
+    for index, (name, data, drive, parked) in enumerate(STATES):
         if index:
-            lines += ["", f"alterparam data={data}", f"alterparam drive={drive}", f"alterparam parked={parked}",
-                      f"alterparam checker={checker}", "reset"]
+            lines += ["", f"alterparam data={data}", f"alterparam drive={drive}", f"alterparam parked={parked}", "reset"]
         lines += ["run", f"* Split state {name} by block, giving the array what flows into it on the bit lines",
                   "let last = length(time) - 1", "let into_array = 0"]
         lines += [f"let into_array = into_array + (i(v{line}{bit})[last] + abs(i(v{line}{bit})[last])) / 2"
@@ -203,8 +187,8 @@ def leak():
                   f"let {name}[3] = 1e9 * -i(vsense)[last] / 2048",
                   f"let {name}[4] = 1e9 * -i(vlogic)[last] / 2048"]
     # Every run leaves its vectors in its own plot, tran1 for the first state and so on
-    plots = {name: f"tran{index + 1}.{name}" for index, (name, _, _, _, _) in enumerate(STATES)}
-    standby = [plots[name] for name, _, _, parked, _ in STATES if not parked]
+    plots = {name: f"tran{index + 1}.{name}" for index, (name, _, _, _) in enumerate(STATES)}
+    standby = [plots[name] for name, _, _, parked in STATES if not parked]
     lines += ["", "* Report the worst standby state with its shares, and the parked-high case", f"let worst = {standby[0]}"]
     for vector in standby[1:]:
         lines += [f"if mean({vector}) > mean(worst)", f"  let worst = {vector}", "end"]
@@ -270,7 +254,7 @@ def array_rbl():
              "* Every column with its periphery, its 112-row load and a buffer on its output"]
     for bit in range(BITS):
         bl, blb, rbl, dout = (net(name, bit) for name in ("bl", "blb", "rbl", "dout"))
-        lines += [f"xcol{net('', bit)} 0 0 0 pre_n {bl} {blb} {rbl} vdd 0 kabrbl_col",
+        lines += [f"xcol{net('', bit)} 0 0 pre_n {bl} {blb} {rbl} vdd 0 kabrbl_col",
                   f"{net('xsense', bit)} {rbl} sclk {dout} vdd 0 kabrbl_sense",
                   f"xload{net('', bit)} {bl} {blb} {rbl} vdd 0 kabrbl_rowload",
                   f"xdout{net('', bit)} {dout}_load {dout} vdd 0 sg13g2_buf_1"]
@@ -328,7 +312,6 @@ def write():
              ".include ../build/netlist/kabrbl_cell.spice",
              ".include ../build/netlist/kabrbl_header.spice",
              ".include ../build/netlist/kabrbl_col.spice",
-             ".include ../build/netlist/kabrbl_boost.spice",
              ".include ../build/netlist/kabrbl_rowload.spice",
              ".include sg13g2_stdcell.spice",
              f".param trise={WRITE_RISE_NS:g}e-9 tfall={{trise+{pattern.HIGH_NS:g}e-9}}",
@@ -342,13 +325,10 @@ def write():
              "xin_clk clk clk_src vdd 0 sg13g2_buf_1",
              "",
              "* Control logic cells of the write path, as synthesised: clock buffer, WE and data registers,",
-             "* tile 0's write enable NAND2 and inverter, and the boost enable's. The data changed at the",
-             "* falling edge before.",
+             "* and tile 0's write enable NAND2 and inverter. The data changed at the falling edge before.",
              "xclock_buffer clk_buffered clk vdd 0 sg13g2_buf_4",
              "xwrite_gate wlen_n clk vdd vdd 0 sg13g2_nand2_2",
              "xwrite_driver wlen wlen_n vdd 0 sg13g2_inv_4",
-             "xboost_gate nblen_n clk vdd vdd 0 sg13g2_nand2_2",
-             "xboost_driver nblen nblen_n vdd 0 sg13g2_inv_4",
              "xreg_we we clk_buffered vdd vdd vdd 0 sg13g2_dfrbpq_1"]
     lines += [f"xreg_d{bit} d{bit} clk_buffered din{bit} vdd vdd 0 sg13g2_dfrbpq_1" for bit in (0, 1)]
     lines += [f"vdin{bit} din{bit}_src 0 {{vdd*{written[bit]}}}" for bit in (0, 1)]
@@ -395,25 +375,9 @@ def write():
               f"xheld_wl wl 0 cparasitic C={others * WL_WIRE_FF:.3g}f",
               f"xheld_vddc vddc 0 cparasitic C={others * VDDC_WIRE_FF:.3g}f"]
     lines += ["",
-              "* A cell of an unselected row on column 0, holding 1: its high node sits on BL0, which the",
-              "* write drives low and boosts below VSS, so the boost attacks it through its PG. Its row",
-              "* supply comes through its row's header with WL low.",
-              "xcell_unselected 0 0 bl0 blb0 rbl0 vddc_unselected vdd 0 kabrbl_cell",
-              "xheader_unselected 0 vddc_unselected vdd 0 kabrbl_header"]
-    lines += ["",
-              "* Boost window and column slices 0 and 1, with the wire of WE and BST along 16 columns; the",
-              "* precharge is on through a write",
-              "xboost nblen we bst vdd 0 kabrbl_boost"]
-    lines += [f"xcol{bit} d{bit} we bst pre_n bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_col" for bit in (0, 1)]
+              "* Column slices 0 and 1, with the wire of WE along 16 columns; the precharge is on through a write"]
+    lines += [f"xcol{bit} d{bit} we pre_n bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_col" for bit in (0, 1)]
     lines += [f"xwire_we we 0 cparasitic C={LINE_WIRE_FF:.3g}f",
-              f"xwire_bst bst 0 cparasitic C={LINE_WIRE_FF:.3g}f",
-              "* BST's gate load in the other 14 columns. Their boosts act on their own lines alone, whose",
-              "* cells are written with the data that they hold."]
-    lines += [mos(f"xothers_bst{index}", "vdd" if kind == "p" else f"others_bst{index}", "bst",
-                  "vdd" if kind == "p" else "0", kind, size, others) for index, (kind, size) in enumerate(BST_GATES)]
-    lines += ["* and the foot of their line detectors on WE",
-              mos("xothers_detector_foot", "others_detector_foot", "we", "0", "n", (0.15, 0.13), others)]
-    lines += [
               "",
               "* The other 14 columns as one of 14-fold devices: the WE inverter and the driver stacks of",
               "* a low and a high bit line, each with 127 rows' PG and the wire of 128 rows",
@@ -435,43 +399,32 @@ def write():
               "* Columns 0 and 1 whole: the other 112 rows, and the tile's other 15 rows with their wire at",
               f"* the drawn array's extracted {BL_WIRE_FF:g} fF (BL) and {BLB_WIRE_FF:g} fF (BLB) a row"]
     for bit in (0, 1):
-        # Column 0's unselected cell is one of the tile's other rows
-        rest = ROWS - 1 - (bit == 0)
         lines += [f"xload{bit} bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_rowload",
-                  mos(f"xtile_pgl{bit}", f"bl{bit}", "0", "0", "n", CELL_PG, rest),
-                  mos(f"xtile_pgr{bit}", f"blb{bit}", "0", "0", "n", CELL_PG, rest),
-                  f"xtile_bl{bit} bl{bit} 0 cparasitic C={rest * BL_WIRE_FF:.3g}f",
-                  f"xtile_blb{bit} blb{bit} 0 cparasitic C={rest * BLB_WIRE_FF:.3g}f"]
+                  mos(f"xtile_pgl{bit}", f"bl{bit}", "0", "0", "n", CELL_PG, ROWS - 1),
+                  mos(f"xtile_pgr{bit}", f"blb{bit}", "0", "0", "n", CELL_PG, ROWS - 1),
+                  f"xtile_bl{bit} bl{bit} 0 cparasitic C={(ROWS - 1) * BL_WIRE_FF:.3g}f",
+                  f"xtile_blb{bit} blb{bit} 0 cparasitic C={(ROWS - 1) * BLB_WIRE_FF:.3g}f"]
     # Start every node of the write path settled at the end of the low phase, a read cycle
     state = {"clk": 0, "clk_buffered": 0, "wlen_n": 1, "wlen": 0, "wlb": 1, "wl": 0, "vddc": 1, "pre_n": 0,
              "others_low": 0, "others_high": 1, "others_web": 1, "others_high_p": 1,
              "held_high": 1, "held_low": 0, "regs_clkneg": 1, "regs_clkpos": 0, "latches_gate": 1, "latches_gate_b": 0,
-             "xin_clk.net1": 1, "xclock_buffer.net1": 1, "xin_pre.net1": 1, "nblen_n": 1, "nblen": 0, "bst": 0,
-             "xboost.rwlb": 1, "xboost.rwl": 0, "xboost.bstn": 1, "xcell_unselected.q": 1, "xcell_unselected.qb": 0,
-             "xcell_unselected.a": 1, "vddc_unselected": 1}
+             "xin_clk.net1": 1, "xclock_buffer.net1": 1, "xin_pre.net1": 1}
     for instance, output, q, d in [("xreg_we", "we", 0, 1)] + [(f"xreg_d{bit}", f"d{bit}", held[bit], written[bit]) for bit in (0, 1)]:
         state |= {output: q} | {f"{instance}.{node}": level for node, level in register_state(q, d).items()}
     for bit in (0, 1):
         state |= {f"din{bit}": written[bit], f"xin_din{bit}.net1": 1 - written[bit], f"rbl{bit}": 1,
                   f"bl{bit}": held[bit], f"blb{bit}": 1 - held[bit], f"xcell{bit}.q": held[bit],
                   f"xcell{bit}.qb": 1 - held[bit], f"xcell{bit}.a": 1, f"xcol{bit}.web": 1, f"xcol{bit}.db": 1 - held[bit],
-                  f"xcol{bit}.bl_p": held[bit], f"xcol{bit}.blb_p": 1 - held[bit], f"xcol{bit}.neg": 0,
-                  f"xcol{bit}.fire_n": 1, f"xcol{bit}.fire": 0, f"xcol{bit}.plate": 1, f"xcol{bit}.fire_p": 1,
-                  f"xcol{bit}.bln": 1 - held[bit], f"xcol{bit}.blbn": held[bit]}
+                  f"xcol{bit}.bl_p": held[bit], f"xcol{bit}.blb_p": 1 - held[bit]}
     lines += ["",
               "* Start from the end of the low phase after a read: the cells hold the old data, the bit lines",
               "* float where the last write left them, and every other node has settled"]
     lines += initial_conditions(state, 6)
     lines += ["",
-              "* reltol 1e-3 saves a third of each probe. With the boost, trtol 20 stopped 3 of 100 runs at",
-              "* ss_cold and sf_cold with \"timestep too small\", and moved single samples' margins by up to 30 mV,",
-              "* so the truncation-error test keeps its default. The margin with reltol 1e-3 stays within 7 mV of",
-              "* reltol 1e-4, below it, in the samples compared. 10 pS from each node to ground, as in the macro",
-              "* decks. With vntol 0.1 mV, 1 and 2 of 50 runs at sf_cold stopped at the CLK fall with 1 pS and 10 pS;",
-              "* with vntol 10 uV none did.",
-              ".option klu reltol=1e-3 vntol=1e-5 rshunt=1e11",
-              ".save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell_unselected.q)",
-              ".save v(xcell_unselected.qb) v(clk) v(we) v(bl0) v(xcol0.fire_n)",
+              "* reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin",
+              "* within 1 mV at ss_cold. trtol 40 stopped 2 of the 500 runs at a CLK edge.",
+              ".option klu reltol=1e-3 trtol=20 vntol=1e-4",
+              ".save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)",
               ".csparam supply={vdd}",
               ".csparam process={sg13g2_lv_nmos_dphibo}",
               "",
@@ -480,8 +433,7 @@ def write():
               "",
               "* Bisect dv to 1 mV: widen the step from the first probe until a write and a failure",
               "* bracket the margin, then halve. A probe writes when, 50 ns after WL has fallen, both",
-              "* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC,",
-              "* and the unselected cell on the boosted BL0 still holds its 1 as firmly.",
+              "* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC.",
               "* A WL that never reaches half its high level writes nothing. After the first probe each",
               "* run stops 10 ns after the judging time, as long as the judging time fits. At a corner of",
               "* the kit the search starts near the nominal margin.",
@@ -498,12 +450,6 @@ def write():
               "let highest_pass = 0",
               "let lowest_fail = 0",
               "let probes = 0",
-              "let we_ns = -1",
-              "let bl_settled_ns = -1",
-              "let boost_start_ns = -1",
-              "let wl_fall_ns = -1",
-              "let boost_at_wl_fall_mv = -1000",
-              "let boost_deepest_mv = -1000",
               f"let stop = {WRITE_STOP_NS:g}n",
               f"while probes < {WRITE_PROBES}",
               "  let wl_high = supply - dv",
@@ -537,28 +483,6 @@ def write():
               "    end",
               "    let writes = (judged[0] - judged[1] lt -supply/2) and (judged[2] - judged[3] gt supply/2)",
               "    let writes = writes and (judged[4] gt 0.9*supply)",
-              "    let writes = writes and (judged[5] - judged[6] gt supply/2)",
-              "    if probes eq 0",
-              "      let clk_rise = -1",
-              "      let we_rise = -1",
-              "      let bl_settled = -1",
-              "      let boost_start = -1",
-              "      let half = supply / 2",
-              "      meas tran clk_rise when v(clk)=$&half rise=1 > /dev/null",
-              "      meas tran we_rise when v(we)=$&half rise=1 > /dev/null",
-              "      meas tran bl_settled when v(bl0)=0.05 fall=1 > /dev/null",
-              "      meas tran boost_start when v(xcol0.fire_n)=$&half fall=1 > /dev/null",
-              "      let boost = 1",
-              "      meas tran boost find v(bl0) at=$&wl_fall > /dev/null",
-              "      let deepest = 1",
-              "      meas tran deepest min v(bl0) from=$&clk_rise to=$&wl_fall > /dev/null",
-              "      let boost_deepest_mv = 1000 * deepest",
-              "      let we_ns = 1e9 * (we_rise - clk_rise)",
-              "      let bl_settled_ns = 1e9 * (bl_settled - clk_rise)",
-              "      let boost_start_ns = 1e9 * (boost_start - clk_rise)",
-              "      let wl_fall_ns = 1e9 * (wl_fall - clk_rise)",
-              "      let boost_at_wl_fall_mv = 1000 * boost",
-              "    end",
               "  end",
               "  let probes = probes + 1",
               "  echo write: probe $&probes dv $&dv V writes $&writes",
@@ -586,10 +510,6 @@ def write():
               "    end",
               "  end",
               "end",
-              "* Times from CLK at its input buffer's output in the first probe: WE and the falling BL0",
-              "* within 50 mV of VSS, the boost started (FIRE_N falling) and WL falling; BL0's lowest level with",
-              "* WL high and when WL falls",
-              "print we_ns bl_settled_ns boost_start_ns wl_fall_ns boost_deepest_mv boost_at_wl_fall_mv",
               "if passed and failed",
               "  if lowest_fail - highest_pass lt 0.0015",
               "    let margin_mv = 1000 * highest_pass",

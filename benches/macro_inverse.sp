@@ -10,11 +10,11 @@ vmacro vdd 0 {vdd}
 vddio vddio 0 {vdd}
 
 * Hold the upper address bits at tile 0
-xctrl clk men wen addr6 addr5 addr4 addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 a3 a2 a1 a0 wlen7 wlen6 wlen5 wlen4 wlen3 wlen2 wlen1 wlen0 rwlen7 rwlen6 rwlen5 rwlen4 rwlen3 rwlen2 rwlen1 rwlen0 we d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pre_n sclk nblen vdd 0 kabrbl_ctrl
+xctrl clk men wen addr6 addr5 addr4 addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 a3 a2 a1 a0 wlen7 wlen6 wlen5 wlen4 wlen3 wlen2 wlen1 wlen0 rwlen7 rwlen6 rwlen5 rwlen4 rwlen3 rwlen2 rwlen1 rwlen0 we d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pre_n sclk vdd 0 kabrbl_ctrl
 
 * Place the array at the top level, where initial conditions reach its extracted cells
 xarray wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 vdd 0 kabrbl_array
-xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 nblen kabrbl_periph
+xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 kabrbl_periph
 
 * Load every column with the other 112 rows
 xload0 bl0 blb0 rbl0 vdd 0 kabrbl_rowload
@@ -59,8 +59,7 @@ cqmacro qmacro 0 1n
 
 .save v(clk) v(sclk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
 .save v(dout14) v(dout15) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(bl8) v(bl9) v(bl10) v(bl11) v(bl12) v(bl13)
-.save v(bl14) v(bl15) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(blb8) v(blb9) v(blb10) v(blb11) v(blb12) v(blb13)
-.save v(blb14) v(blb15) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13)
+.save v(bl14) v(bl15) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13)
 .save v(wl14) v(wl15) v(qmacro)
 
 * Start the array with the checkerboard, precharged RBLs and row supplies at VDD, to skip a costly operating point
@@ -347,10 +346,7 @@ cqmacro qmacro 0 1n
 * Newton test (vntol 0.1 mV in place of 1 uV), which saves a quarter to a third of the time with access and
 * energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with 10 uV, stopped runs with
 * "timestep too small" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.
-* With the columns' negative bit line, the march at tt stopped in a read (4.53 us) with 1 pS and with a
-* slower plate driver, and ran through with 10 pS from each node to ground, about 30 nA over the
-* macro's nodes, 0.3 % of a read's energy.
-.option klu rshunt=1e11 trtol=20 vntol=1e-4
+.option klu rshunt=1e12 trtol=20 vntol=1e-4
 .tran 1n {tstop} 0 25n uic
 
 .control
@@ -358,6 +354,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata macro_inverse.dat clk sclk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 qmacro
+wrdata macro_inverse.dat clk sclk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 qmacro
 .endc
 .end

@@ -79,7 +79,7 @@ xc15 0 0 bl blb rbl vdd vdd 0 kabrbl_cell
 xload bl blb rbl vdd 0 kabrbl_rowload
 
 * Column periphery, sense stage and its load
-xcol 0 0 0 pre_n bl blb rbl vdd_col 0 kabrbl_col
+xcol 0 0 pre_n bl blb rbl vdd_col 0 kabrbl_col
 xsense rbl sclk dout vdd_sense 0 kabrbl_sense
 xdout dout_load dout vdd 0 sg13g2_buf_1
 

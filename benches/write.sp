@@ -2,7 +2,6 @@
 .include ../build/netlist/kabrbl_cell.spice
 .include ../build/netlist/kabrbl_header.spice
 .include ../build/netlist/kabrbl_col.spice
-.include ../build/netlist/kabrbl_boost.spice
 .include ../build/netlist/kabrbl_rowload.spice
 .include sg13g2_stdcell.spice
 .param trise=10e-9 tfall={trise+105e-9}
@@ -16,13 +15,10 @@ vclk clk_src 0 pwl(0 0 {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0)
 xin_clk clk clk_src vdd 0 sg13g2_buf_1
 
 * Control logic cells of the write path, as synthesised: clock buffer, WE and data registers,
-* tile 0's write enable NAND2 and inverter, and the boost enable's. The data changed at the
-* falling edge before.
+* and tile 0's write enable NAND2 and inverter. The data changed at the falling edge before.
 xclock_buffer clk_buffered clk vdd 0 sg13g2_buf_4
 xwrite_gate wlen_n clk vdd vdd 0 sg13g2_nand2_2
 xwrite_driver wlen wlen_n vdd 0 sg13g2_inv_4
-xboost_gate nblen_n clk vdd vdd 0 sg13g2_nand2_2
-xboost_driver nblen nblen_n vdd 0 sg13g2_inv_4
 xreg_we we clk_buffered vdd vdd vdd 0 sg13g2_dfrbpq_1
 xreg_d0 d0 clk_buffered din0 vdd vdd 0 sg13g2_dfrbpq_1
 xreg_d1 d1 clk_buffered din1 vdd vdd 0 sg13g2_dfrbpq_1
@@ -76,25 +72,10 @@ xheld_pd_low held_low held_high 0 0 sg13_lv_nmos w=0.2u l=0.13u m=14
 xheld_wl wl 0 cparasitic C=28.6f
 xheld_vddc vddc 0 cparasitic C=18.1f
 
-* A cell of an unselected row on column 0, holding 1: its high node sits on BL0, which the
-* write drives low and boosts below VSS, so the boost attacks it through its PG. Its row
-* supply comes through its row's header with WL low.
-xcell_unselected 0 0 bl0 blb0 rbl0 vddc_unselected vdd 0 kabrbl_cell
-xheader_unselected 0 vddc_unselected vdd 0 kabrbl_header
-
-* Boost window and column slices 0 and 1, with the wire of WE and BST along 16 columns; the
-* precharge is on through a write
-xboost nblen we bst vdd 0 kabrbl_boost
-xcol0 d0 we bst pre_n bl0 blb0 rbl0 vdd 0 kabrbl_col
-xcol1 d1 we bst pre_n bl1 blb1 rbl1 vdd 0 kabrbl_col
+* Column slices 0 and 1, with the wire of WE along 16 columns; the precharge is on through a write
+xcol0 d0 we pre_n bl0 blb0 rbl0 vdd 0 kabrbl_col
+xcol1 d1 we pre_n bl1 blb1 rbl1 vdd 0 kabrbl_col
 xwire_we we 0 cparasitic C=23.9f
-xwire_bst bst 0 cparasitic C=23.9f
-* BST's gate load in the other 14 columns. Their boosts act on their own lines alone, whose
-* cells are written with the data that they hold.
-xothers_bst0 vdd bst vdd vdd sg13_lv_pmos w=1u l=0.13u m=14
-xothers_bst1 others_bst1 bst 0 0 sg13_lv_nmos w=1u l=0.13u m=14
-* and the foot of their line detectors on WE
-xothers_detector_foot others_detector_foot we 0 0 sg13_lv_nmos w=0.15u l=0.13u m=14
 
 * The other 14 columns as one of 14-fold devices: the WE inverter and the driver stacks of
 * a low and a high bit line, each with 127 rows' PG and the wire of 128 rows
@@ -116,10 +97,10 @@ xin_pre pre_n pre_src vdd 0 sg13g2_buf_4
 * Columns 0 and 1 whole: the other 112 rows, and the tile's other 15 rows with their wire at
 * the drawn array's extracted 0.62 fF (BL) and 0.54 fF (BLB) a row
 xload0 bl0 blb0 rbl0 vdd 0 kabrbl_rowload
-xtile_pgl0 bl0 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=14
-xtile_pgr0 blb0 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=14
-xtile_bl0 bl0 0 cparasitic C=8.68f
-xtile_blb0 blb0 0 cparasitic C=7.56f
+xtile_pgl0 bl0 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=15
+xtile_pgr0 blb0 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=15
+xtile_bl0 bl0 0 cparasitic C=9.3f
+xtile_blb0 blb0 0 cparasitic C=8.1f
 xload1 bl1 blb1 rbl1 vdd 0 kabrbl_rowload
 xtile_pgl1 bl1 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=15
 xtile_pgr1 blb1 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=15
@@ -131,31 +112,22 @@ xtile_blb1 blb1 0 cparasitic C=8.1f
 .ic v(clk)={vdd*0} v(clk_buffered)={vdd*0} v(wlen_n)={vdd*1} v(wlen)={vdd*0} v(wlb)={vdd*1} v(wl)={vdd*0}
 .ic v(vddc)={vdd*1} v(pre_n)={vdd*0} v(others_low)={vdd*0} v(others_high)={vdd*1} v(others_web)={vdd*1} v(others_high_p)={vdd*1}
 .ic v(held_high)={vdd*1} v(held_low)={vdd*0} v(regs_clkneg)={vdd*1} v(regs_clkpos)={vdd*0} v(latches_gate)={vdd*1} v(latches_gate_b)={vdd*0}
-.ic v(xin_clk.net1)={vdd*1} v(xclock_buffer.net1)={vdd*1} v(xin_pre.net1)={vdd*1} v(nblen_n)={vdd*1} v(nblen)={vdd*0} v(bst)={vdd*0}
-.ic v(xboost.rwlb)={vdd*1} v(xboost.rwl)={vdd*0} v(xboost.bstn)={vdd*1} v(xcell_unselected.q)={vdd*1} v(xcell_unselected.qb)={vdd*0} v(xcell_unselected.a)={vdd*1}
-.ic v(vddc_unselected)={vdd*1} v(we)={vdd*0} v(xreg_we.net5)={vdd*0} v(xreg_we.net3)={vdd*0} v(xreg_we.net12)={vdd*0} v(xreg_we.net2)={vdd*1}
-.ic v(xreg_we.net1)={vdd*1} v(xreg_we.db)={vdd*0} v(xreg_we.net6)={vdd*0} v(xreg_we.net7)={vdd*0} v(xreg_we.net4)={vdd*1} v(xreg_we.clkneg)={vdd*1}
-.ic v(xreg_we.clkpos)={vdd*0} v(d0)={vdd*1} v(xreg_d0.net5)={vdd*1} v(xreg_d0.net3)={vdd*1} v(xreg_d0.net12)={vdd*1} v(xreg_d0.net2)={vdd*0}
-.ic v(xreg_d0.net1)={vdd*0} v(xreg_d0.db)={vdd*1} v(xreg_d0.net6)={vdd*1} v(xreg_d0.net7)={vdd*1} v(xreg_d0.net4)={vdd*0} v(xreg_d0.clkneg)={vdd*1}
-.ic v(xreg_d0.clkpos)={vdd*0} v(d1)={vdd*0} v(xreg_d1.net5)={vdd*0} v(xreg_d1.net3)={vdd*0} v(xreg_d1.net12)={vdd*0} v(xreg_d1.net2)={vdd*1}
-.ic v(xreg_d1.net1)={vdd*1} v(xreg_d1.db)={vdd*0} v(xreg_d1.net6)={vdd*0} v(xreg_d1.net7)={vdd*0} v(xreg_d1.net4)={vdd*1} v(xreg_d1.clkneg)={vdd*1}
-.ic v(xreg_d1.clkpos)={vdd*0} v(din0)={vdd*0} v(xin_din0.net1)={vdd*1} v(rbl0)={vdd*1} v(bl0)={vdd*1} v(blb0)={vdd*0}
-.ic v(xcell0.q)={vdd*1} v(xcell0.qb)={vdd*0} v(xcell0.a)={vdd*1} v(xcol0.web)={vdd*1} v(xcol0.db)={vdd*0} v(xcol0.bl_p)={vdd*1}
-.ic v(xcol0.blb_p)={vdd*0} v(xcol0.neg)={vdd*0} v(xcol0.fire_n)={vdd*1} v(xcol0.fire)={vdd*0} v(xcol0.plate)={vdd*1} v(xcol0.fire_p)={vdd*1}
-.ic v(xcol0.bln)={vdd*0} v(xcol0.blbn)={vdd*1} v(din1)={vdd*1} v(xin_din1.net1)={vdd*0} v(rbl1)={vdd*1} v(bl1)={vdd*0}
-.ic v(blb1)={vdd*1} v(xcell1.q)={vdd*0} v(xcell1.qb)={vdd*1} v(xcell1.a)={vdd*1} v(xcol1.web)={vdd*1} v(xcol1.db)={vdd*1}
-.ic v(xcol1.bl_p)={vdd*0} v(xcol1.blb_p)={vdd*1} v(xcol1.neg)={vdd*0} v(xcol1.fire_n)={vdd*1} v(xcol1.fire)={vdd*0} v(xcol1.plate)={vdd*1}
-.ic v(xcol1.fire_p)={vdd*1} v(xcol1.bln)={vdd*1} v(xcol1.blbn)={vdd*0}
+.ic v(xin_clk.net1)={vdd*1} v(xclock_buffer.net1)={vdd*1} v(xin_pre.net1)={vdd*1} v(we)={vdd*0} v(xreg_we.net5)={vdd*0} v(xreg_we.net3)={vdd*0}
+.ic v(xreg_we.net12)={vdd*0} v(xreg_we.net2)={vdd*1} v(xreg_we.net1)={vdd*1} v(xreg_we.db)={vdd*0} v(xreg_we.net6)={vdd*0} v(xreg_we.net7)={vdd*0}
+.ic v(xreg_we.net4)={vdd*1} v(xreg_we.clkneg)={vdd*1} v(xreg_we.clkpos)={vdd*0} v(d0)={vdd*1} v(xreg_d0.net5)={vdd*1} v(xreg_d0.net3)={vdd*1}
+.ic v(xreg_d0.net12)={vdd*1} v(xreg_d0.net2)={vdd*0} v(xreg_d0.net1)={vdd*0} v(xreg_d0.db)={vdd*1} v(xreg_d0.net6)={vdd*1} v(xreg_d0.net7)={vdd*1}
+.ic v(xreg_d0.net4)={vdd*0} v(xreg_d0.clkneg)={vdd*1} v(xreg_d0.clkpos)={vdd*0} v(d1)={vdd*0} v(xreg_d1.net5)={vdd*0} v(xreg_d1.net3)={vdd*0}
+.ic v(xreg_d1.net12)={vdd*0} v(xreg_d1.net2)={vdd*1} v(xreg_d1.net1)={vdd*1} v(xreg_d1.db)={vdd*0} v(xreg_d1.net6)={vdd*0} v(xreg_d1.net7)={vdd*0}
+.ic v(xreg_d1.net4)={vdd*1} v(xreg_d1.clkneg)={vdd*1} v(xreg_d1.clkpos)={vdd*0} v(din0)={vdd*0} v(xin_din0.net1)={vdd*1} v(rbl0)={vdd*1}
+.ic v(bl0)={vdd*1} v(blb0)={vdd*0} v(xcell0.q)={vdd*1} v(xcell0.qb)={vdd*0} v(xcell0.a)={vdd*1} v(xcol0.web)={vdd*1}
+.ic v(xcol0.db)={vdd*0} v(xcol0.bl_p)={vdd*1} v(xcol0.blb_p)={vdd*0} v(din1)={vdd*1} v(xin_din1.net1)={vdd*0} v(rbl1)={vdd*1}
+.ic v(bl1)={vdd*0} v(blb1)={vdd*1} v(xcell1.q)={vdd*0} v(xcell1.qb)={vdd*1} v(xcell1.a)={vdd*1} v(xcol1.web)={vdd*1}
+.ic v(xcol1.db)={vdd*1} v(xcol1.bl_p)={vdd*0} v(xcol1.blb_p)={vdd*1}
 
-* reltol 1e-3 saves a third of each probe. With the boost, trtol 20 stopped 3 of 100 runs at
-* ss_cold and sf_cold with "timestep too small", and moved single samples' margins by up to 30 mV,
-* so the truncation-error test keeps its default. The margin with reltol 1e-3 stays within 7 mV of
-* reltol 1e-4, below it, in the samples compared. 10 pS from each node to ground, as in the macro
-* decks. With vntol 0.1 mV, 1 and 2 of 50 runs at sf_cold stopped at the CLK fall with 1 pS and 10 pS;
-* with vntol 10 uV none did.
-.option klu reltol=1e-3 vntol=1e-5 rshunt=1e11
-.save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell_unselected.q)
-.save v(xcell_unselected.qb) v(clk) v(we) v(bl0) v(xcol0.fire_n)
+* reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin
+* within 1 mV at ss_cold. trtol 40 stopped 2 of the 500 runs at a CLK edge.
+.option klu reltol=1e-3 trtol=20 vntol=1e-4
+.save v(wl) v(vddc) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb)
 .csparam supply={vdd}
 .csparam process={sg13g2_lv_nmos_dphibo}
 
@@ -164,8 +136,7 @@ set num_threads=1
 
 * Bisect dv to 1 mV: widen the step from the first probe until a write and a failure
 * bracket the margin, then halve. A probe writes when, 50 ns after WL has fallen, both
-* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC,
-* and the unselected cell on the boosted BL0 still holds its 1 as firmly.
+* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC.
 * A WL that never reaches half its high level writes nothing. After the first probe each
 * run stops 10 ns after the judging time, as long as the judging time fits. At a corner of
 * the kit the search starts near the nominal margin.
@@ -173,23 +144,23 @@ let dv = 0.12
 let step = 0.032
 let celsius = $temp
 if abs(process - 0.9915) lt 1e-3
-  let dv = 0.172 + 0.053 * celsius / 70
+  let dv = 0.135 + 0.055 * celsius / 70
   let step = 0.015
 end
 if abs(process - 1.207) lt 1e-3
-  let dv = 0.112 + 0.057 * celsius / 70
+  let dv = 0.053 + 0.063 * celsius / 70
   let step = 0.015
 end
 if abs(process - 0.8137) lt 1e-3
-  let dv = 0.227 + 0.016 * celsius / 70
+  let dv = 0.2 + 0.043 * celsius / 70
   let step = 0.015
 end
 if abs(process - 1.0993) lt 1e-3
-  let dv = 0.161 + 0.04 * celsius / 70
+  let dv = 0.099 + 0.054 * celsius / 70
   let step = 0.015
 end
 if abs(process - 0.9026) lt 1e-3
-  let dv = 0.154 + 0.059 * celsius / 70
+  let dv = 0.141 + 0.059 * celsius / 70
   let step = 0.015
 end
 let passed = 0
@@ -197,12 +168,6 @@ let failed = 0
 let highest_pass = 0
 let lowest_fail = 0
 let probes = 0
-let we_ns = -1
-let bl_settled_ns = -1
-let boost_start_ns = -1
-let wl_fall_ns = -1
-let boost_at_wl_fall_mv = -1000
-let boost_deepest_mv = -1000
 let stop = 240n
 while probes < 16
   let wl_high = supply - dv
@@ -225,7 +190,7 @@ while probes < 16
     if probes eq 0
       let stop = judge + 10n
     end
-    let judged = vector(7)
+    let judged = vector(5)
     let state = -10
     meas tran state find v(xcell0.q) at=$&judge > /dev/null
     let judged[0] = state
@@ -241,40 +206,12 @@ while probes < 16
     let state = -10
     meas tran state find v(vddc) at=$&judge > /dev/null
     let judged[4] = state
-    let state = -10
-    meas tran state find v(xcell_unselected.q) at=$&judge > /dev/null
-    let judged[5] = state
-    let state = -10
-    meas tran state find v(xcell_unselected.qb) at=$&judge > /dev/null
-    let judged[6] = state
     if vecmin(judged) lt -5
       echo write: a node could not be measured at the judging time
       quit 1
     end
     let writes = (judged[0] - judged[1] lt -supply/2) and (judged[2] - judged[3] gt supply/2)
     let writes = writes and (judged[4] gt 0.9*supply)
-    let writes = writes and (judged[5] - judged[6] gt supply/2)
-    if probes eq 0
-      let clk_rise = -1
-      let we_rise = -1
-      let bl_settled = -1
-      let boost_start = -1
-      let half = supply / 2
-      meas tran clk_rise when v(clk)=$&half rise=1 > /dev/null
-      meas tran we_rise when v(we)=$&half rise=1 > /dev/null
-      meas tran bl_settled when v(bl0)=0.05 fall=1 > /dev/null
-      meas tran boost_start when v(xcol0.fire_n)=$&half fall=1 > /dev/null
-      let boost = 1
-      meas tran boost find v(bl0) at=$&wl_fall > /dev/null
-      let deepest = 1
-      meas tran deepest min v(bl0) from=$&clk_rise to=$&wl_fall > /dev/null
-      let boost_deepest_mv = 1000 * deepest
-      let we_ns = 1e9 * (we_rise - clk_rise)
-      let bl_settled_ns = 1e9 * (bl_settled - clk_rise)
-      let boost_start_ns = 1e9 * (boost_start - clk_rise)
-      let wl_fall_ns = 1e9 * (wl_fall - clk_rise)
-      let boost_at_wl_fall_mv = 1000 * boost
-    end
   end
   let probes = probes + 1
   echo write: probe $&probes dv $&dv V writes $&writes
@@ -302,10 +239,6 @@ while probes < 16
     end
   end
 end
-* Times from CLK at its input buffer's output in the first probe: WE and the falling BL0
-* within 50 mV of VSS, the boost started (FIRE_N falling) and WL falling; BL0's lowest level with
-* WL high and when WL falls
-print we_ns bl_settled_ns boost_start_ns wl_fall_ns boost_deepest_mv boost_at_wl_fall_mv
 if passed and failed
   if lowest_fail - highest_pass lt 0.0015
     let margin_mv = 1000 * highest_pass

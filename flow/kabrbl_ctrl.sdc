@@ -28,7 +28,7 @@ set_output_delay 0 -min -clock CLK $registered
 set_output_delay [expr {$clk_period - $control_budget}] -max -clock CLK -clock_fall [get_ports {A[*]}]
 set_output_delay 0 -min -clock CLK -clock_fall [get_ports {A[*]}]
 
-# WLEN, RWLEN, SCLK, PRE_N and NBLEN are CLK gated by the latched command, so they are clocks
+# WLEN, RWLEN, SCLK and PRE_N are CLK gated by the latched command, so they are clocks
 # here and take no output delay.
 
 # Check each enable gate as a clock gate

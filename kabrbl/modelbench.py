@@ -62,7 +62,7 @@ xidle1 vdd 0 vdd 0 rbl_idle1 vdd vdd 0 kabrbl_cell
 
 * Column periphery while a read evaluates: precharge off, sense stage clocked
 vperiph rbl rbl_periph 0
-xcol 0 0 0 vdd 0 0 rbl_periph vdd 0 kabrbl_col
+xcol 0 0 vdd 0 0 rbl_periph vdd 0 kabrbl_col
 xsense rbl_periph sclk dout vdd 0 kabrbl_sense
 
 .control
@@ -84,7 +84,7 @@ vrbl rbl 0 dc {vdd} ac 1
 vcell rbl rbl_cell 0
 xcell vdd 0 0 vdd rbl_cell vdd vdd 0 kabrbl_cell
 vperiph rbl rbl_periph 0
-xcol 0 0 0 vdd 0 0 rbl_periph vdd 0 kabrbl_col
+xcol 0 0 vdd 0 0 rbl_periph vdd 0 kabrbl_col
 xsense rbl_periph sclk dout vdd 0 kabrbl_sense
 
 .control
@@ -181,7 +181,7 @@ COLUMN = """* Column {index}: the accessed cell stores {bit}
 xc{index} 0 rwl bl{index} blb{index} rbl{index} vdd vdd 0 kabrbl_cell
 xload{index} rbl{index} 0 vdd 0 sg13_lv_nmos w=0.3u l=0.5u m={idle}
 xwire{index} rbl{index} 0 cparasitic C={wire:.4g}
-xcol{index} 0 0 0 pre_n bl{index} blb{index} rbl{index} vdd 0 kabrbl_col
+xcol{index} 0 0 pre_n bl{index} blb{index} rbl{index} vdd 0 kabrbl_col
 xs{index} rbl{index} sclk dout{index} vdd 0 kabrbl_sense
 xd{index} dout_load{index} dout{index} vdd 0 sg13g2_buf_1
 .ic v(rbl{index})={vdd} v(bl{index})=0 v(blb{index})=0 v(xc{index}.q)={q} v(xc{index}.qb)={qb}

@@ -151,41 +151,16 @@ def read_energy_pj(data, cycles, vdd):
     rises = clock_rises(data, cycles, vdd)
     energies = []
     for index, cycle in enumerate(cycles):
-        if cycle.op != "read":
+        if cycle.op != "read" or not pattern.is_checkerboard(cycle.word):
             continue
         drawn = np.interp(rises[index + 1], time, charge) - np.interp(rises[index], time, charge)
         energy = -vdd * drawn
         if energy <= 0:
             raise MeasureError(f"the macro supply gives {energy:.3g} J in the read at {rises[index] * 1e9:g} ns")
-        kind = "checkerboard" if pattern.is_checkerboard(cycle.word) else "other word"
-        print(f"readback: read of row {cycle.row} at {rises[index] * 1e9:g} ns ({kind}): {energy * 1e12:.4f} pJ",
-              file=sys.stderr)
-        if kind == "checkerboard":
-            energies.append(energy)
+        energies.append(energy)
     if not energies:
         raise MeasureError("the sequence has no checkerboard read")
     return max(energies) * 1e12
-
-
-def boost_depth_mv(data, cycles, vdd):
-    """Depth below VSS of the shallowest negative bit line over the writes: in each write, the lowest
-    level that each column's low line reaches within the cycle, taken at the shallowest column,
-    printed for every write."""
-    time = vector(data, "time")
-    rises = clock_rises(data, cycles, vdd)
-    levels = []
-    for index, cycle in enumerate(cycles):
-        if cycle.op != "write":
-            continue
-        inside = (time >= rises[index]) & (time < rises[index + 1])
-        lowest = [vector(data, f"{'blb' if cycle.word >> bit & 1 else 'bl'}{bit}")[inside].min() for bit in range(BITS)]
-        shallowest = max(lowest)
-        print(f"readback: write of row {cycle.row} at {rises[index] * 1e9:g} ns: low lines reach {min(lowest) * 1e3:.1f} "
-              f"to {shallowest * 1e3:.1f} mV (column {lowest.index(shallowest)})", file=sys.stderr)
-        levels.append(shallowest)
-    if not levels:
-        raise MeasureError("the sequence has no write")
-    return -max(levels) * 1e3
 
 
 def wl_to_bl_ns(data, cycles, vdd):
@@ -215,7 +190,7 @@ def main(argv=None):
     parser.add_argument("sequence", choices=sorted(pattern.SEQUENCES))
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/SEQUENCE.dat)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--figures", default="errors,access_ns,energy_pj,wl_to_bl_ns,boost_depth_mv")
+    parser.add_argument("--figures", default="errors,access_ns,energy_pj,wl_to_bl_ns")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -224,8 +199,7 @@ def main(argv=None):
         print(f"readback: no supply or data file given ({error})", file=sys.stderr)
         return 2
     cycles = pattern.sequence(args.sequence)
-    measures = {"errors": read_errors, "access_ns": access_ns, "energy_pj": read_energy_pj, "wl_to_bl_ns": wl_to_bl_ns,
-                "boost_depth_mv": boost_depth_mv}
+    measures = {"errors": read_errors, "access_ns": access_ns, "energy_pj": read_energy_pj, "wl_to_bl_ns": wl_to_bl_ns}
     print(f"readback: {args.sequence}, {len(cycles)} cycles, from {path}", file=sys.stderr)
     try:
         data = load(path)

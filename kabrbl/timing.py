@@ -230,14 +230,13 @@ xrwlenn vss rwlen vss vss sg13_lv_nmos w=0.6u l=0.18u m=16
 .ends
 
 * Inputs of the other 15 columns and of all 16 sense stages (kabrbl_col and kabrbl_sense sizes):
-* the WE inverter with the enable PMOS gates it drives, the enable NMOS gates, the line detectors'
-* foot, the precharge PMOS gates, and the first two SCLK inverters
+* the WE inverter with the enable PMOS gates it drives, the enable NMOS gates, the precharge
+* PMOS gates, and the first two SCLK inverters
 .subckt column_inputs we pre_n sclk vdd vss
 xwebp web we vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=15
 xwebn web we vss vss sg13_lv_nmos w=0.3u l=0.13u m=15
 xenp vdd web vdd vdd sg13_lv_pmos w=1u l=0.13u m=30
 xenn vss we vss vss sg13_lv_nmos w=1u l=0.26u m=30
-xfootn foot we vss vss sg13_lv_nmos w=0.6u l=0.13u m=15
 xprep vdd pre_n vdd vdd sg13_lv_pmos w=1.5u l=0.2u m=15
 xckbp ckb sclk vdd vdd sg13_lv_pmos w=0.3u l=0.3u m=16
 xckbn ckb sclk vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
@@ -272,7 +271,6 @@ def deck(test_list, offsets, root, header, netlist, pdk_root):
              f".include {pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
              f".include {root}/build/netlist/kabrbl_ctrl.spice",
              f".include {root}/build/netlist/kabrbl_rowdec.spice",
-             f".include {root}/build/netlist/kabrbl_boost.spice",
              "", ROW_LOAD,
              "* Supply the macro apart from the input buffers",
              "vmacro vdd 0 {vdd}",
@@ -287,7 +285,7 @@ def deck(test_list, offsets, root, header, netlist, pdk_root):
 
     lines += ["", "* Control logic",
               f"xctrl clk men wen {bus('addr', ADDRESS_BITS)} {bus('din', WORD_BITS)} {bus('a', 4)} "
-              f"{bus('wlen', TILES)} {bus('rwlen', TILES)} we {bus('d', WORD_BITS)} pre_n sclk nblen vdd 0 kabrbl_ctrl",
+              f"{bus('wlen', TILES)} {bus('rwlen', TILES)} we {bus('d', WORD_BITS)} pre_n sclk vdd 0 kabrbl_ctrl",
               "", "* Decoder slices of tiles 0 and 1 with their rows"]
     for tile in range(SLICES):
         wl = " ".join(f"wl{row}_t{tile}" for row in reversed(range(ROWS)))
@@ -307,11 +305,10 @@ def deck(test_list, offsets, root, header, netlist, pdk_root):
         lines.append(f"xwire_a{bit} a{bit} 0 cparasitic c={ADDRESS_WIRE_FF}f")
 
     lines += ["", "* Column 0 with the load of 112 rows, and the inputs of the other columns and the sense stages",
-              "xboost nblen we bst vdd 0 kabrbl_boost",
-              "xcol0 d0 we bst pre_n bl0 blb0 rbl0 vdd 0 kabrbl_col",
+              "xcol0 d0 we pre_n bl0 blb0 rbl0 vdd 0 kabrbl_col",
               "xload0 bl0 blb0 rbl0 vdd 0 kabrbl_rowload",
               "xcolumns we pre_n sclk vdd 0 column_inputs"]
-    for net in ("we", "pre_n", "sclk", "bst"):
+    for net in ("we", "pre_n", "sclk"):
         lines.append(f"xwire_{net} {net} 0 cparasitic c={COLUMN_WIRE_FF}f")
 
     lines += ["", "* Start the logic settled, the buffers and pins low, the RBL precharged and the rows at VDD"]

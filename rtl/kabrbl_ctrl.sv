@@ -12,8 +12,7 @@ module kabrbl_ctrl (
     output logic        WE,
     output logic [15:0] D,
     output logic        PRE_N,
-    output logic        SCLK,
-    output logic        NBLEN
+    output logic        SCLK
 );
 
     logic       men_latched;
@@ -29,7 +28,6 @@ module kabrbl_ctrl (
     logic [7:0] wlen_n;
     logic       sclk_n;
     logic       precharge_mid;
-    logic       nblen_n;
 
     // Buffer CLK for the latches and registers, so the enable gates alone load the pin
     (* keep *) sg13g2_buf_4 clock_buffer (.A(CLK), .X(clk_buffered));
@@ -73,11 +71,6 @@ module kabrbl_ctrl (
         (* keep *) sg13g2_nand2_2 write_gate (.A(CLK), .B(write_select[tile]), .Y(wlen_n[tile]));
         (* keep *) sg13g2_inv_4 write_driver (.A(wlen_n[tile]), .Y(WLEN[tile]));
     end
-
-    // Enable the columns' negative bit line through the high phase of every write, whatever
-    // the tile: the same NAND2 and inverter as WLEN, so the boost window follows the row's
-    (* keep *) sg13g2_nand2_2 boost_gate (.A(CLK), .B(write_armed), .Y(nblen_n));
-    (* keep *) sg13g2_inv_4 boost_driver (.A(nblen_n), .Y(NBLEN));
 
     // Drive the sense clock, and end the precharge only while a read evaluates
     (* keep *) sg13g2_nand2_2 sclk_gate (.A(CLK), .B(read_armed), .Y(sclk_n));

@@ -6,7 +6,7 @@ module kabrbl_ctrl_reset_tb;
 
     localparam int LOW_PHASE = 95;
     localparam int HIGH_PHASE = 105;
-    localparam int OUTPUT_BITS = 40;
+    localparam int OUTPUT_BITS = 39;
 
     logic        CLK;
     logic        MEN;
@@ -20,18 +20,17 @@ module kabrbl_ctrl_reset_tb;
     logic [15:0] D;
     logic        PRE_N;
     logic        SCLK;
-    logic        NBLEN;
 
     kabrbl_ctrl dut (
         .CLK(CLK), .MEN(MEN), .WEN(WEN), .ADDR(ADDR), .DIN(DIN),
-        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK), .NBLEN(NBLEN)
+        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK)
     );
 
     logic [OUTPUT_BITS-1:0] unknown;
     int samples;
 
     function automatic logic [OUTPUT_BITS-1:0] outputs();
-        return {A, WLEN, RWLEN, WE, D, PRE_N, SCLK, NBLEN};
+        return {A, WLEN, RWLEN, WE, D, PRE_N, SCLK};
     endfunction
 
     function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] value);
@@ -52,8 +51,8 @@ module kabrbl_ctrl_reset_tb;
             if ($isunknown(value[index]))
                 unknown[index] = 1'b1;
         if ($isunknown(value))
-            $display("reset: %0d output bits unknown %s: A=%b WLEN=%b RWLEN=%b WE=%b D=%b PRE_N=%b SCLK=%b NBLEN=%b",
-                     count_unknown(value), where, A, WLEN, RWLEN, WE, D, PRE_N, SCLK, NBLEN);
+            $display("reset: %0d output bits unknown %s: A=%b WLEN=%b RWLEN=%b WE=%b D=%b PRE_N=%b SCLK=%b",
+                     count_unknown(value), where, A, WLEN, RWLEN, WE, D, PRE_N, SCLK);
     endtask
 
     // Run one cycle from the falling edge, sampling twice in each phase

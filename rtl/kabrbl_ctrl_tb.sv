@@ -23,11 +23,10 @@ module kabrbl_ctrl_tb;
     logic [15:0] D;
     logic        PRE_N;
     logic        SCLK;
-    logic        NBLEN;
 
     kabrbl_ctrl dut (
         .CLK(CLK), .MEN(MEN), .WEN(WEN), .ADDR(ADDR), .DIN(DIN),
-        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK), .NBLEN(NBLEN)
+        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK)
     );
 
     // Reference command and registers
@@ -74,7 +73,6 @@ module kabrbl_ctrl_tb;
         check("WLEN", high, 16'(WLEN), write ? 16'(tile) : 16'h0);
         check("RWLEN", high, 16'(RWLEN), read ? 16'(tile) : 16'h0);
         check("SCLK", high, 16'(SCLK), 16'(read));
-        check("NBLEN", high, 16'(NBLEN), 16'(write));
         check("PRE_N", high, 16'(PRE_N), 16'(read));
         if (registered) begin
             check("WE", high, 16'(WE), 16'(expected_we));

@@ -163,22 +163,3 @@ def test_command_prints_failed_access_and_rejects_garbage(tmp_path, capsys, monk
     path.write_text("time clk\n0 0\n")
     assert readback.main(["unit", "--data", str(path), "--vdd", str(VDD)]) != 0
 
-
-
-def test_boost_depth_takes_the_shallowest_column_of_the_shallowest_write():
-    data = waves(SEQUENCE)
-    time = data["time"]
-    for bit in range(pattern.WORD_BITS):
-        data[f"blb{bit}"] = VDD - data[f"bl{bit}"]
-    # Pull every low line below VSS for 20 ns after each write's lines settle: 90 mV in the first
-    # write, 70 mV in the second, and column 5 only 40 mV in the second
-    for index, depth in ((0, 0.09), (2, 0.07)):
-        rise = pattern.rise_ns(index) * 1e-9
-        inside = (time >= rise + 10e-9) & (time < rise + 30e-9)
-        word = SEQUENCE[index].word
-        for bit in range(pattern.WORD_BITS):
-            low = f"{'blb' if word >> bit & 1 else 'bl'}{bit}"
-            data[low][inside] = -(0.04 if (index, bit) == (2, 5) else depth)
-    depth_mv = readback.boost_depth_mv(data, SEQUENCE, VDD)
-    print(f"boost depth of the shallowest column in the shallowest write: {depth_mv:.1f} mV")
-    assert depth_mv == pytest.approx(40.0)

@@ -14,7 +14,6 @@ L 4 -60 80 -60 -80 {}
 L 4 -80 -60 -60 -60 {}
 L 4 -80 -40 -60 -40 {}
 L 4 -80 -20 -60 -20 {}
-L 4 -80 0 -60 0 {}
 L 4 60 -60 80 -60 {}
 L 4 60 -40 80 -40 {}
 L 4 60 -20 80 -20 {}
@@ -22,8 +21,7 @@ L 4 -80 40 -60 40 {}
 L 4 -80 60 -60 60 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=D dir=in}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=WE dir=in}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=BST dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=PRE_N dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=PRE_N dir=in}
 B 5 77.5 -62.5 82.5 -57.5 {name=BL dir=inout}
 B 5 77.5 -42.5 82.5 -37.5 {name=BLB dir=inout}
 B 5 77.5 -22.5 82.5 -17.5 {name=RBL dir=inout}
@@ -31,8 +29,7 @@ B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}
 B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
 T {D} -55 -66 0 0 0.2 0.2 {}
 T {WE} -55 -46 0 0 0.2 0.2 {}
-T {BST} -55 -26 0 0 0.2 0.2 {}
-T {PRE_N} -55 -6 0 0 0.2 0.2 {}
+T {PRE_N} -55 -26 0 0 0.2 0.2 {}
 T {BL} 55 -66 0 1 0.2 0.2 {}
 T {BLB} 55 -46 0 1 0.2 0.2 {}
 T {RBL} 55 -26 0 1 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -100 {}
+L 4 80 -100 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
@@ -20,7 +20,6 @@ L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
-L 4 -100 100 -80 100 {}
 L 4 100 -80 80 -80 {}
 L 4 100 -60 80 -60 {}
 L 4 100 -40 80 -40 {}
@@ -44,14 +43,12 @@ B 5 97.5 -22.5 102.5 -17.5 {name=VDDC[15:0] dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=BL[15:0] dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=BLB[15:0] dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=RBL[15:0] dir=inout}
-B 5 -102.5 97.5 -97.5 102.5 {name=NBLEN dir=in}
 T {A[3:0]} 75 -86 0 0 0.2 0.2 {}
 T {WLEN} 75 -66 0 0 0.2 0.2 {}
 T {RWLEN} 75 -46 0 0 0.2 0.2 {}
 T {WE} 75 -26 0 0 0.2 0.2 {}
 T {PRE_N} 75 -6 0 0 0.2 0.2 {}
 T {SCLK} 75 14 0 0 0.2 0.2 {}
-T {NBLEN} -75 94 0 0 0.2 0.2 {}
 T {D[15:0]} 75 34 0 0 0.2 0.2 {}
 T {VDD} 75 54 0 0 0.2 0.2 {}
 T {VSS} 75 74 0 0 0.2 0.2 {}

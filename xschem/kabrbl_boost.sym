@@ -1,30 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -60 -60 60 -60 {}
-L 4 60 -60 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -60 {}
-L 4 -80 -40 -60 -40 {}
-L 4 -80 -20 -60 -20 {}
-L 4 60 -40 80 -40 {}
-L 4 -80 20 -60 20 {}
-L 4 -80 40 -60 40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=NBLEN dir=in}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=WE dir=in}
-B 5 77.5 -42.5 82.5 -37.5 {name=BST dir=out}
-B 5 -82.5 17.5 -77.5 22.5 {name=VDD dir=inout}
-B 5 -82.5 37.5 -77.5 42.5 {name=VSS dir=inout}
-T {NBLEN} -55 -46 0 0 0.2 0.2 {}
-T {WE} -55 -26 0 0 0.2 0.2 {}
-T {BST} 55 -46 0 1 0.2 0.2 {}
-T {VDD} -55 14 0 0 0.2 0.2 {}
-T {VSS} -55 34 0 0 0.2 0.2 {}
-T {@symname} -40 -80 0 0 0.25 0.25 {}
-T {@name} -40 64 0 0 0.25 0.25 {}
