@@ -110,8 +110,10 @@ Every figure below comes from runs on 2026-12-25 of the circuits of commit fe666
   RBL 67.2 fF).
 - The rbl bench has no typed wire of 16 rows, 31 fF of wire on each RWL, and a 0.5 ns
   step cap (Design notes, Read path).
-- The write bench has one measured column, with the other 15 cells of the row on two
-  buffered bit lines, and a 10 us WL ramp.
+- The write bench had one measured column, with the other 15 cells of the row on two
+  buffered bit lines, and a 10 us WL ramp. The write figures below are the exception:
+  they come from the write bench that replaced it, which writes one row as the macro
+  does, run on 2026-12-27 on the circuits of main (commit 08e6a48's).
 
 The seed 1 figures below were run on the same circuits, by the rbl runs of ``make
 crossings`` and by ``signoff sim crossings/kabrbl_crossings.toml hold`` (and ``write``)
@@ -120,8 +122,9 @@ with the same options and no seed. They equal the CI figures in the README.
 Results at the crossings
 ------------------------
 
-Every block met its rows at every crossing. Every run converged but one run of the
-macro bench, described with its table.
+Every block met its rows at every crossing but the write, which misses at ss_bcs as at
+ss_cold in CI. Every run converged but one run of the macro bench, described with its
+table, and one run of the write bench with the second seed.
 
 Cell, hold bench (SNM, nominal):
 
@@ -171,32 +174,36 @@ Header and write drivers, write bench (margin on WL, nominal):
      - Limit
      - Met
    * - ss_cold_high
-     - 208.7 mV
+     - 162.7 mV
      - at least 55 mV
      - yes
    * - ss_hot
-     - 178.1 mV
+     - 116.0 mV
      - at least 55 mV
      - yes
    * - ff_hot_low
-     - 237.1 mV
+     - 243.0 mV
      - at least 55 mV
      - yes
    * - ff_cold
-     - 295.5 mV
+     - 294.7 mV
      - at least 55 mV
      - yes
    * - ff_wcs
-     - 296.1 mV
+     - 311.4 mV
      - at least 55 mV
      - yes
    * - ss_bcs
-     - 117.7 mV
+     - 54.9 mV
      - at least 55 mV
-     - yes
+     - no
 
-The nominal margin at the CI corners is 240.5 mV at tt, 117.7 at ss_cold, 295.9 at
-ff_hot, 143.7 at sf_cold and 265.3 at fs_hot.
+These come from the write bench that writes one row as the macro does, run by
+``signoff sim crossings/kabrbl_crossings.toml write`` without mismatch on 2026-12-27 on
+the circuits of main (those of commit 08e6a48). The slow devices at 0.55 V and 0 C miss
+even without mismatch, as in CI, where write_margin is open at ss_cold and sf_cold. On
+the branch write-boost, with each column's negative bit line (commit 24c7f91), the same
+command gave 221.7, 169.9, 243.9, 310.4, 311.4 and 112.9 mV.
 
 Read path, rbl bench (nominal). Every crossing read 1, 0, 1 without an error.
 
@@ -457,80 +464,101 @@ Hold SNM at 0.55 V (limit at least 40 mV, mean minus 3 sigma):
 
 The worst case is fs_hot at 70 C with both seeds (CI figure 174.3 mV), and the row is met.
 
-Write margin at 0.55 V (limit at least 55 mV, mean minus 3 sigma):
+Write margin at 0.55 V (limit at least 55 mV, mean minus 3 sigma), the write bench that
+writes one row as the macro does, on the circuits of main (commit 08e6a48's). Seed 1 is
+the CI figure of the clean-clone run of 8f7fc5c; seeds 2 and 3 were run on 2026-12-27 by
+``signoff sim signoff/kabrbl.toml write --samples 50 --at vdd=0.55 --at temp=0,70`` with
+``--seed 2`` and ``--seed 3``. A run that stopped is left out of its condition:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Temperature
-     - Seed 1 mean, sigma
      - Seed 1 mean minus 3 sigma
      - Seed 2 mean, sigma
      - Seed 2 mean minus 3 sigma
+     - Seed 3 mean, sigma
+     - Seed 3 mean minus 3 sigma
    * - tt
      - 0 C
-     - 184.9, 16.4 mV
-     - 135.8 mV
-     - 182.8, 16.6 mV
-     - 133.2 mV
+     - 94.9 mV
+     - 129.9, 13.9 mV
+     - 88.2 mV
+     - 127.8, 14.0 mV
+     - 85.7 mV
    * - tt
      - 70 C
-     - 217.5, 12.7 mV
-     - 179.3 mV
-     - 215.7, 13.0 mV
-     - 176.8 mV
+     - 148.5 mV
+     - 184.9, 14.2 mV
+     - 142.2 mV
+     - 183.0, 14.2 mV
+     - 140.2 mV
    * - ss_cold
      - 0 C
-     - 112.1, 17.8 mV
-     - 58.8 mV
-     - 109.9, 18.0 mV
-     - 55.7 mV
+     - 1.9 mV
+     - 46.7, 18.0 mV
+     - -7.4 mV
+     - 43.4, 17.5 mV
+     - -9.1 mV
    * - ss_cold
      - 70 C
-     - 172.7, 16.2 mV
-     - 124.2 mV
-     - 170.5, 16.5 mV
-     - 121.1 mV
+     - 70.0 mV
+     - 110.6, 15.9 mV
+     - 62.8 mV
+     - 107.8, 16.0 mV
+     - 59.7 mV
    * - ff_hot
      - 0 C
-     - 224.0, 13.2 mV
-     - 184.5 mV
-     - 222.2, 13.3 mV
-     - 182.3 mV
+     - 160.8 mV
+     - 195.3, 13.4 mV
+     - 155.0 mV
+     - 193.7, 13.4 mV
+     - 153.4 mV
    * - ff_hot
      - 70 C
-     - 233.2, 11.4 mV
-     - 198.9 mV
-     - 231.5, 11.6 mV
-     - 196.5 mV
+     - 197.6 mV
+     - 235.7, 14.3 mV
+     - 192.9 mV
+     - 233.7, 15.1 mV
+     - 188.5 mV
    * - sf_cold
      - 0 C
-     - 137.8, 16.6 mV
-     - 88.0 mV
-     - 135.7, 16.7 mV
-     - 85.6 mV
+     - 49.8 mV
+     - 93.5, 17.9 mV
+     - 39.7 mV
+     - 91.2, 18.0 mV
+     - 37.1 mV
    * - sf_cold
      - 70 C
-     - 172.1, 13.2 mV
-     - 132.5 mV
-     - 170.2, 13.4 mV
-     - 130.2 mV
+     - 104.9 mV
+     - 147.9, 17.3 mV
+     - 96.1 mV
+     - 145.9, 17.5 mV
+     - 93.4 mV
    * - fs_hot
      - 0 C
-     - 227.5, 16.4 mV
-     - 178.4 mV
-     - 225.5, 16.6 mV
+     - 119.1 mV
+     - 138.4, 6.9 mV
+     - 117.7 mV
+     - 137.6, 6.4 mV
+     - 118.2 mV
+   * - fs_hot
+     - 70 C
      - 175.7 mV
-   * - fs_hot
-     - 70 C
-     - 260.7, 12.5 mV
-     - 223.2 mV
-     - 259.0, 12.8 mV
-     - 220.5 mV
+     - 197.4, 8.0 mV
+     - 173.4 mV
+     - 196.3, 7.6 mV
+     - 173.6 mV
 
-The worst case is ss_cold at 0 C with both seeds (CI figure 91.0 mV). The row is met, by
-3.8 mV with seed 1 and by 0.7 mV with seed 2.
+The row misses at ss_cold and sf_cold, 0 C, with every seed, as in CI. Of the 1,000 runs
+of seeds 2 and 3, three stopped with "timestep too small" (tt 0 C with both seeds, fs_hot
+70 C with seed 2), at a CLK edge or at WLEN, so the write bench as it stands on main
+stops about once in 330 runs with other draws; CI's 500 runs of seed 1 converged. With
+each column's negative bit line (branch write-boost, commit 24c7f91) the row at ss_cold
+and 0 C read 61.7 mV with seed 1 (in a clean-clone run stopped before its end), 53.4 mV
+with seed 2 and 58.8 mV with seed 3, and
+one run of 100 with seed 3 stopped at sf_cold (design notes, Attempt 4).
 
 Read time to trip (limit at most 95 ns, mean plus 3 sigma):
 
@@ -562,15 +590,14 @@ Cases for the design
 No block stopped working or missed a row at a crossing. Four cases need attention.
 
 Write margin at ss_cold, 0 C
-  The write_margin row is met by 3.8 mV (seed 1) and 0.7 mV (seed 2), against 36 mV in
-  the first cut's CI run, which had the schematic cell and a 20 us WL ramp. Of the
+  On the earlier ramp bench the write_margin row was met by 3.8 mV (seed 1) and 0.7 mV
+  (seed 2), against 36 mV in the first cut's CI run, which had the schematic cell and a 20 us WL ramp. Of the
   nominal margin at ss_cold and 0 C, the 10 us ramp takes 18 mV and the extracted cell
   about 16 mV. Another draw can miss the row, so the write path needs more margin
   before the row can be relied on.
-  Every write figure on this page comes from that ramp bench. The write bench that
-  replaced it writes one row as the macro does, and in CI itself it misses the row at
-  ss_cold and sf_cold, 0 C (design notes, Write within the macro's timing). Its crossings
-  and second seed have not been run.
+  Those figures came from that ramp bench. The write bench that replaced it writes one
+  row as the macro does; it misses the row at ss_cold and sf_cold, 0 C, with every seed,
+  and at ss_bcs without mismatch (tables above).
 
 Read time at ss_cold
   The read_time_mismatch row is met with 3.7 ns to spare with seed 1 and 10.3 ns with
@@ -609,7 +636,7 @@ for the macro runs, which had 6 and 2.
    * - hold at the crossings
      - 6
      - 5 s
-   * - write at the crossings
+   * - write at the crossings (ramp bench)
      - 6
      - 23 s
    * - rbl at the crossings
@@ -627,16 +654,19 @@ for the macro runs, which had 6 and 2.
    * - hold, seed 2
      - 500
      - 4.2 min
-   * - write, seed 2
+   * - write, seed 2 (ramp bench)
      - 500
      - 24.8 min
+   * - write, seeds 2 and 3 (write bench of main, 8 cores, 2026-12-27)
+     - 1,000
+     - 78.9 min
    * - rbl, seed 2
      - 101
      - 11.8 min
    * - hold, seed 1
      - 500
      - 3.7 min
-   * - write, seed 1
+   * - write, seed 1 (ramp bench)
      - 500
      - 25.9 min
    * - macro (checkerboard half) at the crossings

@@ -210,6 +210,118 @@ Other levers
   the ideal source shows would meet the row, an earlier WE and data path, and a WL held
   into the low phase for writes with the row address held.
 
+Attempt 4: negative bit line timed by each column's own line (not landed)
+  Each column's write stacks now end on a node NEG of their own. A 4 um footer holds NEG
+  at VSS. Once the line that D drives low has settled, the footer opens, and two stages
+  later the plate of a 24 fF MIM capacitor falls, which pulls NEG and the low line about
+  80 to 100 mV below VSS. The column watches its own line with an inverter on each bit
+  line (PMOS at L 1 um, so that the switching point lies low at every corner) and one
+  complex gate, FIRE_N = not (BST and ((DB and BLN) or (D and BLBN))). A new D un-fires it
+  at once, because the other line is still high. One block a macro, kabrbl_boost, makes
+  the window BST: WE and a replica of a row's WL path (the slice's NAND3 and WL driver on
+  24 fF) from a new control output NBLEN, CLK gated by the latched write like WLEN. BST
+  falls after the row's WL has fallen, so the footer closes and the plate rises within the
+  write's own low phase, and WE keeps it low after a read until the write's WE and data
+  have reached the columns. The cell and the PG (0.2 um) are unchanged. Designed at
+  ss_cold and 0 C with an ideal BST (50 samples, 71.1 mV mean minus 3 sigma). The design
+  is commits bddeae8 and 24c7f91, kept on the branch write-boost; main holds the circuit
+  without it, for the reasons under Not landed.
+
+Detectors tried on the way
+  Each was simulated at ss_cold and sf_cold on the write bench, nominal and with 50
+  samples. A NAND3 of the selected line's level (through an AOI22 with weak PMOS) and a
+  delayed copy fired in some sf_cold samples while the line was still at 0.15 to 0.27 V:
+  the half-open footer slowed the line, which held the gate in its middle, and once the
+  footer was off the line's charge went into NEG, which stopped near +0.14 V (one sample
+  at -77 mV of margin, another at 21 mV). At ss_cold the lv PMOS is so weak that an AOI22
+  with equal widths switched only with the line near 40 mV, while one with PMOS four times
+  wider held its output in the middle for tens of ns. A transmission-gate mux passed the
+  line to a single inverter, but at 0.55 V and ss_cold neither of its devices conducts
+  well in the middle of the swing, and it lagged the line by 20 ns. Delay stages with
+  long-L NMOS did not delay, since the lv NMOS threshold falls with L. With the line
+  inverters' PMOS at L 0.13 um the boost started at ff_hot (0.66 V, 70 C) 0.6 ns before
+  the line had settled and reached only -23 mV; at L 0.5 and 1 um it reached -60 and
+  -82 mV there, with ss_cold unchanged (signoff sim write, nominal).
+
+Detector supply
+  Footed by BST, the line inverters floated between writes, and at BST's rise a stale BLN
+  opened the footer for a moment: 2 of 500 runs of the write row stopped with "timestep
+  too small" just after CLK rose (fs_hot 0 C, ss_cold 70 C). Footed by WE they were fresh
+  whenever BST rose, and the foot's load on WE delayed the bit lines: at ss_cold and 0 C
+  with 50 samples the row read 50.9 mV with a foot of 0.6 um, 58.5 mV with 0.3 um and
+  62.1 mV with 0.15 um. The clean-clone run of commit bddeae8 (foot on WE, 0.15 um) met
+  every row it measured, but the inverse half stopped in a read at tt (6.73 us) and at
+  fs_hot (6.14 us) with "timestep too small", the same stop that the macro and march decks
+  had shown in reads with 1 pS shunts, while the detectors' outputs float in every read.
+  Now a PMOS header switched by the column's WEB feeds both inverters, and two 0.15 um
+  NMOS on WEB hold BLN and BLBN low while WE is low, so no detector output floats; the
+  inverse half then ran through at tt and fs_hot (development runs), and at ss_cold and
+  0 C the write row read 59.1 mV with 50 samples. While WE is high the drivers hold both
+  lines at the rails, so the detectors draw nothing in standby after a write.
+
+A write that follows a write
+  WE stays high from write to write, so without a hold-back BST rose with the replica WL
+  while the column still held the old data, and the boost fired on the old low line. The
+  new D un-fired it, but the plate had to rise again before the new line fell: in the macro
+  at ff_hot the back-to-back writes reached only -15 to -30 mV against about -100 mV in
+  the first write after the start. Four inverters now hold BST's rise back until the data
+  registers have switched. In a development run of the inverse half at ff_hot, with the
+  line inverters' PMOS at L 1 um and a foot on BST, the shallowest column of every write
+  then reached 78 mV below VSS.
+
+Decay at hot corners
+  While NEG is boosted, the PGs of the 127 unselected cells on the line see their gate
+  above their source by the boost and conduct. At 70 C this spends the boost within tens
+  of ns: in a development run of the write row at ff_hot, 0.55 V and 70 C (foot 0.6 um),
+  BL0 reached 81 to 90 mV below VSS over the 50 samples and was back at +2 to +48 mV when
+  WL fell. The write at that corner is done long before, with more than 200 mV of margin.
+
+Numerics
+  With trtol 20 the write bench stopped with "timestep too small" in 3 of 100 runs at
+  ss_cold and sf_cold as the boost fired, and a single sample's margin moved by up to 30 mV
+  with the plate driver's size; so its truncation-error test is back at the default. With
+  vntol 0.1 mV, 1 and 2 runs of 50 at sf_cold stopped at the CLK fall with 1 pS and 10 pS
+  from each node to ground; with 10 uV none did, and all 500 runs of the row converged.
+  The march at tt stopped in a read (4.53 us) with 1 pS, also with a slower plate driver,
+  and ran through with 10 pS, which the macro decks now use. Over the macro's nodes 10 pS
+  carries about 30 nA, some 3 fJ of a 200 ns read cycle, 0.4 % of read_energy.
+
+Figures of attempt 4
+  Clean-clone runs of ``bash .ci/run`` (empty HOME, Debian's standard PATH, six cores)
+  on 2026-12-27. Commit bddeae8 (detectors footed on WE) ran to its end in 56.7 minutes
+  and 306 CPU minutes: write_margin 62.1 mV at ss_cold and 0 C (mean 103.5, sigma
+  13.8 mV) and 105.5 mV at sf_cold and 0 C, met at every condition; standby 1.449 nA a bit
+  at ff_hot (1.424 without the boost; columns 0.063 against 0.043 nA, logic 0.167
+  against 0.163); read access 145.36 ns at ss_cold (144.69); write_order 96.5 ns at ff_hot;
+  read_energy 0.905 pJ at tt (0.903); boost_depth 86.6 mV or more at every corner in the
+  checkerboard half; hold SNM unchanged (the cell is unchanged); every read-back correct. The energy of a row
+  write at tt, from the same run's supply charge, is 1.36 to 1.38 pJ for the back-to-back
+  writes of the checkerboard; it was not measured without the boost. The inverse half
+  stopped with "timestep too small" at tt and fs_hot, so that run failed. Commit 24c7f91
+  (header on WEB) was stopped before its end: the write row had converged in all 500 runs
+  (61.7 mV at ss_cold and 0 C, 110.2 mV at sf_cold), the checkerboard half had met every
+  row at every corner (read_energy 0.912 pJ at tt, boost_depth 88.4 mV or more), and the
+  inverse half had stopped at ff_hot (1.81 us, during a write). With a second and a third
+  seed the write row at ss_cold and 0 C read 53.4 and 58.8 mV (sigma 15.5 and 14.2 mV),
+  so a draw can miss the limit, and one run of 100 with the third seed stopped at
+  sf_cold.
+
+Not landed
+  Three settings were tried against the stops in the macro decks, and each run at the
+  corners where the stop had been seen: 10 pS shunts in place of 1 pS (the march at tt
+  ran through), a slower plate driver (the march stopped at the same time point), and the
+  detectors' outputs driven in reads (the inverse half ran through at tt and fs_hot). The
+  next clean-clone run still stopped, at another corner and phase. A run with the
+  default truncation-error test in the macro decks was started and not finished. The
+  macro decks' stop with trtol 20 is a property of the decks that the earlier notes had
+  seen (CPU time of the sign-off run), and with the boost it comes back at random points
+  of the sequence, so the circuit is not landed until those decks converge at every
+  corner. The write bench with the boost took 8.8 s a run in the run of bddeae8, against
+  4.1 to 4.9 s in earlier runs, mostly for the default truncation-error test; that whole
+  run took 306 CPU minutes, within the 199 to 317 of earlier runs on more than two cores,
+  and no two-core run of it was made.
+
+
 RBL model
 ---------
 

@@ -11,7 +11,9 @@ before they were built, which added cases 22 to 24. The signed-off macro was the
 against what it does, with a write and the whole macro's address load simulated as the
 macro has them, which added cases 25 to 38; the cases of the write step are entered
 here. A reading of the write within the macro's timing and of a two-core CI run added
-cases 39 to 48, of which 45 and 48 are entered here. The table keeps every case that
+cases 39 to 48. The mend that answers cases 39 to 42 and 44 was built and run, but it is
+kept on the branch write-boost and not on main, because the macro decks did not converge
+at every corner with it (design notes, Attempt 4). The table keeps every case that
 held, with the fix and the bench or run that now covers it.
 
 Severity is *serious* where the macro would misread, miss a binding row, or overrun the
@@ -289,6 +291,62 @@ CI budget, and *minor* where a margin or a figure was at risk.
        14 cells stand as one cell of 14-fold devices, and each transient stops 10 ns after
        its judging time. The row's 500 runs take 39.3 CPU minutes.
      - README (Benches and CPU time) and the CPU time of the clean-clone CI run.
+   * - 39
+     - At ss_cold the bit lines reached their low level 44 ns after WL rose, so only part of
+       the 100 ns with WL high did the write. WE is seven stages from CLK against four to WL.
+     - serious
+     - WE and D stay registered at CLK rising (case 9); buffering the WE fan-out was not
+       tried. The mend built is a negative bit line that starts about 10 ns after the low
+       line settles (case 40); it is on the branch write-boost, not on main (design notes,
+       Attempt 4).
+     - On write-boost the write bench prints WE, the settled BL, the boost's start and WL
+       falling from CLK: at ss_cold and 0 C over 50 samples WE at 37 to 53 ns, the line
+       settled at 69 to 84 ns, the boost at 79 to 96 ns and WL falling at 119 to 145 ns
+       (clean-clone run of bddeae8).
+   * - 40
+     - A negative bit line released by a gate on the falling line releases it while the
+       line still holds its charge, and one started from CLK falling comes too late.
+     - serious
+     - On write-boost each column watches its own low line with an inverter whose switching
+       point lies low at every corner (PMOS at L 1 um) and a complex gate that adds about
+       10 ns at ss_cold. Detectors that fired while the line still fell left it stalled
+       above VSS (design notes, Detectors tried on the way).
+     - The write bench prints BL0's lowest level with WL high (77 to 100 mV below VSS at
+       ss_cold and 0 C) and write_margin met at every condition, 62.1 mV at ss_cold and
+       0 C, in the clean-clone run of bddeae8. Not on main.
+   * - 41
+     - A boost re-armed on WE falling is never re-armed between back-to-back writes, since
+       WE stays high from write to write.
+     - serious
+     - On write-boost the window BST follows a replica of the row's WL path from a new
+       control output NBLEN, gated with CLK in every write, and its rise waits four
+       inverters, so the boost re-arms in each write's own low phase and does not fire on
+       the old data.
+     - The macro decks print every write's lowest boosted level by column; boost_depth met
+       at every corner (86.6 mV or more) in the run of bddeae8. The inverse half did not
+       converge at every corner, so boost_depth_inverse is not shown. Not on main.
+   * - 42
+     - A low line left floating in standby draws a crowbar current in a gate that watches
+       it.
+     - serious
+     - On write-boost NEG is held at VSS outside the boost; the detectors' PMOS sit under a
+       header on WEB and their outputs are held low while WE is low.
+     - The leak bench's standby state after a checkerboard write: standby_leakage 1.449 nA
+       at ff_hot in the run of bddeae8 (detectors footed on WE). Not on main.
+   * - 43
+     - A read foot line driven row by row saves nothing.
+     - serious
+     - No foot line and no wider PG: the cell stays as it is, PG 0.2 um.
+     - standby_leakage in CI.
+   * - 44
+     - Re-arming 16 boost capacitors inside a following read adds about 0.1 pJ to that
+       read.
+     - serious
+     - On write-boost the boost closes after the row's WL falls, within the write's low
+       phase at tt.
+     - The macro decks print the energy of every read; at tt in the run of bddeae8 the
+       first read after the writes took 0.896 pJ against 0.880 to 0.905 for the others,
+       read_energy 0.905 pJ. Not on main.
    * - 45
      - The write bench's bisection started every corner at 120 mV with a 32 mV step, about
        nine probes at ss_cold, while the nominal margins run from 53 to 243 mV.
@@ -299,6 +357,18 @@ CI budget, and *minor* where a margin or a figure was at risk.
        1.5 mV resolution.
      - write bench at ss_cold with 50 samples at 0 C and 70 C, old and new deck side by
        side; README (Benches and CPU time).
+   * - 46
+     - WL held into the low phase for writes is bounded by the next address and helps
+       little on its own.
+     - minor
+     - Not used: WL still falls with CLK through the slice.
+     - Nothing to cover; the setup of ADDR in doc/timing.rst is unchanged.
+   * - 47
+     - A wider PG typed in one place and not in another leaves a bench's bit line light.
+     - minor
+     - The PG stays at 0.2 um, as the row load and the bench generator type it.
+     - Not needed while the cell is unchanged; a change of the cell's PG must give all
+       three one source.
    * - 48
      - A clean-clone run held to two cores took 141.9 minutes against CI's 120, so a
        landing from a two-core machine fails on time alone. The macro decks are more

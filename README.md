@@ -40,7 +40,9 @@ signoff/kabrbl_array.toml. signoff/pending holds the write margin, which the wri
 takes within the macro's own write and which misses its limit at two conditions, and
 three rows of the project's own: the CPU time of the whole run, above its budget, a
 limit of the sign-off tool on extracted capacitors, and the stretch row of read access.
-Later commits change only documents.
+Later commits change only documents, apart from a bench generator's helper that types
+the same decks, and two commits of the negative bit line that were reverted on main (kept
+on the branch write-boost), so main's circuits and benches are those of that run.
 
 Against the run of commit 81e0038 that the previous figures came from, two figures
 moved. The write search now starts at each corner's nominal margin, so its probes fall
@@ -107,8 +109,12 @@ have about 68 ns with WL high, the PG works below threshold, and the nominal mar
 53 mV, so mean minus 3 sigma is 1.9 mV (49.8 mV at sf_cold and 0 C). The ramp bench
 that it replaces gave 58.8 mV. Three attempts at a mend, a full-swing collapse of the row
 supply, a stronger PG and a negative bit line from a delay line, reached 24.0 mV at best
-or broke the standby limit (doc/design_notes.rst, Write within the macro's timing), so
-the circuit is unchanged and the row stands in signoff/pending with that record. Two
+or broke the standby limit (doc/design_notes.rst, Write within the macro's timing). A
+fourth, a negative bit line timed by each column's own bit line, met the row at every
+condition in a clean-clone run of its own (62.1 mV at ss_cold and 0 C, commit bddeae8),
+but the inverse half of the macro bench stopped with "timestep too small" at some corner
+in both clean-clone runs of it, so it is kept on the branch write-boost and main's
+circuit is unchanged. The row stands in signoff/pending with that record. Two
 other rows have little room: the read time under mismatch is 91.4 ns of 95, and the
 heavier RWL of the drawn row costs 2.7 ns of it, and read access is 144.7 ns of 150.
 
