@@ -211,7 +211,7 @@ Other levers
   into the low phase for writes with the row address held.
 
 Attempt 4: negative bit line timed by each column's own line (not landed)
-  Each column's write stacks now end on a node NEG of their own. A 4 um footer holds NEG
+  In this design each column's write stacks end on a node NEG of their own. A 4 um footer holds NEG
   at VSS. Once the line that D drives low has settled, the footer opens, and two stages
   later the plate of a 24 fF MIM capacitor falls, which pulls NEG and the low line about
   80 to 100 mV below VSS. The column watches its own line with an inverter on each bit
@@ -278,13 +278,15 @@ Decay at hot corners
 
 Numerics
   With trtol 20 the write bench stopped with "timestep too small" in 3 of 100 runs at
-  ss_cold and sf_cold as the boost fired, and a single sample's margin moved by up to 30 mV
-  with the plate driver's size; so its truncation-error test is back at the default. With
-  vntol 0.1 mV, 1 and 2 runs of 50 at sf_cold stopped at the CLK fall with 1 pS and 10 pS
-  from each node to ground; with 10 uV none did, and all 500 runs of the row converged.
-  The march at tt stopped in a read (4.53 us) with 1 pS, also with a slower plate driver,
-  and ran through with 10 pS, which the macro decks now use. Over the macro's nodes 10 pS
-  carries about 30 nA, some 3 fJ of a 200 ns read cycle, 0.4 % of read_energy.
+  ss_cold and sf_cold, at CLK and WE edges, and one sample's margin moved by 22 mV
+  between two plate driver widths and lay 23 to 44 mV below its figure with reltol 1e-4
+  and the default trtol; so its truncation-error test is back at the default. With vntol
+  0.1 mV, 1 and 2 runs of 50 at sf_cold stopped at the CLK fall with 1 pS and 10 pS from
+  each node to ground; with 10 uV none did, and all 500 runs of the row converged. The
+  march at tt stopped in a read (4.53 us) with 1 pS, also with a slower plate driver, and
+  ran through with 10 pS, which the macro decks of write-boost use. Over the macro's
+  nodes 10 pS carries about 30 nA, some 3 fJ of a 200 ns read cycle, 0.4 % of
+  read_energy.
 
 Figures of attempt 4
   Clean-clone runs of ``bash .ci/run`` (empty HOME, Debian's standard PATH, six cores)
