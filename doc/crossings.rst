@@ -124,7 +124,7 @@ Results at the crossings
 
 Every block met its rows at every crossing but the write, which misses at ss_bcs as at
 ss_cold in CI. Every run converged but one run of the macro bench, described with its
-table, and one run of the write bench with the second seed.
+table, and three runs of the write bench with the second and third seeds.
 
 Cell, hold bench (SNM, nominal):
 
@@ -557,8 +557,8 @@ of seeds 2 and 3, three stopped with "timestep too small" (tt 0 C with both seed
 stops about once in 330 runs with other draws; CI's 500 runs of seed 1 converged. With
 each column's negative bit line (branch write-boost, commit 24c7f91) the row at ss_cold
 and 0 C read 61.7 mV with seed 1 (in a clean-clone run stopped before its end), 53.4 mV
-with seed 2 and 58.8 mV with seed 3, and
-one run of 100 with seed 3 stopped at sf_cold (design notes, Attempt 4).
+with seed 2 and 58.8 mV with seed 3, and one run of 100 with seed 3 stopped at sf_cold
+(design notes, Attempt 4).
 
 Read time to trip (limit at most 95 ns, mean plus 3 sigma):
 
@@ -587,12 +587,13 @@ one of the 100 samples of the second seed converged.
 Cases for the design
 --------------------
 
-No block stopped working or missed a row at a crossing. Four cases need attention.
+No block stopped working at a crossing; the write misses at ss_bcs, as at ss_cold in CI.
+Four cases need attention.
 
 Write margin at ss_cold, 0 C
   On the earlier ramp bench the write_margin row was met by 3.8 mV (seed 1) and 0.7 mV
-  (seed 2), against 36 mV in the first cut's CI run, which had the schematic cell and a 20 us WL ramp. Of the
-  nominal margin at ss_cold and 0 C, the 10 us ramp takes 18 mV and the extracted cell
+  (seed 2), against 36 mV in the first cut's CI run, which had the schematic cell and a
+  20 us WL ramp. Of the nominal margin at ss_cold and 0 C, the 10 us ramp takes 18 mV and the extracted cell
   about 16 mV. Another draw can miss the row, so the write path needs more margin
   before the row can be relied on.
   Those figures came from that ramp bench. The write bench that replaced it writes one
