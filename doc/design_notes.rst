@@ -580,3 +580,58 @@ write bench went from 40.7 to 34.5 minutes and the array_rbl bench from 16.9 to 
 minutes; the macro, macro_inverse and march decks took 155 minutes in both runs. The
 two-core goal of 90 minutes is not met. It cannot be met while the macro decks keep their
 settings, because they alone take about 78 minutes of wall time on two cores.
+
+Later tries at the two-core time
+  Each try below was run on this machine with ngspice alone on the decks that ``signoff
+  sim`` writes, on the circuit of commit eba7581 (that of 8f7fc5c), and compared with the
+  same deck run at the same time.
+
+Write search step
+  A search bracketed by a first step of width W ends after the smallest number of halvings
+  that takes W below the 1.5 mV at which it stops: four for 15 mV, three for anything
+  under 12 mV. The first step is now 11.8 mV near the nominal margin and 23.6 mV elsewhere
+  (just under 8 and 16 times 1.5 mV, in place of 15 and 32). At ss_cold with 50 samples at
+  0 C and 70 C, the old and the new deck side by side with three runs each at a time, the
+  100 runs took 5.98 probes on average against 6.62, and 8.75 CPU minutes against 9.53.
+  Mean minus 3 sigma at ss_cold and 0 C is 1.75 mV against 1.90 mV, sigma 14.2 mV
+  in both, since the probes fall on another grid. With sigma near 14 mV a search needs at
+  least about 5.3 probes of one bit each (the entropy of the margin at 1.5 mV steps), so
+  little is left to take. About 1.2 s of each 5.5 s run loads the kit's models and expands
+  its device wrappers; every run is one sample, so this is paid 500 times.
+
+Integration order, tolerances and the supply integrator
+  On the checkerboard half at tt (939 s of transient, 3,477 accepted points and 21,531
+  Newton iterations): maxord 3 gave the same points and iterations to the last digit:
+  ngspice's transient loop only ever raises the order from one to two. The supply
+  integrator started at 1 V in place of 0, so that its large charge could never tighten
+  the truncation-error test, also gave the same 3,477 points: it does not set the step.
+  abstol 0.01 pA in place of 1 pA stopped with "timestep too small" at 4.13 us, at node
+  WE. The AC analysis at the end and its operating point take about 30 s a corner, with
+  574 Newton iterations of gmin stepping; nodesets from every .ic line left the gmin
+  stepping and its iterations as they were.
+
+A quick case of "timestep too small"
+  With every input made by a behavioural source (``B`` with ``pwl`` of time, which sets no
+  breakpoints) in place of its PWL voltage source, the checkerboard half at tt stopped at
+  94 ns, before the first clock edge, at node CLK, with 1,313 Newton iterations spent on
+  the last point: Newton failed at every step that ngspice tried, down to 3e-20 s, where
+  the capacitances hold every node, so the failure most likely lies in the solution and
+  not in the step. It stops within 80 s, so settings were tried on it: the default vntol
+  of 1 uV, a reltol of 1e-3, abstol 0.01 pA, backward Euler (maxord 1) and the CLK source
+  alone back as a PWL voltage source each ran through to 200 ns; vntol 10 uV and 30 uV,
+  abstol 100 pA, gmin 1e-15, itl4 100, chgtol 1 fC, pivtol 1e-20, pivrel 0.1 (with KLU and
+  with the default solver), the default solver and the decks without their 1 pS shunts
+  each stopped at the same or a nearby point. No setting helps in one direction only,
+  which fits a failure that comes and goes with small changes of the path rather than one
+  setting that is too loose. Its cause is not known.
+
+rbl bench steps
+  A run at ss_cold takes 7.9 s: 0.6 s of operating point and 1,460 time points at the 0.5
+  ns cap, 3 Newton iterations a point. A 1 ns cap took 846 points in the same time,
+  because each point then took more iterations, and a 2 ns cap with chgtol at 1 fC, 0.1 fC
+  or 0.01 fC took 1,251 to 2,958 points and two to three and a half times as long; diff_mv
+  and trip_ns moved by under 0.4 mV and 0.2 ns in all of them. The 0.5 ns cap stays.
+
+These leave the two-core time where it was, less about 1.5 minutes of the write search.
+The macro, macro_inverse and march decks are held by the number of Newton iterations
+their cycles take at the kit's reltol, and every looser test tried stops some run.
