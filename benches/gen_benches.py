@@ -30,16 +30,12 @@ SHARES = ("cells", "rowdec", "columns", "sense", "logic")
 WRITE_RISE_NS = 10
 WRITE_STOP_NS = 240
 WRITE_START_MV = 120
-# The search stops once a write and a failure lie less than WRITE_RESOLUTION_MV apart. A first
-# step just under 16 (8 near the nominal margin) times that ends a search bracketed by it in
-# four (three) halvings; 32 and 15 took one more each.
-WRITE_RESOLUTION_MV = 1.5
-WRITE_STEP_MV = 23.6
+WRITE_STEP_MV = 32
 # Nominal write margin in mV at 0.55 V, 0 C and 70 C (signoff sim write --samples 0), by the kit's
 # sg13g2_lv_nmos_dphibo, which tells the process corner. There the search starts at the margin,
 # interpolated in temperature, with a shorter first step.
 WRITE_NOMINAL_MV = {0.9915: (135, 190), 1.2070: (53, 116), 0.8137: (200, 243), 1.0993: (99, 153), 0.9026: (141, 200)}
-WRITE_NEAR_STEP_MV = 11.8
+WRITE_NEAR_STEP_MV = 15
 WRITE_HOT_C = 70
 WRITE_PROBES = 16
 WRITE_LOWEST_MV = -200
@@ -435,7 +431,7 @@ def write():
               ".control",
               "set num_threads=1",
               "",
-              "* Bisect dv to 1.5 mV: widen the step from the first probe until a write and a failure",
+              "* Bisect dv to 1 mV: widen the step from the first probe until a write and a failure",
               "* bracket the margin, then halve. A probe writes when, 50 ns after WL has fallen, both",
               "* measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC.",
               "* A WL that never reaches half its high level writes nothing. After the first probe each",
@@ -498,7 +494,7 @@ def write():
               "    let failed = 1",
               "  end",
               "  if passed and failed",
-              f"    if lowest_fail - highest_pass lt {WRITE_RESOLUTION_MV / 1000:g}",
+              "    if lowest_fail - highest_pass lt 0.0015",
               "      break",
               "    end",
               "    let dv = (highest_pass + lowest_fail) / 2",
@@ -515,7 +511,7 @@ def write():
               "  end",
               "end",
               "if passed and failed",
-              f"  if lowest_fail - highest_pass lt {WRITE_RESOLUTION_MV / 1000:g}",
+              "  if lowest_fail - highest_pass lt 0.0015",
               "    let margin_mv = 1000 * highest_pass",
               "    print margin_mv",
               "  end",

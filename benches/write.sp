@@ -134,34 +134,34 @@ xtile_blb1 blb1 0 cparasitic C=8.1f
 .control
 set num_threads=1
 
-* Bisect dv to 1.5 mV: widen the step from the first probe until a write and a failure
+* Bisect dv to 1 mV: widen the step from the first probe until a write and a failure
 * bracket the margin, then halve. A probe writes when, 50 ns after WL has fallen, both
 * measured cells hold the new data with Q and QB more than VDD/2 apart, on a recovered VDDC.
 * A WL that never reaches half its high level writes nothing. After the first probe each
 * run stops 10 ns after the judging time, as long as the judging time fits. At a corner of
 * the kit the search starts near the nominal margin.
 let dv = 0.12
-let step = 0.0236
+let step = 0.032
 let celsius = $temp
 if abs(process - 0.9915) lt 1e-3
   let dv = 0.135 + 0.055 * celsius / 70
-  let step = 0.0118
+  let step = 0.015
 end
 if abs(process - 1.207) lt 1e-3
   let dv = 0.053 + 0.063 * celsius / 70
-  let step = 0.0118
+  let step = 0.015
 end
 if abs(process - 0.8137) lt 1e-3
   let dv = 0.2 + 0.043 * celsius / 70
-  let step = 0.0118
+  let step = 0.015
 end
 if abs(process - 1.0993) lt 1e-3
   let dv = 0.099 + 0.054 * celsius / 70
-  let step = 0.0118
+  let step = 0.015
 end
 if abs(process - 0.9026) lt 1e-3
   let dv = 0.141 + 0.059 * celsius / 70
-  let step = 0.0118
+  let step = 0.015
 end
 let passed = 0
 let failed = 0

@@ -201,8 +201,8 @@ Header and write drivers, write bench (margin on WL, nominal):
 These come from the write bench that writes one row as the macro does, run by
 ``signoff sim crossings/kabrbl_crossings.toml write`` without mismatch on 2026-12-27 on
 the circuits of main (those of commit 08e6a48). The slow devices at 0.55 V and 0 C miss
-even without mismatch, as in CI, where write_margin is open at ss_cold and sf_cold. On
-the branch write-boost, with each column's negative bit line (commit 24c7f91), the same
+even without mismatch, as in CI, where write_margin is open at ss_cold and sf_cold. With
+each column's negative bit line (commit 24c7f91, reverted on main), the same
 command gave 221.7, 169.9, 243.9, 310.4, 311.4 and 112.9 mV.
 
 Read path, rbl bench (nominal). Every crossing read 1, 0, 1 without an error.
@@ -555,7 +555,7 @@ The row misses at ss_cold and sf_cold, 0 C, with every seed, as in CI. Of the 1,
 of seeds 2 and 3, three stopped with "timestep too small" (tt 0 C with both seeds, fs_hot
 70 C with seed 2), at a CLK edge or at WLEN, so the write bench as it stands on main
 stops about once in 330 runs with other draws; CI's 500 runs of seed 1 converged. With
-each column's negative bit line (branch write-boost, commit 24c7f91) the row at ss_cold
+each column's negative bit line (commit 24c7f91, reverted on main) the row at ss_cold
 and 0 C read 61.7 mV with seed 1 (in a clean-clone run stopped before its end), 53.4 mV
 with seed 2 and 58.8 mV with seed 3, and one run of 100 with seed 3 stopped at sf_cold
 (design notes, Attempt 4).

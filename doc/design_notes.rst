@@ -224,8 +224,8 @@ Attempt 4: negative bit line timed by each column's own line (not landed)
   write's own low phase, and WE keeps it low after a read until the write's WE and data
   have reached the columns. The cell and the PG (0.2 um) are unchanged. Designed at
   ss_cold and 0 C with an ideal BST (50 samples, 71.1 mV mean minus 3 sigma). The design
-  is commits bddeae8 and 24c7f91, kept on the branch write-boost; main holds the circuit
-  without it, for the reasons under Not landed.
+  is commits bddeae8 and 24c7f91, reverted on main, which holds the circuit without
+  it, for the reasons under Not landed.
 
 Detectors tried on the way
   Each was simulated at ss_cold and sf_cold on the write bench, nominal and with 50
@@ -284,7 +284,7 @@ Numerics
   0.1 mV, 1 and 2 runs of 50 at sf_cold stopped at the CLK fall with 1 pS and 10 pS from
   each node to ground; with 10 uV none did, and all 500 runs of the row converged. The
   march at tt stopped in a read (4.53 us) with 1 pS, also with a slower plate driver, and
-  ran through with 10 pS, which the macro decks of write-boost use. Over the macro's
+  ran through with 10 pS, which the macro decks of those commits use. Over the macro's
   nodes 10 pS carries about 30 nA, some 3 fJ of a 200 ns read cycle, 0.4 % of
   read_energy.
 
@@ -323,6 +323,70 @@ Not landed
   run took 306 CPU minutes, within the 199 to 317 of earlier runs on more than two cores,
   and no two-core run of it was made.
 
+Cost of attempt 4
+  On 2026-12-27 the inverse half of commit 24c7f91 (its ``signoff sim`` deck, run with
+  seven other runs on this eight-core machine) took 24.0 minutes at tt, against 19.1
+  minutes for the same half of main's circuit (commit eba7581) started a minute later
+  beside it: about a quarter more, while the boost adds about 8 % to the 4,768 devices (22
+  transistors and a capacitor a column, and the boost block's 23 devices). A quarter of
+  the 155 CPU minutes of the macro, macro_inverse and march decks is about 39 minutes, for
+  which the two-core time has no room (Two-core run). At ff_hot the inverse half stopped
+  again at 1.806 us, 1 ns after CLK fell in its ninth write, at the same time point as in
+  the clean-clone run of that commit, so the stop is repeatable. From that deck, with
+  ngspice alone: vntol 1 uV in place of 0.1 mV stopped at 5.006 us, again 1 ns after a
+  falling CLK; trtol 12 ran through in 1,533 s of transient (5,503 points; errors 0,
+  access 107.17 ns, read energy 1.474 pJ, shallowest boosted level 81.5 mV), and trtol 7
+  in 1,867 s (6,814 points).
+
+Next design
+  A design that fits the time would share one NEG among the 16 columns: one footer, one
+  coupling capacitor of 16 times the size and one plate driver, fired by a replica bit
+  line that every write discharges from its precharge through a driver and a load like a
+  column's, so that a write that follows a write starts from the same level. That is about
+  15 devices in place of about 390.
+
+Attempt 5: one negative bit line for the 16 columns (prototype, not built)
+  The next design above was tried on the write bench alone, by editing the decks that
+  ``signoff sim`` wrote for the write bench of commit 24c7f91 (a script in place of the
+  schematics; nothing of it is in the repository). The columns are main's kabrbl_col with
+  the sources of their two write stacks on a shared node NEG; the other 14 columns' stacks
+  end on NEG too. The block that drives NEG: a replica bit line, precharged through a 1 um
+  PMOS while NBLEN is low and discharged through a column's write stack (two 1/0.26 um
+  NMOS, gates WE and NBLEN), loaded with 64 PG of the cell and 40 fF, half a column's
+  line; a detector inverter on it (PMOS 0.3/1 um, NMOS 0.3/0.13 um); a NAND2 of BST and
+  the detector's output and two inverters (2 and 8 um, then 8 and 16 um) to FIRE_N; a
+  footer of 16 x 4 um on FIRE_N; two inverters from FIRE_N to a plate driver of 16 um, and
+  a 16 x 16 um MIM capacitor (384 fF) from the plate to NEG. BST is attempt 4's, from
+  kabrbl_boost. That is about 20 devices besides BST's block, in place of about 390. A
+  replica that every write discharges from its own precharge starts from the same level in
+  every write, and a column whose line settles later than the replica shares its charge
+  with all 16 lines on NEG, which moves NEG by a few millivolts, where a column of its own
+  would lose most of its boost.
+
+  Nominal at ss_cold and 0 C, one probe at dv 52 mV: BL0 reached 50 mV 72 to 74 ns after
+  CLK, a replica of half a line's load 65 ns and one of a whole line's 72 ns after CLK,
+  and FIRE_N fell 82 ns after CLK with the half-load replica (89 ns with a full column's
+  load); NEG reached -97 mV and stood at -67 to -83 mV when WL fell. Each of the three
+  gates from the detector to FIRE_N takes about 5 ns there, which is why the replica
+  carries half a line's load. The bisection found 114 mV nominal (113 mV with the full
+  load; attempt 4 112 mV, main 53 mV).
+
+  With mismatch, 50 runs a condition, seeds 1 to 50 of the deck's seed option, attempt 4's
+  bisection: mean minus 3 sigma at 0.55 V was 79.1 mV at ss, 0 C (mean 108.7, sigma 9.9),
+  137.8 at ss, 70 C, 108.1 at sf, 0 C, 151.2 at sf, 70 C, 147.9 and 195.0 at tt, 198.7 and
+  207.6 at ff, 135.9 and 193.3 at fs (0 C and 70 C), every run with a figure and the
+  unselected cell on BL0 holding its 1 in every probe. At ss, 0 C seeds 51 to 100 gave
+  89.1 mV and seeds 101 to 150 gave 67.1 mV (lowest sample 62.3 mV); with seeds 101 to 150
+  a replica of a quarter line gave 67.4 mV and one of a whole line 62.5 mV. BL0's lowest
+  level in the first probe lay 91 to 103 mV below VSS: 96 to 103 mV at ss, 0 C, 100 to 102
+  mV at ss, 70 C, 97 to 99 mV at fs, 70 C and 91 to 94 mV at ff, 70 C.
+
+  Not yet run: the macro decks with it (16 writes back to back, a write after a write, and
+  whether they converge at every corner), their CPU time, the standby current of the
+  footer, the plate driver and the buffers at ff_hot, and the leak bench after a
+  checkerboard write. Building it means kabrbl_col with a NEG pin and its stacks on it,
+  the shared block in kabrbl_boost, NBLEN from the control, and the benches of commits
+  bddeae8 and 24c7f91 carried over.
 
 RBL model
 ---------
@@ -589,15 +653,19 @@ Later tries at the two-core time
 Write search step
   A search bracketed by a first step of width W ends after the smallest number of halvings
   that takes W below the 1.5 mV at which it stops: four for 15 mV, three for anything
-  under 12 mV. The first step is now 11.8 mV near the nominal margin and 23.6 mV elsewhere
-  (just under 8 and 16 times 1.5 mV, in place of 15 and 32). At ss_cold with 50 samples at
-  0 C and 70 C, the old and the new deck side by side with three runs each at a time, the
-  100 runs took 5.98 probes on average against 6.62, and 8.75 CPU minutes against 9.53.
-  Mean minus 3 sigma at ss_cold and 0 C is 1.75 mV against 1.90 mV, sigma 14.2 mV
-  in both, since the probes fall on another grid. With sigma near 14 mV a search needs at
-  least about 5.3 probes of one bit each (the entropy of the margin at 1.5 mV steps), so
-  little is left to take. About 1.2 s of each 5.5 s run loads the kit's models and expands
-  its device wrappers; every run is one sample, so this is paid 500 times.
+  under 12 mV. First steps of 11.8 mV near the nominal margin and 23.6 mV elsewhere (just
+  under 8 and 16 times 1.5 mV, in place of 15 and 32) were tried. At ss_cold with 50
+  samples at 0 C and 70 C, the old and the new deck side by side with three runs each at a
+  time, the 100 runs took 5.98 probes on average against 6.62, and 8.75 CPU minutes
+  against 9.53; mean minus 3 sigma at ss_cold and 0 C was 1.75 mV against 1.90 mV, sigma
+  14.2 mV in both, since the probes fall on another grid. In the clean-clone run of commit
+  07a684e held to two cores, one of the row's 500 runs (fs, 0.55 V, 0 C, sample 19)
+  stopped with "timestep too small" 7.9 ns after the CLK source rose, at the inner node of
+  the CLK input buffer, where the old grid, run beside it, gave every figure. The step is back at
+  15 and 32 mV. With sigma near 14 mV a search needs at least about 5.3 probes of one bit
+  each (the entropy of the margin at 1.5 mV steps), so little is left to take. About 1.2 s
+  of each 5.5 s run loads the kit's models and expands its device wrappers; every run is
+  one sample, so this is paid 500 times.
 
 Integration order, tolerances and the supply integrator
   On the checkerboard half at tt (939 s of transient, 3,477 accepted points and 21,531
@@ -632,6 +700,10 @@ rbl bench steps
   or 0.01 fC took 1,251 to 2,958 points and two to three and a half times as long; diff_mv
   and trip_ns moved by under 0.4 mV and 0.2 ns in all of them. The 0.5 ns cap stays.
 
-These leave the two-core time where it was, less about 1.5 minutes of the write search.
-The macro, macro_inverse and march decks are held by the number of Newton iterations
-their cycles take at the kit's reltol, and every looser test tried stops some run.
+None of these is kept. The macro, macro_inverse and march decks are held by the number of
+Newton iterations their cycles take at the kit's reltol, and every looser test tried stops
+some run. The clean-clone runs of commits 07a684e (with the write search step) and
+eba7581, held to two cores side by side on 2026-12-27 while other runs of these notes used
+four of the machine's other cores for the first hour, took 142.9 and 143.3 minutes of wall
+time and 277.7 and 279.1 CPU minutes, with the same verdicts; in the first, the write row
+lost the one run above.

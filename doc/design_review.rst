@@ -5,16 +5,16 @@ The plan of kabrbl was reviewed before any circuit was drawn. The reviewers had 
 specification and the plan only, worked concrete cases by hand, and reported the faults
 that they could show. A second reading of the plan and the specification, also without
 simulation, added cases 12 to 15. After the first cut, the netlists, waveforms and a
-clean-clone CI run were read against the plan of the next steps, which added cases 16
-to 20. The plan of the model, the logic's checks and the datasheet was read the same way
+clean-clone CI run were read against the plan of the next steps, which added cases 16 to
+20. The plan of the model, the logic's checks and the datasheet was read the same way
 before they were built, which added cases 22 to 24. The signed-off macro was then read
 against what it does, with a write and the whole macro's address load simulated as the
-macro has them, which added cases 25 to 38; the cases of the write step are entered
-here. A reading of the write within the macro's timing and of a two-core CI run added
-cases 39 to 48. The mend that answers cases 39 to 42 and 44 was built and run, but it is
-kept on the branch write-boost and not on main, because the macro decks did not converge
-at every corner with it (design notes, Attempt 4). The table keeps every case that
-held, with the fix and the bench or run that now covers it.
+macro has them, which added cases 25 to 38; the cases of the write step are entered here.
+A reading of the write within the macro's timing and of a two-core CI run added cases 39
+to 48. The mend that answers cases 39 to 42 and 44 was built and run, but it is reverted
+on main (commits bddeae8 and 24c7f91 stay in its history), because the macro decks did not
+converge at every corner with it (design notes, Attempt 4). The table keeps every case
+that held, with the fix and the bench or run that now covers it.
 
 Severity is *serious* where the macro would misread, miss a binding row, or overrun the
 CI budget, and *minor* where a margin or a figure was at risk.
@@ -117,9 +117,9 @@ CI budget, and *minor* where a margin or a figure was at risk.
        margin at ss_cold and 0 C is about 112 mV, below the planned 165 mV, and the row
        is met by 3.8 mV with the seed of CI and 0.7 mV with the second seed.
    * - 12
-     - A write of one bit is the worst case for the row assist: only one PG pulls VDDC down,
-       where 16 flipping cells share it. A bench that flips the whole row overstates the
-       margin by up to a factor of 16 in PG current.
+     - A write of one bit is the worst case for the row assist: only one PG pulls VDDC
+       down, where 16 flipping cells share it. A bench that flips the whole row overstates
+       the margin by up to a factor of 16 in PG current.
      - serious
      - The write bench holds the written data in the other 15 cells, so that only the
        measured cell flips. The macro bench adds a one-bit change, which at first failed
@@ -244,14 +244,14 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - row logic_reset: the power-up test in Icarus applies exactly that sequence on the
        RTL and on the Yosys netlist and counts every unknown output bit.
    * - 25
-     - The write margin was taken on a 10 us WL ramp from an ideal source. The row assist is
-       dynamic, so a slow ramp deepens the VDDC collapse and raises the figure. With WL
+     - The write margin was taken on a 10 us WL ramp from an ideal source. The row assist
+       is dynamic, so a slow ramp deepens the VDDC collapse and raises the figure. With WL
        below VDD from a driver of the slice's sizes, inside the macro's own write window,
        half of 50 mismatch samples never wrote at ss_cold.
      - serious
      - The write bench writes one row as the macro does: the synthesised netlist's clock
-       buffer, WE and data registers and enable gates, the slice's NAND3 and a WL driver on
-       a supply dv below VDD, whole columns for the two measured cells. The margin is
+       buffer, WE and data registers and enable gates, the slice's NAND3 and a WL driver
+       on a supply dv below VDD, whole columns for the two measured cells. The margin is
        bisected within each run. The honest figure misses the row at ss_cold and sf_cold,
        0 C, and three attempts at a mend are recorded in the design notes (Write within
        the macro's timing); the row stands in signoff/pending.
@@ -274,8 +274,8 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - .ci/run on a clean clone with an empty HOME, with Debian's standard PATH and with
        the machine's own.
    * - 33
-     - The write mend can take neither a longer high phase (read access has 5.3 ns of room)
-       nor data latched before CLK rises (case 9).
+     - The write mend can take neither a longer high phase (read access has 5.3 ns of
+       room) nor data latched before CLK rises (case 9).
      - serious
      - The attempts kept to the allowed levers: a full-swing VDDC collapse, a stronger PG
        against the standby current, a negative bit line, the WL driver and the rising bit
@@ -292,25 +292,26 @@ CI budget, and *minor* where a margin or a figure was at risk.
        its judging time. The row's 500 runs take 39.3 CPU minutes.
      - README (Benches and CPU time) and the CPU time of the clean-clone CI run.
    * - 39
-     - At ss_cold the bit lines reached their low level 44 ns after WL rose, so only part of
-       the 100 ns with WL high did the write. WE is seven stages from CLK against four to WL.
+     - At ss_cold the bit lines reached their low level 44 ns after WL rose, so only part
+       of the 100 ns with WL high did the write. WE is seven stages from CLK against four
+       to WL.
      - serious
      - WE and D stay registered at CLK rising (case 9); buffering the WE fan-out was not
        tried. The mend built is a negative bit line that starts about 10 ns after the low
-       line settles (case 40); it is on the branch write-boost, not on main (design notes,
-       Attempt 4).
-     - On write-boost the write bench prints WE, the settled BL, the boost's start and WL
-       falling from CLK: at ss_cold and 0 C over 50 samples WE at 37 to 53 ns, the line
-       settled at 69 to 84 ns, the boost at 79 to 96 ns and WL falling at 119 to 145 ns
-       (clean-clone run of bddeae8).
+       line settles (case 40); it is in commits bddeae8 and 24c7f91, reverted on main
+       (design notes, Attempt 4).
+     - In commits bddeae8 and 24c7f91 the write bench prints WE, the settled BL, the
+       boost's start and WL falling from CLK: at ss_cold and 0 C over 50 samples WE at 37
+       to 53 ns, the line settled at 69 to 84 ns, the boost at 79 to 96 ns and WL falling
+       at 119 to 145 ns (clean-clone run of bddeae8).
    * - 40
      - A negative bit line released by a gate on the falling line releases it while the
        line still holds its charge, and one started from CLK falling comes too late.
      - serious
-     - On write-boost each column watches its own low line with an inverter whose switching
-       point lies low at every corner (PMOS at L 1 um) and a complex gate that adds about
-       10 ns at ss_cold. Detectors that fired while the line still fell left it stalled
-       above VSS (design notes, Detectors tried on the way).
+     - In commits bddeae8 and 24c7f91 each column watches its own low line with an
+       inverter whose switching point lies low at every corner (PMOS at L 1 um) and a
+       complex gate that adds about 10 ns at ss_cold. Detectors that fired while the line
+       still fell left it stalled above VSS (design notes, Detectors tried on the way).
      - The write bench prints BL0's lowest level with WL high (77 to 100 mV below VSS at
        ss_cold and 0 C) and write_margin met at every condition, 62.1 mV at ss_cold and
        0 C, in the clean-clone run of bddeae8. Not on main.
@@ -318,10 +319,10 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - A boost re-armed on WE falling is never re-armed between back-to-back writes, since
        WE stays high from write to write.
      - serious
-     - On write-boost the window BST follows a replica of the row's WL path from a new
-       control output NBLEN, gated with CLK in every write, and its rise waits four
-       inverters, so the boost re-arms in each write's own low phase and does not fire on
-       the old data.
+     - In commits bddeae8 and 24c7f91 the window BST follows a replica of the row's WL
+       path from a new control output NBLEN, gated with CLK in every write, and its rise
+       waits four inverters, so the boost re-arms in each write's own low phase and does
+       not fire on the old data.
      - The macro decks print every write's lowest boosted level by column; boost_depth met
        at every corner (86.6 mV or more) in the run of bddeae8. The inverse half did not
        converge at every corner, so boost_depth_inverse is not shown. Not on main.
@@ -329,8 +330,8 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - A low line left floating in standby draws a crowbar current in a gate that watches
        it.
      - serious
-     - On write-boost NEG is held at VSS outside the boost; the detectors' PMOS sit under a
-       header on WEB and their outputs are held low while WE is low.
+     - In commits bddeae8 and 24c7f91 NEG is held at VSS outside the boost; the detectors'
+       PMOS sit under a header on WEB and their outputs are held low while WE is low.
      - The leak bench's standby state after a checkerboard write: standby_leakage 1.449 nA
        at ff_hot in the run of bddeae8 (detectors footed on WE). Not on main.
    * - 43
@@ -342,8 +343,8 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - Re-arming 16 boost capacitors inside a following read adds about 0.1 pJ to that
        read.
      - serious
-     - On write-boost the boost closes after the row's WL falls, within the write's low
-       phase at tt.
+     - In commits bddeae8 and 24c7f91 the boost closes after the row's WL falls, within
+       the write's low phase at tt.
      - The macro decks print the energy of every read; at tt in the run of bddeae8 the
        first read after the writes took 0.896 pJ against 0.880 to 0.905 for the others,
        read_energy 0.905 pJ. Not on main.
@@ -354,9 +355,14 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - Each corner of the kit starts at its nominal margin, interpolated in temperature,
        with a 15 mV step (design notes, Two-core run). At ss_cold the 100 runs take 6.62
        probes on average in place of 8.14, and the figure moves by less than the search's
-       1.5 mV resolution.
+       1.5 mV resolution. A first step of 11.8 mV saved one halving more (5.98 probes),
+       but one of 500 runs stopped with it in a clean-clone run, so it was dropped (design
+       notes, Later tries at the two-core time). The boost of attempt 4 added about 390
+       devices and about a quarter to the time of the inverse half at tt (design notes,
+       Cost of attempt 4), far above the estimate, and is not on main.
      - write bench at ss_cold with 50 samples at 0 C and 70 C, old and new deck side by
-       side; README (Benches and CPU time).
+       side, for each change; the inverse half of commit 24c7f91 beside main's at tt;
+       README (Benches and CPU time).
    * - 46
      - WL held into the low phase for writes is bounded by the next address and helps
        little on its own.
@@ -375,11 +381,16 @@ CI budget, and *minor* where a margin or a figure was at risk.
        than half of it.
      - serious
      - The macro decks were profiled (design notes, Two-core run). Their time sits in the
-       device loads at the clock edges, no Newton iteration limit is ever reached, and every
-       looser truncation-error test tried stopped a run at some corner, so they keep their
-       settings. The savings taken are the write search's start, the macro deck's
-       redundant operating point and the array_rbl bench's operating point.
+       device loads at the clock edges, no Newton iteration limit is ever reached, and
+       every looser truncation-error test tried stopped a run at some corner, so they keep
+       their settings. The savings taken are the write search's start, the macro deck's
+       redundant operating point and the array_rbl bench's operating point. The later
+       tries (maxord 3, abstol 0.01 pA, the supply integrator's start, the rbl bench's
+       step cap, a shorter first write step) gave nothing that could be kept (design
+       notes, Later tries at the two-core time).
      - a clean-clone run of 8f7fc5c held to two cores, 120.5 minutes and 232.8 CPU
        minutes, beside one of b76f026 at the same time, 130.8 minutes and 251.7 CPU
-       minutes, with the same verdicts (README, Benches and CPU time). The goal of 90
-       minutes is not met, and cpu_budget stays in signoff/pending.
+       minutes, with the same verdicts (README, Benches and CPU time); runs of eba7581 and
+       07a684e side by side on 2026-12-27, with other runs on four more cores for their
+       first hour, 143.3 and 142.9 minutes. The goal of 90 minutes is not met, and
+       cpu_budget stays in signoff/pending.

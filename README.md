@@ -40,9 +40,12 @@ signoff/kabrbl_array.toml. signoff/pending holds the write margin, which the wri
 takes within the macro's own write and which misses its limit at two conditions, and
 three rows of the project's own: the CPU time of the whole run, above its budget, a
 limit of the sign-off tool on extracted capacitors, and the stretch row of read access.
-Later commits change only documents, apart from a bench generator's helper that types
-the same decks, and two commits of the negative bit line that were reverted on main (kept
-on the branch write-boost), so main's circuits and benches are those of that run.
+Later commits change only documents, apart from a bench generator's helper that types the
+same decks, and commits that were reverted on main (two of the negative bit line, bddeae8
+and 24c7f91, and a shorter first step of the write search in 07a684e), so main's circuits
+and benches are those of that run. A clean-clone run of commit eba7581, held to two cores
+on 2026-12-27, gave the same verdicts and the same write margin (1.90 mV at ss_cold and 0
+C).
 
 Against the run of commit 81e0038 that the previous figures came from, two figures
 moved. The write search now starts at each corner's nominal margin, so its probes fall
@@ -113,8 +116,13 @@ or broke the standby limit (doc/design_notes.rst, Write within the macro's timin
 fourth, a negative bit line timed by each column's own bit line, met the row at every
 condition in a clean-clone run of its own (62.1 mV at ss_cold and 0 C, commit bddeae8),
 but the inverse half of the macro bench stopped with "timestep too small" at some corner
-in both clean-clone runs of it, so it is kept on the branch write-boost and main's
-circuit is unchanged. The row stands in signoff/pending with that record. Two
+in both clean-clone runs of it and ran about a quarter longer, so it was reverted on main
+(its commits bddeae8 and 24c7f91 stay in the history) and main's circuit is unchanged. A
+fifth, one negative bit line shared by the 16 columns and fired by a replica bit line,
+about 20 devices in place of about 390, was tried only as a prototype on hand-edited
+write decks: 79.1 mV at ss_cold and 0 C and at least 108.1 mV at the other nine
+conditions (doc/design_notes.rst, Attempt 5). It is not built, and the macro decks have
+not run it. The row stands in signoff/pending with that record. Two
 other rows have little room: the read time under mismatch is 91.4 ns of 95, and the
 heavier RWL of the drawn row costs 2.7 ns of it, and read access is 144.7 ns of 150.
 
@@ -281,7 +289,13 @@ times a time point at the clock edges, and every looser truncation-error test tr
 stopped a run at some corner with "timestep too small".
 
 The run is above the budget of 180 CPU minutes and above 220, and on two cores it is at
-CI's limit of 120 minutes, so cpu_budget stays in signoff/pending with every try.
+CI's limit of 120 minutes, so cpu_budget stays in signoff/pending with every try. On
+2026-12-27 clean-clone runs of eba7581 and 07a684e held to two cores side by side, with
+other runs on four more cores of the machine for their first hour, took 143.3 and 142.9
+minutes and 279.1 and 277.7 CPU minutes, a fifth more than the two-core run of 8f7fc5c
+with the same circuits, most likely from that load. 07a684e's shorter first step of the
+write search (8 % less CPU time for that bench at ss_cold) stopped one of the row's 500
+runs and was reverted (doc/design_notes.rst, Later tries at the two-core time).
 Every device is a PSP103 instance, the macro holds 4,768 of them, and the levers tried
 are in doc/design_notes.rst (CPU time of the sign-off run, Two-core run). The macro and
 march decks converge with trtol 20 only with the Newton test's voltage tolerance at
