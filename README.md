@@ -44,8 +44,8 @@ Later commits change only documents, apart from a bench generator's helper that 
 same decks, and commits that were reverted on main (two of the negative bit line, bddeae8
 and 24c7f91, and a shorter first step of the write search in 07a684e), so main's circuits
 and benches are those of that run. A clean-clone run of commit eba7581, held to two cores
-on 2026-12-27, gave the same verdicts and the same write margin (1.90 mV at ss_cold and 0
-C).
+on 2026-12-27, gave the same verdicts and the same write margin, 1.90 mV at ss_cold and
+0 C.
 
 Against the run of commit 81e0038 that the previous figures came from, two figures
 moved. The write search now starts at each corner's nominal margin, so its probes fall
