@@ -646,9 +646,9 @@ two-core goal of 90 minutes is not met. It cannot be met while the macro decks k
 settings, because they alone take about 78 minutes of wall time on two cores.
 
 Later tries at the two-core time
-  Each try below was run on this machine with ngspice alone on the decks that ``signoff
-  sim`` writes, on the circuit of commit eba7581 (that of 8f7fc5c), and compared with the
-  same deck run at the same time.
+  Each try below was run on this machine on the decks that ``signoff sim`` writes, with
+  ngspice alone or through ``signoff sim``, on the circuit of commit eba7581 (that of
+  8f7fc5c), and compared with the same deck run at the same time.
 
 Write search step
   A search bracketed by a first step of width W ends after the smallest number of halvings
@@ -675,7 +675,7 @@ Integration order, tolerances and the supply integrator
   the truncation-error test, also gave the same 3,477 points: it does not set the step.
   abstol 0.01 pA in place of 1 pA stopped with "timestep too small" at 4.13 us, at node
   WE. The AC analysis at the end and its operating point take about 30 s a corner, with
-  574 Newton iterations of gmin stepping; nodesets from every .ic line left the gmin
+  574 Newton iterations and gmin stepping; nodesets from every .ic line left the gmin
   stepping and its iterations as they were.
 
 A quick case of "timestep too small"
