@@ -343,7 +343,7 @@ Next design
   coupling capacitor of 16 times the size and one plate driver, fired by a replica bit
   line that every write discharges from its precharge through a driver and a load like a
   column's, so that a write that follows a write starts from the same level. That is about
-  15 devices in place of about 390.
+  20 devices in place of about 390.
 
 Attempt 5: one negative bit line for the 16 columns (prototype, not built)
   The next design above was tried on the write bench alone, by editing the decks that
@@ -355,11 +355,11 @@ Attempt 5: one negative bit line for the 16 columns (prototype, not built)
   NMOS, gates WE and NBLEN), loaded with 64 PG of the cell and 40 fF, half a column's
   line; a detector inverter on it (PMOS 0.3/1 um, NMOS 0.3/0.13 um); a NAND2 of BST and
   the detector's output and two inverters (2 and 8 um, then 8 and 16 um) to FIRE_N; a
-  footer of 16 x 4 um on FIRE_N; two inverters from FIRE_N to a plate driver of 16 um, and
-  a 16 x 16 um MIM capacitor (384 fF) from the plate to NEG. BST is attempt 4's, from
-  kabrbl_boost. That is about 20 devices besides BST's block, in place of about 390. A
-  replica that every write discharges from its own precharge starts from the same level in
-  every write, and a column whose line settles later than the replica shares its charge
+  footer of 16 x 4 um on FIRE_N; two inverters from FIRE_N to the plate, the second of 16
+  um, and a 16 x 16 um MIM capacitor (384 fF) from the plate to NEG. BST is attempt 4's,
+  from kabrbl_boost. That is about 20 devices besides BST's block, in place of about 390.
+  A replica that every write discharges from its own precharge starts from the same level
+  in every write, and a column whose line settles later than the replica shares its charge
   with all 16 lines on NEG, which moves NEG by a few millivolts, where a column of its own
   would lose most of its boost.
 
@@ -374,12 +374,12 @@ Attempt 5: one negative bit line for the 16 columns (prototype, not built)
   With mismatch, 50 runs a condition, seeds 1 to 50 of the deck's seed option, attempt 4's
   bisection: mean minus 3 sigma at 0.55 V was 79.1 mV at ss, 0 C (mean 108.7, sigma 9.9),
   137.8 at ss, 70 C, 108.1 at sf, 0 C, 151.2 at sf, 70 C, 147.9 and 195.0 at tt, 198.7 and
-  207.6 at ff, 135.9 and 193.3 at fs (0 C and 70 C), every run with a figure and the
-  unselected cell on BL0 holding its 1 in every probe. At ss, 0 C seeds 51 to 100 gave
-  89.1 mV and seeds 101 to 150 gave 67.1 mV (lowest sample 62.3 mV); with seeds 101 to 150
-  a replica of a quarter line gave 67.4 mV and one of a whole line 62.5 mV. BL0's lowest
-  level in the first probe lay 91 to 103 mV below VSS: 96 to 103 mV at ss, 0 C, 100 to 102
-  mV at ss, 70 C, 97 to 99 mV at fs, 70 C and 91 to 94 mV at ff, 70 C.
+  207.6 at ff, 135.9 and 193.3 at fs (0 C and 70 C), every run with a figure, the
+  unselected cell on BL0 judged in every probe as the bench does. At ss, 0 C seeds 51 to
+  100 gave 89.1 mV and seeds 101 to 150 gave 67.1 mV (lowest sample 62.3 mV); with seeds
+  101 to 150 a replica of a quarter line gave 67.4 mV and one of a whole line 62.5 mV.
+  BL0's lowest level in the first probe lay 91 to 103 mV below VSS: 96 to 103 mV at ss, 0
+  C, 100 to 102 mV at ss, 70 C, 97 to 99 mV at fs, 70 C and 91 to 94 mV at ff, 70 C.
 
   Not yet run: the macro decks with it (16 writes back to back, a write after a write, and
   whether they converge at every corner), their CPU time, the standby current of the
