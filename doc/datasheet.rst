@@ -152,7 +152,8 @@ latches open, but no bench has run one.
      - 105 ns
      - extracted
      - every corner
-   * - read access, CLK rising to DOUT at VDD/2, at most
+   * - read access, CLK rising to DOUT at VDD/2, at most, with CLK driven by a kit
+       sg13g2_buf_1 at the pin and each DOUT loaded by one sg13g2_buf_1 input
      - 144.7 ns
      - extracted
      - ss_cold (limit 150 ns)
@@ -192,11 +193,17 @@ use, have 95 ns of setup and 105 ns of hold.
 Power-up
 --------
 
-D and WE inside the control logic are registers with no reset, so they are unknown until
-the first rising edge of CLK. Apply this sequence before the first access:
+D and WE inside the control logic are registers whose reset input is held inactive by a
+kit tie cell. Until the tie cell's output has risen, the registers are held in reset, so WE
+stays low and a write drives no bit line. At ss_cold that output rises slowly after the
+supply, about 600 ns from 0 V, because the tie cell's inner PMOS has a gate drive of only
+about 0.15 V there. After that the registers are unknown until the next rising edge of
+CLK. Apply this sequence before the first access:
 
 1. Ramp VDD with CLK and MEN low, and hold WEN, ADDR[6:0] and DIN[15:0] at valid levels.
-2. Hold CLK low for at least one low phase (95 ns) after VDD has settled.
+2. Hold CLK low for at least 600 ns after VDD has settled, so that the tie cell has
+   released the registers at every corner. At ss_cold after a fast ramp, a write in the
+   first cycle after a wait of 95 ns was seen to be lost.
 3. Give one idle cycle: raise CLK for one high phase (105 ns) with MEN still low, then lower
    it.
 
@@ -204,8 +211,9 @@ Every output of the control logic is then defined (no row enable, SCLK low, prec
 WE low, D equal to DIN at that rising edge), and you can apply the first command at that
 falling edge. DOUT is not defined until the first read. The reset test in Icarus
 (row logic_reset) starts the RTL and the synthesised netlist with every register and latch
-unknown, applies steps 2 and 3 exactly, and finds no unknown output after them. Icarus has
-no supply, so step 1 is not simulated.
+unknown, holds CLK low for 95 ns and applies step 3, and finds no unknown output after
+them. Icarus has no supply and its tie cell is ideal, so neither step 1 nor the length of
+the wait in step 2 is simulated.
 
 Electrical characteristics
 --------------------------
@@ -223,7 +231,8 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
      - Value
      - Where
      - Source
-   * - Read access, CLK rising to DOUT at VDD/2
+   * - Read access, CLK rising to DOUT at VDD/2, CLK driven by a kit sg13g2_buf_1 at the
+       pin, each DOUT loaded by one sg13g2_buf_1 input
      - at most 150 ns
      - 144.7 ns
      - ss_cold
@@ -269,6 +278,12 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
      - 144.7 ns, missed
      - ss_cold
      - extracted
+
+The access figure holds with CLK driven by a kit sg13g2_buf_1 at the pin and each DOUT
+loaded by one sg13g2_buf_1 input, as the macro bench drives and loads them. A slower CLK
+edge or a heavier DOUT load lengthens it, and at ss_cold the figure has only 5.3 ns of
+room. Simulate your own clock driver, CLK wire and DOUT load at ss_cold against the 150 ns
+limit before you rely on it.
 
 The 100 ns stretch row is out of reach with this sense stage: the access time holds the
 whole 105 ns high phase, the SCLK delay and the capture.

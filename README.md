@@ -192,7 +192,8 @@ sign-off. `make timing` runs the setup and hold benches of doc/timing.rst, and
 | VDD, VSS | supply | 0.55 V to 0.66 V |
 
 Standby is CLK parked low with MEN low. Read access time runs from CLK rising to the DOUT
-crossing at VDD/2, so it holds the whole high phase, the SCLK delay and the capture.
+crossing at VDD/2, so it holds the whole high phase, the SCLK delay and the capture. It
+holds for the clock drive and DOUT load that the datasheet names beside it (Timing).
 
 ## Blocks
 
