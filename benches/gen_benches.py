@@ -9,7 +9,8 @@ sys.path.insert(0, str(HERE.parent))
 from kabrbl import pattern  # noqa: E402
 from kabrbl.readback import CHARGE_FARADS  # noqa: E402
 from xschem.gen_array import COLUMN_PITCH_UM, METAL_FF_PER_UM  # noqa: E402
-from xschem.gen_rowdec import ROW_NAND, WL_DRIVER  # noqa: E402
+from kabrbl.timing import ADDRESS_WIRE_FF  # noqa: E402
+from xschem.gen_rowdec import ADDRESS_INV, PREDECODE_INV, PREDECODE_NAND, ROW_NAND, WL_DRIVER, predecode_terms  # noqa: E402
 
 BITS = pattern.WORD_BITS
 ROWS = pattern.ROWS
@@ -18,6 +19,7 @@ TITLES = {"macro": "checkerboard written and read", "macro_inverse": "the invers
 CHARGE = f"{CHARGE_FARADS * 1e9:g}n"
 LINE_WIRE_FF = BITS * COLUMN_PITCH_UM * METAL_FF_PER_UM
 STARTS = {"macro": "every cell at 0", "macro_inverse": "the checkerboard", "march": "every cell at 0"}
+TILES = 8
 
 # Standby states of the leak bench: (name, stored data, BL/BLB driven with the inverse word, CLK parked high)
 STATES = [("data0_driven", 0, 1, 0), ("data1_driven", 1, 1, 0), ("data0_floating", 0, 0, 0), ("data1_floating", 1, 0, 0),
@@ -82,6 +84,7 @@ def deck(name):
     lines += [f"xload{bit} bl{bit} blb{bit} rbl{bit} vdd 0 kabrbl_rowload" for bit in range(BITS)]
     lines += ["", "* Load every output with a buffer input"]
     lines += [f"xout{bit} dout{bit}_load dout{bit} vddio 0 sg13g2_buf_1" for bit in range(BITS)]
+    lines += address_load()
     vectors = ["clk", "sclk"] + [f"dout{bit}" for bit in range(BITS)] + [f"bl{bit}" for bit in range(BITS)]
     vectors += [f"wl{row}" for row in range(ROWS)]
     saves = [f"v({vector})" for vector in vectors + ["qmacro"]]
@@ -114,6 +117,30 @@ def deck(name):
                   "ac lin 1 10meg 10meg", "let rbl_cap_ff = 1e15*imag(1/v(rbl0))/(2*pi*1e7)", "print rbl_cap_ff"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def address_load():
+    """The rest of the macro on A[3:0]: the other seven slices' address inverters and predecoders, and the bus wire."""
+    others = TILES - 1
+    lines = ["", f"* The other {others} decoder slices on A[3:0]. Their nodes move together, so they stand as one slice",
+             f"* of {others}-fold devices: address inverters, 2-to-4 predecoders, and on each predecoded line the",
+             f"* gates of the {ROWS // 2} row NAND3s that it drives"]
+    for bit in range(4):
+        lines += inverter(f"xothers_addr{bit}", f"others_an{bit}", f"a{bit}", ADDRESS_INV["n"], ADDRESS_INV["p"], others)
+    for prefix, high, low in (("pl", 1, 0), ("ph", 3, 2)):
+        for value, terms in enumerate(predecode_terms(high, low)):
+            line = f"others_{prefix}{value}"
+            inputs = [term.replace("A[", "a").replace("]", "").replace("AN", "others_an") for term in terms]
+            lines += [mos(f"x{line}_nand_p{index}", f"{line}_b", net, "vdd", "p", PREDECODE_NAND["p"], others)
+                      for index, net in enumerate(inputs)]
+            lines += [mos(f"x{line}_nand_n0", f"{line}_b", inputs[0], f"{line}_s", "n", PREDECODE_NAND["n"], others),
+                      mos(f"x{line}_nand_n1", f"{line}_s", inputs[1], "0", "n", PREDECODE_NAND["n"], others)]
+            lines += inverter(f"x{line}_inv", line, f"{line}_b", PREDECODE_INV["n"], PREDECODE_INV["p"], others)
+            lines += [mos(f"x{line}_load_p", "vdd", line, "vdd", "p", ROW_NAND["p"], others * ROWS // 2),
+                      mos(f"x{line}_load_n", "0", line, "0", "n", ROW_NAND["n"], others * ROWS // 2)]
+    lines += ["", f"* Wire of A[3:0] along the {TILES} tiles"]
+    lines += [f"xwire_a{bit} a{bit} 0 cparasitic C={ADDRESS_WIRE_FF:g}f" for bit in range(4)]
+    return lines
 
 
 def leak():

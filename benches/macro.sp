@@ -52,6 +52,88 @@ xout13 dout13_load dout13 vddio 0 sg13g2_buf_1
 xout14 dout14_load dout14 vddio 0 sg13g2_buf_1
 xout15 dout15_load dout15 vddio 0 sg13g2_buf_1
 
+* The other 7 decoder slices on A[3:0]. Their nodes move together, so they stand as one slice
+* of 7-fold devices: address inverters, 2-to-4 predecoders, and on each predecoded line the
+* gates of the 8 row NAND3s that it drives
+xothers_addr0_n others_an0 a0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
+xothers_addr0_p others_an0 a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_addr1_n others_an1 a1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
+xothers_addr1_p others_an1 a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_addr2_n others_an2 a2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
+xothers_addr2_p others_an2 a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_addr3_n others_an3 a3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
+xothers_addr3_p others_an3 a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl0_nand_p0 others_pl0_b others_an1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl0_nand_p1 others_pl0_b others_an0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl0_nand_n0 others_pl0_b others_an1 others_pl0_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl0_nand_n1 others_pl0_s others_an0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl0_inv_n others_pl0 others_pl0_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl0_inv_p others_pl0 others_pl0_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_pl0_load_p vdd others_pl0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_pl0_load_n 0 others_pl0 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_pl1_nand_p0 others_pl1_b others_an1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl1_nand_p1 others_pl1_b a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl1_nand_n0 others_pl1_b others_an1 others_pl1_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl1_nand_n1 others_pl1_s a0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl1_inv_n others_pl1 others_pl1_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl1_inv_p others_pl1 others_pl1_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_pl1_load_p vdd others_pl1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_pl1_load_n 0 others_pl1 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_pl2_nand_p0 others_pl2_b a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl2_nand_p1 others_pl2_b others_an0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl2_nand_n0 others_pl2_b a1 others_pl2_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl2_nand_n1 others_pl2_s others_an0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl2_inv_n others_pl2 others_pl2_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl2_inv_p others_pl2 others_pl2_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_pl2_load_p vdd others_pl2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_pl2_load_n 0 others_pl2 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_pl3_nand_p0 others_pl3_b a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl3_nand_p1 others_pl3_b a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_pl3_nand_n0 others_pl3_b a1 others_pl3_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl3_nand_n1 others_pl3_s a0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl3_inv_n others_pl3 others_pl3_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_pl3_inv_p others_pl3 others_pl3_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_pl3_load_p vdd others_pl3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_pl3_load_n 0 others_pl3 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_ph0_nand_p0 others_ph0_b others_an3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph0_nand_p1 others_ph0_b others_an2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph0_nand_n0 others_ph0_b others_an3 others_ph0_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph0_nand_n1 others_ph0_s others_an2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph0_inv_n others_ph0 others_ph0_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph0_inv_p others_ph0 others_ph0_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_ph0_load_p vdd others_ph0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_ph0_load_n 0 others_ph0 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_ph1_nand_p0 others_ph1_b others_an3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph1_nand_p1 others_ph1_b a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph1_nand_n0 others_ph1_b others_an3 others_ph1_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph1_nand_n1 others_ph1_s a2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph1_inv_n others_ph1 others_ph1_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph1_inv_p others_ph1 others_ph1_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_ph1_load_p vdd others_ph1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_ph1_load_n 0 others_ph1 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_ph2_nand_p0 others_ph2_b a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph2_nand_p1 others_ph2_b others_an2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph2_nand_n0 others_ph2_b a3 others_ph2_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph2_nand_n1 others_ph2_s others_an2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph2_inv_n others_ph2 others_ph2_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph2_inv_p others_ph2 others_ph2_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_ph2_load_p vdd others_ph2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_ph2_load_n 0 others_ph2 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+xothers_ph3_nand_p0 others_ph3_b a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph3_nand_p1 others_ph3_b a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
+xothers_ph3_nand_n0 others_ph3_b a3 others_ph3_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph3_nand_n1 others_ph3_s a2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph3_inv_n others_ph3 others_ph3_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
+xothers_ph3_inv_p others_ph3 others_ph3_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
+xothers_ph3_load_p vdd others_ph3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
+xothers_ph3_load_n 0 others_ph3 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+
+* Wire of A[3:0] along the 8 tiles
+xwire_a0 a0 0 cparasitic C=77f
+xwire_a1 a1 0 cparasitic C=77f
+xwire_a2 a2 0 cparasitic C=77f
+xwire_a3 a3 0 cparasitic C=77f
+
 * Integrate the supply charge in the simulator, in step with its own integration of every
 * device charge. A trapezoid over the saved current moved by 1.2% with the tolerances.
 fqmacro 0 qmacro vmacro 1
