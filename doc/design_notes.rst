@@ -70,6 +70,16 @@ Enable pulses into standby
   of the decoder bench, and its post script refused the run. The sources now stop after
   the last cycle.
 
+Every slice decoding every address
+  The macro decks hung A[3:0] on tile 0's slice alone, with no wire on the bus, while in
+  the macro the bus runs to all eight slices and each decoded every address. With the
+  other seven slices' address inverters and predecoders on the bus (one slice of 7-fold
+  devices, each predecoded line with the gates of its eight row NAND3s) and 77 fF of wire
+  a bit, the worst checkerboard read took 1.066 pJ at tt against 1 pJ, and the inverse
+  1.066 pJ (signoff sim at tt on commit 8a0fbd8; 0.903 pJ for the deck before it, run
+  beside it). The deck also took 4,142 time points in place of 3,476 and a sixth more CPU
+  time, because the seven switching slices add edges to every address change.
+
 Read path
 ---------
 
