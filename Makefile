@@ -15,7 +15,7 @@ VENV := $(BUILD)/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN WE D PRE_N SCLK
+CTRL_PORTS := CLK MEN WEN ADDR DIN A WLEN RWLEN TSEL WE D PRE_N SCLK
 
 BLOCKS := $(basename $(notdir $(wildcard xschem/kabrbl_*.sch)))
 
@@ -48,7 +48,7 @@ $(BUILD)/layout/kabrbl_array.mag: layout/kabrbl_array.tcl
 
 # Type out the regular sources again: decoder, array and periphery schematics, bench decks
 generated:
-	$(PYTHON) xschem/gen_rowdec.py xschem/kabrbl_rowdec.sch
+	$(PYTHON) xschem/gen_rowdec.py xschem
 	$(PYTHON) xschem/gen_array.py
 	$(PYTHON) benches/gen_benches.py
 

@@ -29,6 +29,7 @@ va0 a0_src 0 pulse(0 {vdd} 405n 2n 2n 398n 800n 8)
 va1 a1_src 0 pulse(0 {vdd} 805n 2n 2n 798n 1600n 4)
 va2 a2_src 0 pulse(0 {vdd} 1605n 2n 2n 1598n 3200n 2)
 va3 a3_src 0 pulse(0 {vdd} 3205n 2n 2n 3198n 6400n 1)
+vtsel tsel_src 0 {vdd}
 
 * Input buffers
 xbuf_wlen wlen wlen_src vdd 0 sg13g2_buf_2
@@ -37,9 +38,10 @@ xbuf_a0 a0 a0_src vdd 0 sg13g2_buf_2
 xbuf_a1 a1 a1_src vdd 0 sg13g2_buf_2
 xbuf_a2 a2 a2_src vdd 0 sg13g2_buf_2
 xbuf_a3 a3 a3_src vdd 0 sg13g2_buf_2
+xbuf_tsel tsel tsel_src vdd 0 sg13g2_buf_2
 
-* Decoder slice
-xdut a3 a2 a1 a0 wlen rwlen
+* Decoder slice of the selected tile
+xdut a3 a2 a1 a0 wlen rwlen tsel
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0
 + vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0

@@ -9,8 +9,8 @@ sys.path.insert(0, str(HERE.parent))
 from kabrbl import pattern  # noqa: E402
 from kabrbl.readback import CHARGE_FARADS  # noqa: E402
 from xschem.gen_array import COLUMN_PITCH_UM, METAL_FF_PER_UM  # noqa: E402
-from kabrbl.timing import ADDRESS_WIRE_FF  # noqa: E402
-from xschem.gen_rowdec import ADDRESS_INV, PREDECODE_INV, PREDECODE_NAND, ROW_NAND, WL_DRIVER, predecode_terms  # noqa: E402
+from kabrbl.timing import ADDRESS_WIRE_FF, ENABLE_WIRE_FF  # noqa: E402
+from xschem.gen_rowdec import PREDECODED, ROW_NAND, WL_DRIVER, predecoder_inputs  # noqa: E402
 
 BITS = pattern.WORD_BITS
 ROWS = pattern.ROWS
@@ -72,12 +72,13 @@ def deck(name):
              "vmacro vdd 0 {vdd}",
              "vddio vddio 0 {vdd}",
              "",
-             "* Hold the upper address bits at tile 0",
-             f"xctrl clk men wen {bus('addr', 7)} {bus('din')} a3 a2 a1 a0 {bus('wlen', 8)} {bus('rwlen', 8)} we {bus('d')} pre_n sclk vdd 0 kabrbl_ctrl",
+             "* Hold the upper address bits at tile 0 until the macro parks, when the address moves to tile 1",
+             f"xctrl clk men wen {bus('addr', 7)} {bus('din')} a3 a2 a1 a0 {bus('wlen', 8)} {bus('rwlen', 8)} {bus('tsel', 8)} we "
+             f"{bus('d')} pre_n sclk vdd 0 kabrbl_ctrl",
              "",
              "* Place the array at the top level, where initial conditions reach its extracted cells",
              f"xarray {bus('wl')} {bus('rwl')} {bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} vdd 0 kabrbl_array",
-             f"xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk {bus('d')} vdd 0 {bus('dout')} {bus('wl')} {bus('rwl')} "
+             f"xperiph a3 a2 a1 a0 wlen0 rwlen0 tsel0 we pre_n sclk {bus('d')} vdd 0 {bus('dout')} {bus('wl')} {bus('rwl')} "
              f"{bus('vddc')} {bus('bl')} {bus('blb')} {bus('rbl')} kabrbl_periph",
              "",
              "* Load every column with the other 112 rows"]
@@ -119,27 +120,40 @@ def deck(name):
     return "\n".join(lines) + "\n"
 
 
+def predecoded_nets(prefix):
+    return " ".join(f"{prefix}_{net[:2].lower()}{net[3]}" for net in reversed(PREDECODED[:4])) + " " + \
+        " ".join(f"{prefix}_{net[:2].lower()}{net[3]}" for net in reversed(PREDECODED[4:]))
+
+
+def line_load(prefix, count):
+    """The gates of the row NAND3s on each predecoded line, eight a slice, and the line's wire."""
+    lines = []
+    for net in PREDECODED:
+        line = f"{prefix}_{net[:2].lower()}{net[3]}"
+        lines += [mos(f"x{line}_load_p", "vdd", line, "vdd", "p", ROW_NAND["p"], count * ROWS // 2),
+                  mos(f"x{line}_load_n", "0", line, "0", "n", ROW_NAND["n"], count * ROWS // 2)]
+    return lines
+
+
 def address_load():
-    """The rest of the macro on A[3:0]: the other seven slices' address inverters and predecoders, and the bus wire."""
-    others = TILES - 1
-    lines = ["", f"* The other {others} decoder slices on A[3:0]. Their nodes move together, so they stand as one slice",
-             f"* of {others}-fold devices: address inverters, 2-to-4 predecoders, and on each predecoded line the",
-             f"* gates of the {ROWS // 2} row NAND3s that it drives"]
-    for bit in range(4):
-        lines += inverter(f"xothers_addr{bit}", f"others_an{bit}", f"a{bit}", ADDRESS_INV["n"], ADDRESS_INV["p"], others)
-    for prefix, high, low in (("pl", 1, 0), ("ph", 3, 2)):
-        for value, terms in enumerate(predecode_terms(high, low)):
-            line = f"others_{prefix}{value}"
-            inputs = [term.replace("A[", "a").replace("]", "").replace("AN", "others_an") for term in terms]
-            lines += [mos(f"x{line}_nand_p{index}", f"{line}_b", net, "vdd", "p", PREDECODE_NAND["p"], others)
-                      for index, net in enumerate(inputs)]
-            lines += [mos(f"x{line}_nand_n0", f"{line}_b", inputs[0], f"{line}_s", "n", PREDECODE_NAND["n"], others),
-                      mos(f"x{line}_nand_n1", f"{line}_s", inputs[1], "0", "n", PREDECODE_NAND["n"], others)]
-            lines += inverter(f"x{line}_inv", line, f"{line}_b", PREDECODE_INV["n"], PREDECODE_INV["p"], others)
-            lines += [mos(f"x{line}_load_p", "vdd", line, "vdd", "p", ROW_NAND["p"], others * ROWS // 2),
-                      mos(f"x{line}_load_n", "0", line, "0", "n", ROW_NAND["n"], others * ROWS // 2)]
-    lines += ["", f"* Wire of A[3:0] along the {TILES} tiles"]
+    """The rest of the macro on A[3:0] and TSEL: the other seven slices' predecoders, and the wire."""
+    idle = TILES - 2
+    lines = ["", "* Tile 1's predecoder, which the address takes at the end, with the gates of its 32 row NAND3s",
+             f"xpredec1 a3 a2 a1 a0 tsel1 {predecoded_nets('tile1')} vdd 0 kabrbl_predec"]
+    lines += line_load("tile1", 1)
+
+    # Load A[3:0] with the gates of the six slices that are never selected
+    lines += ["", "* Tiles 2 to 7 are never selected, so their TSEL stays low and no node of their predecoders moves,",
+              "* as tile 1's shows until the end. They put the gates of their predecoders on A[3:0], 6-fold."]
+    for (net, kind, size), count in predecoder_inputs().items():
+        if net.startswith("A["):
+            rail = "vdd" if kind == "p" else "0"
+            bit = net[2]
+            lines.append(mos(f"xidle_a{bit}_{kind}{size[0]:g}".replace(".", "p"), rail, f"a{bit}", rail, kind, size,
+                             idle * count))
+    lines += ["", f"* Wire of A[3:0] along the {TILES} tiles, and of the two TSEL lines that move"]
     lines += [f"xwire_a{bit} a{bit} 0 cparasitic C={ADDRESS_WIRE_FF:g}f" for bit in range(4)]
+    lines += [f"xwire_tsel{tile} tsel{tile} 0 cparasitic C={ENABLE_WIRE_FF:g}f" for tile in (0, 1)]
     return lines
 
 
@@ -165,19 +179,23 @@ def leak():
              "vmen_src men_src 0 {vdd*parked}",
              "xin_clk clk clk_src vddio 0 sg13g2_buf_1",
              "xin_men men men_src vddio 0 sg13g2_buf_1",
-             f"xctrl clk men 0 {' '.join(['0'] * 23)} {bus('logic_a', 4)} {bus('logic_wlen', 8)} {bus('logic_rwlen', 8)} logic_we "
+             f"xctrl clk men 0 {' '.join(['0'] * 23)} {bus('logic_a', 4)} {bus('logic_wlen', 8)} {bus('logic_rwlen', 8)} "
+             f"{bus('logic_tsel', 8)} logic_we "
              f"{bus('logic_d')} logic_pre_n logic_sclk vdd_logic 0 kabrbl_ctrl",
              "",
-             "* Hold the tile as after a last write of the inverse word, or after a read with CLK parked high",
+             "* Hold the tile as after a last write of the inverse word, or after a read with CLK parked high.",
+             "* It is the tile last accessed, whose slice stays selected.",
              "vlow_src low_src 0 0",
+             "vhigh_src high_src 0 {vdd}",
              "vparked_src parked_src 0 {vdd*parked}",
              "vwe_src we_src 0 {vdd*drive}",
              "vd_src d_src 0 {vdd*(1-data)}",
              "xin_low low low_src vddio 0 sg13g2_buf_1",
+             "xin_high high high_src vddio 0 sg13g2_buf_1",
              "xin_parked parked parked_src vddio 0 sg13g2_buf_1",
              "xin_we we we_src vddio 0 sg13g2_buf_1",
              "xin_d d d_src vddio 0 sg13g2_buf_1",
-             f"xrowdec low low low low low parked {bus('wl')} {bus('rwl')} {bus('vddc_dec')} vdd_rowdec 0 kabrbl_rowdec",
+             f"xrowdec low low low low low parked high {bus('wl')} {bus('rwl')} {bus('vddc_dec')} vdd_rowdec 0 kabrbl_rowdec",
              "",
              "* Measure the row supply and bit-line currents into the array"]
     lines += [f"vvddc{row} vddc_dec{row} vddc{row} 0" for row in range(ROWS)]

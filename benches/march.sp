@@ -9,12 +9,12 @@
 vmacro vdd 0 {vdd}
 vddio vddio 0 {vdd}
 
-* Hold the upper address bits at tile 0
-xctrl clk men wen addr6 addr5 addr4 addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 a3 a2 a1 a0 wlen7 wlen6 wlen5 wlen4 wlen3 wlen2 wlen1 wlen0 rwlen7 rwlen6 rwlen5 rwlen4 rwlen3 rwlen2 rwlen1 rwlen0 we d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pre_n sclk vdd 0 kabrbl_ctrl
+* Hold the upper address bits at tile 0 until the macro parks, when the address moves to tile 1
+xctrl clk men wen addr6 addr5 addr4 addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 a3 a2 a1 a0 wlen7 wlen6 wlen5 wlen4 wlen3 wlen2 wlen1 wlen0 rwlen7 rwlen6 rwlen5 rwlen4 rwlen3 rwlen2 rwlen1 rwlen0 tsel7 tsel6 tsel5 tsel4 tsel3 tsel2 tsel1 tsel0 we d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 pre_n sclk vdd 0 kabrbl_ctrl
 
 * Place the array at the top level, where initial conditions reach its extracted cells
 xarray wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 vdd 0 kabrbl_array
-xperiph a3 a2 a1 a0 wlen0 rwlen0 we pre_n sclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 kabrbl_periph
+xperiph a3 a2 a1 a0 wlen0 rwlen0 tsel0 we pre_n sclk d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vddc15 vddc14 vddc13 vddc12 vddc11 vddc10 vddc9 vddc8 vddc7 vddc6 vddc5 vddc4 vddc3 vddc2 vddc1 vddc0 bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 blb15 blb14 blb13 blb12 blb11 blb10 blb9 blb8 blb7 blb6 blb5 blb4 blb3 blb2 blb1 blb0 rbl15 rbl14 rbl13 rbl12 rbl11 rbl10 rbl9 rbl8 rbl7 rbl6 rbl5 rbl4 rbl3 rbl2 rbl1 rbl0 kabrbl_periph
 
 * Load every column with the other 112 rows
 xload0 bl0 blb0 rbl0 vdd 0 kabrbl_rowload
@@ -52,87 +52,47 @@ xout13 dout13_load dout13 vddio 0 sg13g2_buf_1
 xout14 dout14_load dout14 vddio 0 sg13g2_buf_1
 xout15 dout15_load dout15 vddio 0 sg13g2_buf_1
 
-* The other 7 decoder slices on A[3:0]. Their nodes move together, so they stand as one slice
-* of 7-fold devices: address inverters, 2-to-4 predecoders, and on each predecoded line the
-* gates of the 8 row NAND3s that it drives
-xothers_addr0_n others_an0 a0 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
-xothers_addr0_p others_an0 a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_addr1_n others_an1 a1 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
-xothers_addr1_p others_an1 a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_addr2_n others_an2 a2 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
-xothers_addr2_p others_an2 a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_addr3_n others_an3 a3 0 0 sg13_lv_nmos w=0.3u l=0.13u m=7
-xothers_addr3_p others_an3 a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl0_nand_p0 others_pl0_b others_an1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl0_nand_p1 others_pl0_b others_an0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl0_nand_n0 others_pl0_b others_an1 others_pl0_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl0_nand_n1 others_pl0_s others_an0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl0_inv_n others_pl0 others_pl0_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl0_inv_p others_pl0 others_pl0_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_pl0_load_p vdd others_pl0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_pl0_load_n 0 others_pl0 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_pl1_nand_p0 others_pl1_b others_an1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl1_nand_p1 others_pl1_b a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl1_nand_n0 others_pl1_b others_an1 others_pl1_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl1_nand_n1 others_pl1_s a0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl1_inv_n others_pl1 others_pl1_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl1_inv_p others_pl1 others_pl1_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_pl1_load_p vdd others_pl1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_pl1_load_n 0 others_pl1 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_pl2_nand_p0 others_pl2_b a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl2_nand_p1 others_pl2_b others_an0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl2_nand_n0 others_pl2_b a1 others_pl2_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl2_nand_n1 others_pl2_s others_an0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl2_inv_n others_pl2 others_pl2_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl2_inv_p others_pl2 others_pl2_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_pl2_load_p vdd others_pl2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_pl2_load_n 0 others_pl2 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_pl3_nand_p0 others_pl3_b a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl3_nand_p1 others_pl3_b a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_pl3_nand_n0 others_pl3_b a1 others_pl3_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl3_nand_n1 others_pl3_s a0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl3_inv_n others_pl3 others_pl3_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_pl3_inv_p others_pl3 others_pl3_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_pl3_load_p vdd others_pl3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_pl3_load_n 0 others_pl3 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_ph0_nand_p0 others_ph0_b others_an3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph0_nand_p1 others_ph0_b others_an2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph0_nand_n0 others_ph0_b others_an3 others_ph0_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph0_nand_n1 others_ph0_s others_an2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph0_inv_n others_ph0 others_ph0_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph0_inv_p others_ph0 others_ph0_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_ph0_load_p vdd others_ph0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_ph0_load_n 0 others_ph0 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_ph1_nand_p0 others_ph1_b others_an3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph1_nand_p1 others_ph1_b a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph1_nand_n0 others_ph1_b others_an3 others_ph1_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph1_nand_n1 others_ph1_s a2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph1_inv_n others_ph1 others_ph1_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph1_inv_p others_ph1 others_ph1_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_ph1_load_p vdd others_ph1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_ph1_load_n 0 others_ph1 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_ph2_nand_p0 others_ph2_b a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph2_nand_p1 others_ph2_b others_an2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph2_nand_n0 others_ph2_b a3 others_ph2_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph2_nand_n1 others_ph2_s others_an2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph2_inv_n others_ph2 others_ph2_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph2_inv_p others_ph2 others_ph2_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_ph2_load_p vdd others_ph2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_ph2_load_n 0 others_ph2 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
-xothers_ph3_nand_p0 others_ph3_b a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph3_nand_p1 others_ph3_b a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=7
-xothers_ph3_nand_n0 others_ph3_b a3 others_ph3_s 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph3_nand_n1 others_ph3_s a2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph3_inv_n others_ph3 others_ph3_b 0 0 sg13_lv_nmos w=0.5u l=0.13u m=7
-xothers_ph3_inv_p others_ph3 others_ph3_b vdd vdd sg13_lv_pmos w=0.6u l=0.26u m=7
-xothers_ph3_load_p vdd others_ph3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=56
-xothers_ph3_load_n 0 others_ph3 0 0 sg13_lv_nmos w=0.6u l=0.18u m=56
+* Tile 1's predecoder, which the address takes at the end, with the gates of its 32 row NAND3s
+xpredec1 a3 a2 a1 a0 tsel1 tile1_pl3 tile1_pl2 tile1_pl1 tile1_pl0 tile1_ph3 tile1_ph2 tile1_ph1 tile1_ph0 vdd 0 kabrbl_predec
+xtile1_pl0_load_p vdd tile1_pl0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_pl0_load_n 0 tile1_pl0 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_pl1_load_p vdd tile1_pl1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_pl1_load_n 0 tile1_pl1 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_pl2_load_p vdd tile1_pl2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_pl2_load_n 0 tile1_pl2 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_pl3_load_p vdd tile1_pl3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_pl3_load_n 0 tile1_pl3 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_ph0_load_p vdd tile1_ph0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_ph0_load_n 0 tile1_ph0 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_ph1_load_p vdd tile1_ph1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_ph1_load_n 0 tile1_ph1 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_ph2_load_p vdd tile1_ph2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_ph2_load_n 0 tile1_ph2 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
+xtile1_ph3_load_p vdd tile1_ph3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=8
+xtile1_ph3_load_n 0 tile1_ph3 0 0 sg13_lv_nmos w=0.6u l=0.18u m=8
 
-* Wire of A[3:0] along the 8 tiles
+* Tiles 2 to 7 are never selected, so their TSEL stays low and no node of their predecoders moves,
+* as tile 1's shows until the end. They put the gates of their predecoders on A[3:0], 6-fold.
+xidle_a0_p0p3 vdd a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=18
+xidle_a0_n0p5 0 a0 0 0 sg13_lv_nmos w=0.5u l=0.13u m=6
+xidle_a1_p0p3 vdd a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=18
+xidle_a1_n0p5 0 a1 0 0 sg13_lv_nmos w=0.5u l=0.13u m=6
+xidle_a2_p0p3 vdd a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=18
+xidle_a2_n0p5 0 a2 0 0 sg13_lv_nmos w=0.5u l=0.13u m=6
+xidle_a3_p0p3 vdd a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=18
+xidle_a3_n0p5 0 a3 0 0 sg13_lv_nmos w=0.5u l=0.13u m=6
+xidle_a0_n0p6 0 a0 0 0 sg13_lv_nmos w=0.6u l=0.13u m=12
+xidle_a1_n0p6 0 a1 0 0 sg13_lv_nmos w=0.6u l=0.13u m=12
+xidle_a2_n0p6 0 a2 0 0 sg13_lv_nmos w=0.6u l=0.13u m=12
+xidle_a3_n0p6 0 a3 0 0 sg13_lv_nmos w=0.6u l=0.13u m=12
+
+* Wire of A[3:0] along the 8 tiles, and of the two TSEL lines that move
 xwire_a0 a0 0 cparasitic C=77f
 xwire_a1 a1 0 cparasitic C=77f
 xwire_a2 a2 0 cparasitic C=77f
 xwire_a3 a3 0 cparasitic C=77f
+xwire_tsel0 tsel0 0 cparasitic C=9.6f
+xwire_tsel1 tsel1 0 cparasitic C=9.6f
 
 * Integrate the supply charge in the simulator, in step with its own integration of every
 * device charge. A trapezoid over the saved current moved by 1.2% with the tolerances.

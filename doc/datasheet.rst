@@ -25,17 +25,18 @@ Organisation
 
 A word is a row, so every access reads or writes all 16 bits and no cell is ever
 half-selected. The 128 rows are grouped in eight tiles of 16, each with its own decoder
-slice. Each column has a read bit line (RBL) and a write pair (BL, BLB), each shared by
+slice, and only the slice of the addressed tile decodes the row address. Each column has a read bit line (RBL) and a write pair (BL, BLB), each shared by
 the 128 cells of the column.
 
 ::
 
    CLK MEN WEN ADDR[6:0] DIN[15:0]
           |
-   +--------------+  A[3:0], WLEN[t], RWLEN[t]   +---------------------------+
-   | kabrbl_ctrl  |----------------------------->| kabrbl_rowdec (one a tile)|
-   | latches, tile|                              | WL RWL VDDC [15:0]        |
-   | select, phase|  WE, D[15:0], PRE_N, SCLK    +------------|--------------+
+   +--------------+  A[3:0], WLEN[t], RWLEN[t],  +---------------------------+
+   | kabrbl_ctrl  |  TSEL[t]                     | kabrbl_rowdec (one a tile)|
+   | latches, tile|----------------------------->|                           |
+   | select, phase|                              | WL RWL VDDC [15:0]        |
+   |              |  WE, D[15:0], PRE_N, SCLK    +------------|--------------+
    +--------------+-------------+                             v
                                 v                 +---------------------------+
                       +-------------------+  BL   | kabrbl_array, 16 x 16     |

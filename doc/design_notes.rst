@@ -80,6 +80,24 @@ Every slice decoding every address
   beside it). The deck also took 4,142 time points in place of 3,476 and a sixth more CPU
   time, because the seven switching slices add edges to every address change.
 
+  The control logic now decodes the tile into TSEL[7:0], and each slice's predecoder
+  (kabrbl_predec) is gated by it. TSEL drives the NMOS next to the output of every
+  complement NAND2 and every predecoder NAND3, so a slice of another tile holds its
+  complements high and its predecoded lines low, and none of its outputs moves while
+  A[3:0] toggles. The true address terms go straight to the NAND3s, so the address still
+  passes three stages to a predecoded line. The decks hold tile 1's predecoder as
+  transistors and the six slices that are never selected as the gates that they put on
+  A[3:0], and the address moves to row 0 of tile 1 as the macro parks, so the last read
+  of each half crosses a tile change.
+
+  A first cut made the complements with NOR2 gates on TSEL inverted. At tt its worst read
+  within a tile (A[3:0] 0111 to 1000) took 0.957 pJ and the tile change 0.981 pJ, because
+  there tile 1's four complements rose with its TSEL and two predecoded lines, and
+  standby at ff_hot rose from 1.424 to 1.437 nA a bit (1.414 nA a bit for a slice that is
+  not selected). NAND2 gates on TSEL need no inverter, keep the complements of an idle
+  slice high so that a tile change to row 0 raises none of them, and leave one off device
+  in a stack of two in standby.
+
 Read path
 ---------
 

@@ -9,7 +9,8 @@ clean-clone CI run were read against the plan of the next steps, which added cas
 20. The plan of the model, the logic's checks and the datasheet was read the same way
 before they were built, which added cases 22 to 24. The signed-off macro was then read
 against what it does, with a write and the whole macro's address load simulated as the
-macro has them, which added cases 25 to 38; the cases of the write step are entered here.
+macro has them, which added cases 25 to 38; the cases of the write step and of the address
+load are entered here.
 A reading of the write within the macro's timing and of a two-core CI run added cases 39
 to 48. The mend that answers cases 39 to 42 and 44 was built and run, but it is reverted
 on main (commits bddeae8 and 24c7f91 stay in its history), because the macro decks did not
@@ -264,6 +265,13 @@ CI budget, and *minor* where a margin or a figure was at risk.
      - A probe writes only when, 50 ns after WL has fallen, both measured cells hold the
        new data with Q and QB more than VDD/2 apart on a recovered VDDC.
      - the write bench, every probe of every run.
+   * - 27
+     - The decks hung A[3:0] on one slice. With seven more and the bus wire, a read took
+       1.066 pJ at tt.
+     - serious
+     - TSEL gates each slice's predecoders. The decks carry the whole address load and a
+       tile change.
+     - read_energy, read_energy_inverse.
    * - 31
      - With Debian's standard PATH, where python3 is Debian's own, .ci/run stopped at its
        first pip install with "externally-managed-environment".

@@ -24,9 +24,10 @@ set registered [list [get_ports WE] [get_ports {D[*]}]]
 set_output_delay [expr {$clk_period - $control_budget}] -max -clock CLK $registered
 set_output_delay 0 -min -clock CLK $registered
 
-# Give the latched row address the same share after the falling edge
-set_output_delay [expr {$clk_period - $control_budget}] -max -clock CLK -clock_fall [get_ports {A[*]}]
-set_output_delay 0 -min -clock CLK -clock_fall [get_ports {A[*]}]
+# Give the latched row address and tile select the same share after the falling edge
+set latched [list [get_ports {A[*]}] [get_ports {TSEL[*]}]]
+set_output_delay [expr {$clk_period - $control_budget}] -max -clock CLK -clock_fall $latched
+set_output_delay 0 -min -clock CLK -clock_fall $latched
 
 # WLEN, RWLEN, SCLK and PRE_N are CLK gated by the latched command, so they are clocks
 # here and take no output delay.

@@ -13,6 +13,10 @@ EDGE_NS = 1.0
 
 CHECKERBOARD = 0x5555
 
+# Address that the inputs take as the macro parks: row 0 of tile 1, so that the last read
+# of each sequence pays for a tile change
+PARK_ADDRESS = ROWS
+
 
 @dataclass(frozen=True)
 class Cycle:

@@ -44,8 +44,11 @@ def levels(cycles):
         set_level("clk", pattern.rise_ns(index), 1)
         set_level("clk", pattern.fall_ns(index), 0)
 
-    # Park with CLK low and MEN low
-    set_level("men", pattern.fall_ns(len(cycles) - 1), 0)
+    # Park with CLK low and MEN low, the address moved to another tile
+    park = pattern.fall_ns(len(cycles) - 1)
+    set_level("men", park, 0)
+    for bit in range(ADDRESS_BITS):
+        set_level(f"addr{bit}", park, pattern.PARK_ADDRESS >> bit & 1)
     return waves
 
 

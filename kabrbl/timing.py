@@ -13,6 +13,7 @@ import numpy as np
 
 from kabrbl import pattern, stimulus
 from kabrbl.decoder import read_waveforms
+from xschem.gen_rowdec import ROW_NAND, predecoder_inputs
 
 ROWS = 16
 TILES = 8
@@ -212,23 +213,6 @@ xwire_rwl rwl vss cparasitic c=15f
 xwire_vddc vddc vss cparasitic c=15f
 .ends
 
-* Input gates of a decoder slice that is not simulated: on each address bit an inverter and two
-* predecoder NAND2 inputs, on each enable 16 row NAND3 inputs (kabrbl_rowdec sizes)
-.subckt slice_inputs a3 a2 a1 a0 wlen rwlen vdd vss
-xa3p vdd a3 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=3
-xa3n vss a3 vss vss sg13_lv_nmos w=1.3u l=0.13u m=1
-xa2p vdd a2 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=3
-xa2n vss a2 vss vss sg13_lv_nmos w=1.3u l=0.13u m=1
-xa1p vdd a1 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=3
-xa1n vss a1 vss vss sg13_lv_nmos w=1.3u l=0.13u m=1
-xa0p vdd a0 vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=3
-xa0n vss a0 vss vss sg13_lv_nmos w=1.3u l=0.13u m=1
-xwlenp vdd wlen vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=16
-xwlenn vss wlen vss vss sg13_lv_nmos w=0.6u l=0.18u m=16
-xrwlenp vdd rwlen vdd vdd sg13_lv_pmos w=0.3u l=0.26u m=16
-xrwlenn vss rwlen vss vss sg13_lv_nmos w=0.6u l=0.18u m=16
-.ends
-
 * Inputs of the other 15 columns and of all 16 sense stages (kabrbl_col and kabrbl_sense sizes):
 * the WE inverter with the enable PMOS gates it drives, the enable NMOS gates, the precharge
 * PMOS gates, and the first two SCLK inverters
@@ -246,6 +230,23 @@ xckdp vdd ck vdd vdd sg13_lv_pmos w=0.3u l=0.3u m=16
 xckdn vss ck vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
 .ends
 """
+
+
+def slice_inputs():
+    """Input gates of a decoder slice that is not simulated, from the slice's own gates: the
+    predecoder's gates on A[3:0] and TSEL, and 16 row NAND3 inputs on each enable."""
+    nets = {f"A[{bit}]": f"a{bit}" for bit in range(4)} | {"TSEL": "tsel"}
+    counts = {(nets[net], kind, size): count for (net, kind, size), count in predecoder_inputs().items()}
+    for enable in ("wlen", "rwlen"):
+        for kind in ("p", "n"):
+            counts[(enable, kind, ROW_NAND[kind])] = ROWS
+    lines = ["* Input gates of a decoder slice that is not simulated (kabrbl_rowdec and kabrbl_predec sizes)",
+             ".subckt slice_inputs a3 a2 a1 a0 wlen rwlen tsel vdd vss"]
+    for index, ((net, kind, (width, length)), count) in enumerate(counts.items()):
+        rail = "vdd" if kind == "p" else "vss"
+        lines.append(f"x{net}_{kind}{index} {rail} {net} {rail} {rail} sg13_lv_{kind}mos w={width:g}u l={length:g}u m={count}")
+    return "\n".join(lines + [".ends", ""])
+
 
 # Address bus wire along 128 rows at the RBL's 0.6 fF a row, enable wire along one slice, and
 # the column control wire of kabrbl_periph
@@ -271,7 +272,7 @@ def deck(test_list, offsets, root, header, netlist, pdk_root):
              f".include {pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
              f".include {root}/build/netlist/kabrbl_ctrl.spice",
              f".include {root}/build/netlist/kabrbl_rowdec.spice",
-             "", ROW_LOAD,
+             "", ROW_LOAD, slice_inputs(),
              "* Supply the macro apart from the input buffers",
              "vmacro vdd 0 {vdd}",
              "vddio vddio 0 {vdd}",
@@ -285,22 +286,24 @@ def deck(test_list, offsets, root, header, netlist, pdk_root):
 
     lines += ["", "* Control logic",
               f"xctrl clk men wen {bus('addr', ADDRESS_BITS)} {bus('din', WORD_BITS)} {bus('a', 4)} "
-              f"{bus('wlen', TILES)} {bus('rwlen', TILES)} we {bus('d', WORD_BITS)} pre_n sclk vdd 0 kabrbl_ctrl",
+              f"{bus('wlen', TILES)} {bus('rwlen', TILES)} {bus('tsel', TILES)} we {bus('d', WORD_BITS)} pre_n sclk vdd 0 "
+              "kabrbl_ctrl",
               "", "* Decoder slices of tiles 0 and 1 with their rows"]
     for tile in range(SLICES):
         wl = " ".join(f"wl{row}_t{tile}" for row in reversed(range(ROWS)))
         rwl = " ".join(f"rwl{row}_t{tile}" for row in reversed(range(ROWS)))
         vddc = " ".join(f"vddc{row}_t{tile}" for row in reversed(range(ROWS)))
-        lines.append(f"xslice{tile} {bus('a', 4)} wlen{tile} rwlen{tile} {wl} {rwl} {vddc} vdd 0 kabrbl_rowdec")
+        lines.append(f"xslice{tile} {bus('a', 4)} wlen{tile} rwlen{tile} tsel{tile} {wl} {rwl} {vddc} vdd 0 kabrbl_rowdec")
         for row in range(ROWS):
             lines.append(f"xrow{row}_t{tile} wl{row}_t{tile} rwl{row}_t{tile} vddc{row}_t{tile} vdd 0 row_load")
 
-    lines += ["", "* Input gates of the other six slices, and the wire of the address bus and the enables"]
+    lines += ["", "* Input gates of the other six slices, and the wire of the address bus, the enables and TSEL"]
     for tile in range(SLICES, TILES):
-        lines.append(f"xinputs{tile} {bus('a', 4)} wlen{tile} rwlen{tile} vdd 0 slice_inputs")
+        lines.append(f"xinputs{tile} {bus('a', 4)} wlen{tile} rwlen{tile} tsel{tile} vdd 0 slice_inputs")
     for tile in range(TILES):
         lines.append(f"xwire_wlen{tile} wlen{tile} 0 cparasitic c={ENABLE_WIRE_FF}f")
         lines.append(f"xwire_rwlen{tile} rwlen{tile} 0 cparasitic c={ENABLE_WIRE_FF}f")
+        lines.append(f"xwire_tsel{tile} tsel{tile} 0 cparasitic c={ENABLE_WIRE_FF}f")
     for bit in range(4):
         lines.append(f"xwire_a{bit} a{bit} 0 cparasitic c={ADDRESS_WIRE_FF}f")
 

@@ -9,6 +9,7 @@ module kabrbl_ctrl (
     output logic [3:0]  A,
     output logic [7:0]  WLEN,
     output logic [7:0]  RWLEN,
+    output logic [7:0]  TSEL,
     output logic        WE,
     output logic [15:0] D,
     output logic        PRE_N,
@@ -53,7 +54,9 @@ module kabrbl_ctrl (
         tile_select[addr_latched[6:4]] = 1'b1;
     end
 
+    // Pass the row address, and select the one slice that decodes it
     assign A = addr_latched[3:0];
+    assign TSEL = tile_select;
 
     // Arm the cycle while CLK is low, from the latched command
     assign read_armed   = men_latched & ~wen_latched;

@@ -6,7 +6,7 @@ module kabrbl_ctrl_reset_tb;
 
     localparam int LOW_PHASE = 95;
     localparam int HIGH_PHASE = 105;
-    localparam int OUTPUT_BITS = 39;
+    localparam int OUTPUT_BITS = 47;
 
     logic        CLK;
     logic        MEN;
@@ -16,6 +16,7 @@ module kabrbl_ctrl_reset_tb;
     logic [3:0]  A;
     logic [7:0]  WLEN;
     logic [7:0]  RWLEN;
+    logic [7:0]  TSEL;
     logic        WE;
     logic [15:0] D;
     logic        PRE_N;
@@ -23,14 +24,14 @@ module kabrbl_ctrl_reset_tb;
 
     kabrbl_ctrl dut (
         .CLK(CLK), .MEN(MEN), .WEN(WEN), .ADDR(ADDR), .DIN(DIN),
-        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK)
+        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .TSEL(TSEL), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK)
     );
 
     logic [OUTPUT_BITS-1:0] unknown;
     int samples;
 
     function automatic logic [OUTPUT_BITS-1:0] outputs();
-        return {A, WLEN, RWLEN, WE, D, PRE_N, SCLK};
+        return {A, WLEN, RWLEN, TSEL, WE, D, PRE_N, SCLK};
     endfunction
 
     function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] value);
@@ -51,8 +52,8 @@ module kabrbl_ctrl_reset_tb;
             if ($isunknown(value[index]))
                 unknown[index] = 1'b1;
         if ($isunknown(value))
-            $display("reset: %0d output bits unknown %s: A=%b WLEN=%b RWLEN=%b WE=%b D=%b PRE_N=%b SCLK=%b",
-                     count_unknown(value), where, A, WLEN, RWLEN, WE, D, PRE_N, SCLK);
+            $display("reset: %0d output bits unknown %s: A=%b WLEN=%b RWLEN=%b TSEL=%b WE=%b D=%b PRE_N=%b SCLK=%b",
+                     count_unknown(value), where, A, WLEN, RWLEN, TSEL, WE, D, PRE_N, SCLK);
     endtask
 
     // Run one cycle from the falling edge, sampling twice in each phase

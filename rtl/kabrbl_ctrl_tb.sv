@@ -19,6 +19,7 @@ module kabrbl_ctrl_tb;
     logic [3:0]  A;
     logic [7:0]  WLEN;
     logic [7:0]  RWLEN;
+    logic [7:0]  TSEL;
     logic        WE;
     logic [15:0] D;
     logic        PRE_N;
@@ -26,7 +27,7 @@ module kabrbl_ctrl_tb;
 
     kabrbl_ctrl dut (
         .CLK(CLK), .MEN(MEN), .WEN(WEN), .ADDR(ADDR), .DIN(DIN),
-        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK)
+        .A(A), .WLEN(WLEN), .RWLEN(RWLEN), .TSEL(TSEL), .WE(WE), .D(D), .PRE_N(PRE_N), .SCLK(SCLK)
     );
 
     // Reference command and registers
@@ -72,6 +73,7 @@ module kabrbl_ctrl_tb;
         check("A", high, 16'(A), 16'(command_addr[3:0]));
         check("WLEN", high, 16'(WLEN), write ? 16'(tile) : 16'h0);
         check("RWLEN", high, 16'(RWLEN), read ? 16'(tile) : 16'h0);
+        check("TSEL", high, 16'(TSEL), 16'(tile));
         check("SCLK", high, 16'(SCLK), 16'(read));
         check("PRE_N", high, 16'(PRE_N), 16'(read));
         if (registered) begin

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = [
-    ("xschem/gen_rowdec.py", ["kabrbl_rowdec.sch"], "xschem"),
+    ("xschem/gen_rowdec.py", ["kabrbl_predec.sch", "kabrbl_rowdec.sch"], "xschem"),
     ("xschem/gen_array.py", ["kabrbl_array.sch", "kabrbl_periph.sch"], "xschem"),
     ("benches/gen_benches.py", ["macro.sp", "macro_inverse.sp", "march.sp", "leak.sp", "array_rbl.sp", "write.sp"], "benches"),
 ]

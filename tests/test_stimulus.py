@@ -46,6 +46,7 @@ def test_inputs_change_at_the_falling_edge_before_their_cycle():
     assert waves["din0"] == [(0.0, 0), (change, 1)]
     assert waves["wen"][-1] == (pattern.fall_ns(0), 0)
     assert waves["men"][-1] == (pattern.fall_ns(1), 0)
+    assert waves["addr4"][-1] == (pattern.fall_ns(1), 1) and waves["addr1"][-1] == (pattern.fall_ns(1), 0)
 
 
 def test_pwl_ramps_from_the_old_level():

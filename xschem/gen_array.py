@@ -80,7 +80,7 @@ def periph():
 
     # Place the decoder slice
     sheet.place("kabrbl_rowdec.sym", "xrowdec", -400, 0, {
-        "A[3:0]": "A[3:0]", "WLEN": "WLEN", "RWLEN": "RWLEN", "WL[15:0]": "WL[15:0]",
+        "A[3:0]": "A[3:0]", "WLEN": "WLEN", "RWLEN": "RWLEN", "TSEL": "TSEL", "WL[15:0]": "WL[15:0]",
         "RWL[15:0]": "RWL[15:0]", "VDDC[15:0]": "VDDC[15:0]", "VDD": "VDD", "VSS": "VSS"})
 
     # Place the columns and sense stages
@@ -97,7 +97,7 @@ def periph():
     for offset, net in enumerate(("WE", "PRE_N", "SCLK")):
         sheet.wire(f"C_{net}", net, -900 + 80 * offset, 250, line_wire)
 
-    sheet.ports([("ipin", "A[3:0]"), ("ipin", "WLEN"), ("ipin", "RWLEN"), ("ipin", "WE"), ("ipin", "PRE_N"),
+    sheet.ports([("ipin", "A[3:0]"), ("ipin", "WLEN"), ("ipin", "RWLEN"), ("ipin", "TSEL"), ("ipin", "WE"), ("ipin", "PRE_N"),
                  ("ipin", "SCLK"), ("ipin", "D[15:0]"), ("opin", "DOUT[15:0]"), ("opin", "WL[15:0]"),
                  ("opin", "RWL[15:0]"), ("iopin", "VDDC[15:0]"), ("iopin", "BL[15:0]"), ("iopin", "BLB[15:0]"),
                  ("iopin", "RBL[15:0]"), ("iopin", "VDD"), ("iopin", "VSS")])

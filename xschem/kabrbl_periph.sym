@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -100 {}
+L 4 80 -100 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
@@ -20,6 +20,7 @@ L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
 L 4 -100 60 -80 60 {}
 L 4 -100 80 -80 80 {}
+L 4 -100 100 -80 100 {}
 L 4 100 -80 80 -80 {}
 L 4 100 -60 80 -60 {}
 L 4 100 -40 80 -40 {}
@@ -30,6 +31,7 @@ L 4 100 40 80 40 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=A[3:0] dir=in}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=WLEN dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=RWLEN dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=TSEL dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=WE dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=PRE_N dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=SCLK dir=in}
@@ -52,6 +54,7 @@ T {SCLK} 75 14 0 0 0.2 0.2 {}
 T {D[15:0]} 75 34 0 0 0.2 0.2 {}
 T {VDD} 75 54 0 0 0.2 0.2 {}
 T {VSS} 75 74 0 0 0.2 0.2 {}
+T {TSEL} 75 94 0 0 0.2 0.2 {}
 T {DOUT[15:0]} -75 -86 0 1 0.2 0.2 {}
 T {WL[15:0]} -75 -66 0 1 0.2 0.2 {}
 T {RWL[15:0]} -75 -46 0 1 0.2 0.2 {}
@@ -60,4 +63,4 @@ T {BL[15:0]} -75 -6 0 1 0.2 0.2 {}
 T {BLB[15:0]} -75 14 0 1 0.2 0.2 {}
 T {RBL[15:0]} -75 34 0 1 0.2 0.2 {}
 T {@symname} -40 -120 0 0 0.25 0.25 {}
-T {@name} -40 104 0 0 0.25 0.25 {}
+T {@name} -40 124 0 0 0.25 0.25 {}

@@ -8,15 +8,19 @@ The cell has ten transistors: a cross-coupled pair on a row supply (VDDC), two w
 devices, and a four-transistor read buffer on a single read bit line (RBL). While RWL is low,
 the buffer's inner node is held at VDD, so the 127 idle cells on an RBL cannot discharge it.
 A word is a row, so every write writes a whole row and no cell is ever half-selected. The
-rows are grouped in eight tiles of 16, and each tile has its own decoder slice.
+rows are grouped in eight tiles of 16, and each tile has its own decoder slice. The row
+address A[3:0] runs to all eight slices, and the control logic's tile select TSEL[t] lets
+only the addressed tile's slice decode it, so the other seven hold their predecoded lines
+low while the address changes.
 
 ```
  CLK MEN WEN ADDR[6:0] DIN[15:0]
         |
- +--------------+  A[3:0], WLEN[t], RWLEN[t]   +---------------------------+
- | kabrbl_ctrl  |----------------------------->| kabrbl_rowdec (1 a tile)  |
- | latches, tile|                              | WL RWL VDDC [15:0]        |
- | select, phase|  WE, D[15:0], PRE_N, SCLK    +------------|--------------+
+ +--------------+  A[3:0], WLEN[t], RWLEN[t],  +---------------------------+
+ | kabrbl_ctrl  |  TSEL[t]                     | kabrbl_rowdec (1 a tile)  |
+ | latches, tile|----------------------------->|                           |
+ | select, phase|                              | WL RWL VDDC [15:0]        |
+ |              |  WE, D[15:0], PRE_N, SCLK    +------------|--------------+
  +--------------+-------------+                             v
                               v                 +---------------------------+
                     +-------------------+  BL   | kabrbl_array, 16 x 16     |
@@ -201,13 +205,14 @@ holds for the clock drive and DOUT load that the datasheet names beside it (Timi
 |---|---|---|
 | kabrbl_cell | xschem/kabrbl_cell.sch | 10T cell, pair on VDDC, read buffer RA, RD, RF, RP |
 | kabrbl_header | xschem/kabrbl_header.sch | row supply header, off while WL is high, with a diode clamp |
-| kabrbl_rowdec | xschem/kabrbl_rowdec.sch (typed out by xschem/gen_rowdec.py) | 2-to-4 predecoders, NAND3 and inverter drivers for WL and RWL, one header a row |
+| kabrbl_predec | xschem/kabrbl_predec.sch (typed out by xschem/gen_rowdec.py) | address complements (NAND2 on TSEL and the bit), 2-to-4 predecoders (NAND3 on TSEL and two address terms), wire of the predecoded lines |
+| kabrbl_rowdec | xschem/kabrbl_rowdec.sch (typed out by xschem/gen_rowdec.py) | the predecoder, NAND3 and inverter drivers for WL and RWL, one header a row |
 | kabrbl_col | xschem/kabrbl_col.sch | three-state BL and BLB drivers, RBL precharge |
 | kabrbl_sense | xschem/kabrbl_sense.sch | NMOS-input inverter with a clocked pull-up and keeper, master-slave capture on SCLK falling |
 | kabrbl_rowload | xschem/kabrbl_rowload.sch | the other 112 rows on BL, BLB and RBL, worst data, 112 rows of the drawn array's extracted wire |
 | kabrbl_array | xschem/kabrbl_array.sch (typed out by xschem/gen_array.py), layout/kabrbl_array.tcl | 16 x 16 cells, drawn in Magic |
 | kabrbl_periph | xschem/kabrbl_periph.sch (typed out by xschem/gen_array.py) | decoder slice, 16 columns and sense stages, wire of WE, PRE_N and SCLK |
-| kabrbl_ctrl | rtl/kabrbl_ctrl.sv | latches, registers, tile decode, WLEN, RWLEN, SCLK, PRE_N |
+| kabrbl_ctrl | rtl/kabrbl_ctrl.sv | latches, registers, tile decode, WLEN, RWLEN, TSEL, SCLK, PRE_N |
 
 The macro, march and leak decks place kabrbl_array at their top level beside
 kabrbl_periph, so that their initial conditions reach the extracted cells.
