@@ -170,26 +170,28 @@ latches open, but no bench has run one.
      - Setup before CLK rising
      - Hold after CLK rising
    * - ADDR[6:0]
-     - 50 ns
+     - 60 ns
      - 35 ns
    * - MEN
-     - 50 ns
+     - 45 ns
      - 35 ns
    * - WEN
-     - 50 ns
+     - 45 ns
      - 35 ns
    * - DIN[15:0]
      - 15 ns
      - 35 ns
 
 Each value is the worse of ss_cold and ff_hot plus 10 ns, rounded up to 5 ns. The slow
-corner sets every one of them: the simulated setup is 28.7 to 37.3 ns there and the hold
+corner sets every one of them: the simulated setup is 34.0 to 49.4 ns there and the hold
 20.7 to 22.1 ns. The setup is set by the delay that a late address adds to the new row
-line. The hold is long because the address latch closes only once the buffered clock
-inside the control logic has risen, about 20 ns after CLK at ss_cold. The 10 ns covers mismatch, the address bus's wire and slower input
-edges, which the runs leave out. doc/timing.rst gives the criterion, the simulated bits and
-the run (``make timing``, 2026-12-26). Inputs that change at the falling edge, as in normal
-use, have 95 ns of setup and 105 ns of hold.
+line, and the longest is that of a change of tile, which must also pass the tile decode
+and the new tile's TSEL line. The hold is long because the address latch closes only once
+the buffered clock inside the control logic has risen, about 20 ns after CLK at ss_cold.
+The 10 ns covers mismatch, the address bus's wire and slower input edges, which the runs
+leave out. doc/timing.rst gives the criterion, the simulated bits and the run (``make
+timing``, 2026-12-27). Inputs that change at the falling edge, as in normal use, have 95 ns
+of setup and 105 ns of hold.
 
 Power-up
 --------

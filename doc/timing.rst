@@ -25,13 +25,13 @@ and a hold time how long after.
      - Setup
      - Hold
    * - ADDR[6:0]
-     - 50 ns
+     - 60 ns
      - 35 ns
    * - MEN
-     - 50 ns
+     - 45 ns
      - 35 ns
    * - WEN
-     - 50 ns
+     - 45 ns
      - 35 ns
    * - DIN[15:0]
      - 15 ns
@@ -41,7 +41,7 @@ These are schematic figures: the control logic, the decoder slices and the colum
 simulated as transistors from their netlists, with estimated wire. ADDR[0] and ADDR[4]
 were simulated for the address. ADDR[3:1] pass through the same latch and the same kind of
 predecoder as ADDR[0], ADDR[6:5] through the same latch as ADDR[4] and the other gates of
-the tile decode, and DIN[15:1] through the same register as DIN[0]. Those bits were not
+the tile decode to TSEL, and DIN[15:1] through the same register as DIN[0]. Those bits were not
 simulated, and the datasheet gives the whole bus the worse of its simulated bits.
 
 Each value is the worse of ss_cold and ff_hot, plus 10 ns, rounded up to a multiple of
@@ -80,12 +80,12 @@ Testbench
 The testbench holds the control logic (kabrbl_ctrl, the Yosys netlist as the kit's
 transistor cells) and the decoder slices of tiles 0 and 1, each with the gate and wire
 load of its 16 rows as in the decoder bench. The input gates of the other six slices load
-the address bits and their enables. The address bus carries 77 fF of wire (128 rows at the
-RBL's 0.6 fF a row) and each enable 9.6 fF. D[0] drives column 0 (kabrbl_col) with the
-load of 112 rows, and WE, PRE_N and SCLK also drive the input gates of the other 15
-columns and of the 16 sense stages. Every timed pin (CLK, MEN, WEN, ADDR[0], ADDR[4],
-DIN[0]) is driven through its own sg13g2_buf_1 with 1 ns source edges, and the held pins
-through one more.
+the address bits, their enables and their TSEL lines. The address bus carries 77 fF of
+wire (128 rows at the RBL's 0.6 fF a row), and each enable and TSEL line 9.6 fF. D[0]
+drives column 0 (kabrbl_col) with the load of 112 rows, and WE, PRE_N and SCLK also drive
+the input gates of the other 15 columns and of the 16 sense stages. Every timed pin (CLK,
+MEN, WEN, ADDR[0], ADDR[4], DIN[0]) is driven through its own sg13g2_buf_1 with 1 ns
+source edges, and the held pins through one more.
 
 Each run has 16 changes of one kind, each timed against its own CLK cycle of 200 ns with a
 105 ns high phase:
@@ -134,11 +134,11 @@ ADDR[0], rows 0 and 1 of tile 0:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 35.2 ns
-     - 2.6 ns
-     - row 1 to row 0, write
+     - 41.3 ns
+     - 3.8 ns
+     - row 0 to row 1, read
    * - Hold
-     - 21.5 ns
+     - 21.6 ns
      - 1.2 ns
      - row 1 captured, row 0 late, read
 
@@ -152,11 +152,11 @@ ADDR[4], row 0 of tiles 0 and 1:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 28.7 ns
-     - 2.0 ns
-     - tile 0 to tile 1, write
+     - 49.4 ns
+     - 3.3 ns
+     - tile 0 to tile 1, read
    * - Hold
-     - 21.5 ns
+     - 21.6 ns
      - 1.2 ns
      - tile 1 captured, tile 0 late, read
 
@@ -170,9 +170,9 @@ MEN:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 35.3 ns
+     - 34.0 ns
      - 2.0 ns
-     - idle to read
+     - idle to write
    * - Hold
      - 20.7 ns
      - 1.2 ns
@@ -188,9 +188,9 @@ WEN:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 37.3 ns
+     - 34.8 ns
      - 2.0 ns
-     - write to read
+     - read to write
    * - Hold
      - 20.8 ns
      - 1.2 ns
@@ -215,7 +215,9 @@ DIN[0]:
      - 1 captured, 0 late
 
 At ss_cold the setup of ADDR, MEN and WEN is set by the push-out of the new row line,
-which must wait for the address or the command to pass the latch and the predecoders. Their
+which must wait for the address or the command to pass the latch and the predecoders. The
+longest is that of ADDR[4], because a change of tile must pass the latch, the tile decode
+and the new tile's TSEL line before its predecoder can raise a line. Their
 hold is set by the latch, which passes a late change through to the row lines for about
 20 ns after CLK rises at ss_cold. A late change of MEN from idle to write, for example,
 writes the addressed row in a cycle that should be idle. DIN is registered on the same
@@ -246,9 +248,11 @@ CI runs every configuration there.
 Record
 ------
 
-Both benches were run on 2026-12-26 on the circuits of commit a004060, with the two
-corners side by side, by the commands above. input_setup took 46.4 CPU minutes and
-input_hold 44.6, 91 CPU minutes in all and 47 minutes of wall time. Each of the 40 ngspice
-runs took 1.7 to 2.7 CPU minutes: the testbench holds about 1,900 PSP103 instances, and a
-run of 17 cycles takes about 2,000 time points. Every run folder under build/timing/ keeps
-its decks, logs and waveforms.
+Both benches were run on 2026-12-27 on the circuits of commit aa0da0e, with the two
+corners side by side, by the commands above, while up to eight other simulations shared
+the machine's eight cores. input_setup took 85.6 CPU minutes and input_hold 87.1, and each
+of the 40 ngspice runs took 3.3 to 5.3 CPU minutes: the testbench holds about 1,900 PSP103
+instances, and a run of 17 cycles takes about 2,000 time points. On a quiet machine the
+same benches took 91 CPU minutes in all on the circuits before the tile select (commit
+a004060, 2026-12-26). Every run folder under build/timing/ keeps its decks, logs and
+waveforms.
