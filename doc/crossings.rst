@@ -114,6 +114,9 @@ Every figure below comes from runs on 2026-12-25 of the circuits of commit fe666
   buffered bit lines, and a 10 us WL ramp. The write figures below are the exception:
   they come from the write bench that replaced it, which writes one row as the macro
   does, run on 2026-12-27 on the circuits of main (commit 08e6a48's).
+- The decoder figures are also an exception: they come from the slice gated by its tile
+  select, run on 2026-12-27 on the circuits of commit aa0da0e. The control logic's rows
+  (macro bench at the crossings) were run before the tile select was added to it.
 
 The seed 1 figures below were run on the same circuits, by the rbl runs of ``make
 crossings`` and by ``signoff sim crossings/kabrbl_crossings.toml hold`` (and ``write``)
@@ -266,8 +269,8 @@ Decoder, decoder bench:
      - yes
    * - ss_hot
      - 0
-     - 4.60 ns
-     - 5.49 ns
+     - 4.59 ns
+     - 5.48 ns
      - yes
    * - ff_hot_low
      - 0
@@ -286,7 +289,7 @@ Decoder, decoder bench:
      - yes
    * - ss_bcs
      - 0
-     - 7.50 ns
+     - 7.49 ns
      - 9.13 ns
      - yes
 
