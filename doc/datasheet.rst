@@ -16,9 +16,9 @@ Every figure in this datasheet is tagged with its source:
   same corner.
 
 No figure is trimmed. Unless a row says otherwise, the figures come from the run of
-``bash .ci/run`` on a clean clone of commit 8f7fc5c on 2026-12-26, held to two cores
-(signoff run on signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are
-build/signoff/kabrbl and build/signoff/kabrbl_array.
+``bash .ci/run`` on a clean clone of commit 8914f18 on 2026-12-27 (signoff run on
+signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are build/signoff/kabrbl
+and build/signoff/kabrbl_array.
 
 Organisation
 ------------
@@ -155,7 +155,7 @@ latches open, but no bench has run one.
      - every corner
    * - read access, CLK rising to DOUT at VDD/2, at most, with CLK driven by a kit
        sg13g2_buf_1 at the pin and each DOUT loaded by one sg13g2_buf_1 input
-     - 144.7 ns
+     - 144.9 ns
      - extracted
      - ss_cold (limit 150 ns)
    * - setup and hold of ADDR, MEN, WEN and DIN
@@ -237,7 +237,7 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
    * - Read access, CLK rising to DOUT at VDD/2, CLK driven by a kit sg13g2_buf_1 at the
        pin, each DOUT loaded by one sg13g2_buf_1 input
      - at most 150 ns
-     - 144.7 ns
+     - 144.8 ns
      - ss_cold
      - extracted
    * - RBL difference, read 1 against read 0 at the sense time, 128 cells
@@ -258,12 +258,12 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
      - extracted (cell)
    * - Standby leakage a bit, CLK parked low, MEN low
      - at most 1.5 nA
-     - 1.424 nA
+     - 1.434 nA
      - ff_hot
      - extracted
    * - Energy of a 16-bit checkerboard read
      - at most 1 pJ
-     - 0.903 pJ
+     - 0.979 pJ
      - tt
      - extracted
    * - Model RBL margin against transistors
@@ -278,13 +278,13 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
      - model
    * - Read access (stretch)
      - at most 100 ns
-     - 144.7 ns, missed
+     - 144.8 ns, missed
      - ss_cold
      - extracted
 
 The access figure holds with CLK driven by a kit sg13g2_buf_1 at the pin and each DOUT
 loaded by one sg13g2_buf_1 input, as the macro bench drives and loads them. A slower CLK
-edge or a heavier DOUT load lengthens it, and at ss_cold the figure has only 5.3 ns of
+edge or a heavier DOUT load lengthens it, and at ss_cold the figure has only 5.1 ns of
 room. Simulate your own clock driver, CLK wire and DOUT load at ss_cold against the 150 ns
 limit before you rely on it.
 
@@ -293,7 +293,9 @@ whole 105 ns high phase, the SCLK delay and the capture.
 
 Read path and power at each corner, on the macro bench (extracted array, the other
 blocks schematic). The read energy row binds at tt only, and at ff_hot a checkerboard read
-takes 1.44 pJ.
+takes 1.54 pJ. Each half's worst read is its last, whose cycle also carries the address
+from row 15 of tile 0 to row 0 of tile 1 (0.958 pJ at tt for the worst read within the
+tile).
 
 .. list-table::
    :header-rows: 1
@@ -306,23 +308,23 @@ takes 1.44 pJ.
      - sf_cold
      - fs_hot
    * - Read access, checkerboard and inverse (ns)
-     - 111.7
-     - 144.8
+     - 111.6
+     - 144.9
      - 107.2
      - 124.4
      - 111.7
    * - Read energy, checkerboard (pJ)
-     - 0.903
-     - 0.694
-     - 1.437
-     - 0.759
-     - 0.762
+     - 0.979
+     - 0.740
+     - 1.540
+     - 0.823
+     - 0.825
    * - Read energy, inverse (pJ)
-     - 0.917
-     - 0.706
-     - 1.455
-     - 0.770
-     - 0.773
+     - 0.958
+     - 0.736
+     - 1.507
+     - 0.804
+     - 0.808
    * - RBL capacitance (fF)
      - 118.7
      - 125.7
@@ -331,9 +333,9 @@ takes 1.44 pJ.
      - 118.6
    * - WL falling to the next BL change (ns)
      - 98.9
-     - 119.8
+     - 119.6
      - 96.3
-     - 98.5
+     - 98.6
      - 101.7
    * - Read-back errors, both halves and the march
      - 0
@@ -409,20 +411,23 @@ Standby leakage at ff_hot (extracted array), a bit of a 2,048-bit macro:
      - Total
    * - CLK parked low, MEN low (standby)
      - 1.095 nA
-     - 0.108 nA
+     - 0.112 nA
      - 0.043 nA
      - 0.014 nA
-     - 0.163 nA
-     - 1.424 nA
+     - 0.170 nA
+     - 1.434 nA
    * - CLK parked high after a read
      -
      -
      -
      -
      -
-     - 3.72 nA
+     - 3.73 nA
 
-Leakage is given at ff_hot only, where the specification states it.
+Leakage is given at ff_hot only, where the specification states it. The decoder share is
+that of the slice of the tile last accessed, which stays selected in standby. A slice of
+another tile leaks 0.092 nA a bit (the leak bench of the same commit, run once outside CI
+with the slice's TSEL low).
 
 RBL model and column failure rate
 ---------------------------------
@@ -549,13 +554,13 @@ simulated one.
    * - Routing violations (router DRC, unrouted nets, antenna)
      - 0
    * - Setup slack, slow corner (1.08 V, 125 C)
-     - 0.282 ns
+     - 0.287 ns
    * - Hold slack, slow corner
-     - 0.417 ns
+     - 0.429 ns
    * - Setup slack, fast corner (1.32 V, -40 C)
-     - 0.120 ns
+     - 0.123 ns
    * - Hold slack, fast corner
-     - 0.168 ns
+     - 0.180 ns
 
 The worst setup paths are MEN and WEN reaching their latches just before the latches open
 at the falling edge. A later arrival borrows time through the open latch, so these paths

@@ -88,7 +88,18 @@ Every slice decoding every address
   passes three stages to a predecoded line. The decks hold tile 1's predecoder as
   transistors and the six slices that are never selected as the gates that they put on
   A[3:0], and the address moves to row 0 of tile 1 as the macro parks, so the last read
-  of each half crosses a tile change.
+  of each half crosses a tile change. In the clean-clone run of commit 8914f18 the worst
+  checkerboard read took 0.979 pJ at tt, the one that crosses the tile change (0.958 pJ
+  within the tile), and the inverse 0.958 pJ. Standby at ff_hot is 1.434 nA a bit with
+  the slice selected and 1.414 with it not selected (the same leak deck with TSEL low), read
+  access at ss_cold 144.8 ns (144.9 in the inverse half), and the setup of a tile change
+  at ss_cold 49.4 ns, against 28.7 before, because TSEL passes the tile decode (Input
+  timing, Results). The macro deck takes 8 % more time points at tt (3,768 against 3,476),
+  about ten more in every cycle, which points at the address change that every cycle
+  makes. The march deck then stopped at tt with "timestep too small" at the CLK input
+  buffer 4.73 us in. It ran through with 1 aF from each node to ground, and also with
+  vntol 50 uV or trtol 18, so it keeps the first of these, and the macro decks, which ran
+  through at every corner, keep their settings.
 
   A first cut made the complements with NOR2 gates on TSEL inverted. At tt its worst read
   within a tile (A[3:0] 0111 to 1000) took 0.957 pJ and the tile change 0.981 pJ, because
@@ -210,7 +221,8 @@ Attempt 2: a stronger PG
   ff_hot (0.66 V, 70 C, VDD across it) rises from 0.166 nA to 0.199 nA (W 0.3 um),
   0.254 nA (W 0.4 um), 0.602 nA (L 0.2 um) and 1.428 nA (L 0.3 um). One PG of each cell
   leaks in the worst data state, so every variant but W 0.3 um takes the standby current
-  over its 1.5 nA a bit (1.424 nA today), and W 0.3 um alone gives too little. Not kept.
+  over its 1.5 nA a bit (1.424 nA before the tile select, 1.434 nA with it), and W 0.3 um
+  alone gives too little. Not kept.
 
 Attempt 3: negative bit line
   A new control output, CLK gated by the latched write like WLEN, started a line of kit

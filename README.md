@@ -36,28 +36,24 @@ low while the address changes.
 
 ## Results
 
-All figures below come from one run of both sign-off configurations on 2026-12-26, on a
-clean clone of commit 8f7fc5c (`bash .ci/run` with an empty HOME and Debian's standard
-PATH, held to two cores, reports in build/signoff/kabrbl and build/signoff/kabrbl_array).
+All figures below come from one run of both sign-off configurations on 2026-12-27, on a
+clean clone of commit 8914f18 (`bash .ci/run` with an empty HOME and Debian's standard
+PATH, on all eight cores, reports in build/signoff/kabrbl and build/signoff/kabrbl_array).
 The verdicts were SIGNOFF OPEN for signoff/kabrbl.toml and SIGNOFF PASS for
 signoff/kabrbl_array.toml. signoff/pending holds the write margin, which the write bench
 takes within the macro's own write and which misses its limit at two conditions, and
 three rows of the project's own: the CPU time of the whole run, above its budget, a
 limit of the sign-off tool on extracted capacitors, and the stretch row of read access.
-Later commits change only documents, apart from a bench generator's helper that types the
-same decks, and commits that were reverted on main (two of the negative bit line, bddeae8
-and 24c7f91, and a shorter first step of the write search in 07a684e), so main's circuits
-and benches are those of that run. A clean-clone run of commit eba7581, held to two cores
-on 2026-12-27, gave the same verdicts and the same write margin, 1.90 mV at ss_cold and
-0 C.
+Later commits change only documents and the time-out of the macro decks.
 
-Against the run of commit 81e0038 that the previous figures came from, two figures
-moved. The write search now starts at each corner's nominal margin, so its probes fall
-on another grid and each condition's mean minus 3 sigma moves by at most 0.2 mV (1.90
-in place of 1.85 mV at ss_cold and 0 C, 49.80 in place of 49.75 mV at sf_cold and 0 C,
-in the runs of 8f7fc5c and b76f026 made side by side). The array_rbl bench now starts
-from initial conditions in place of an operating point, and rbl_difference_drawn moves
-from 535.6 to 536.2 mV at ss_cold. Every other figure is the same to the digits printed.
+Against the run of commit 8f7fc5c that the previous figures came from, the macro decks
+now carry the whole macro's load on A[3:0] and cross a tile change in the last read of
+each half, and the decoder slices are gated by the control logic's tile select (TSEL).
+Read energy moved from 0.903 to 0.979 pJ at tt (0.917 to 0.958 pJ in the inverse half),
+read access at ss_cold from 144.7 to 144.8 ns (144.8 to 144.9 ns), standby at ff_hot from
+1.424 to 1.434 nA a bit, and the flow's slacks by at most 0.012 ns. The write, hold, rbl,
+array_rbl and model benches are unchanged, and their figures are the same to the digits
+printed.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
@@ -70,25 +66,25 @@ parameters the model bench takes from block simulations at the same corner.
 |---|---|---|---|---|---|
 | function_typical | read-back errors, checkerboard written and read | 0 | 0 | tt | extracted array |
 | function | the same at every corner | 0 | 0 | all five | extracted array |
-| read_access | CLK to DOUT | at most 150 ns | 144.7 ns | ss_cold | extracted array |
+| read_access | CLK to DOUT | at most 150 ns | 144.8 ns | ss_cold | extracted array |
 | rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.4 mV | ff_hot | extracted cell |
 | hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 173.5 mV | fs_hot, 70 C | extracted cell |
 | write_margin | write margin on WL within the macro's write, mean minus 3 sigma, 50 samples | at least 55 mV | 1.9 mV, missed (49.8 mV at sf_cold, 0 C) | ss_cold, 0 C | extracted cell |
-| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.424 nA | ff_hot | extracted array |
-| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.903 pJ | tt | extracted array |
+| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.434 nA | ff_hot | extracted array |
+| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.979 pJ | tt | extracted array |
 | model_agreement | model RBL margin against a 128-cell transistor column | at most 15 % | 1.09 % | ss_cold | model against extracted cell |
 | margin_256 (stretch) | RBL margin, 256 cells | at least 50 mV | 347.4 mV | ss_cold | model |
-| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 144.7 ns, missed | ss_cold | extracted array |
+| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 144.8 ns, missed | ss_cold | extracted array |
 | logic_bench | failed checks of the control logic's testbench, RTL and netlist | 0 | 0 | | RTL and Yosys netlist in Icarus |
 | logic_reset | outputs unknown after the power-up sequence | 0 | 0 | | RTL and Yosys netlist in Icarus |
 | flow_routing | routing violations of the control logic | 0 | 0 | | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | setup and hold slack, kit slow Liberty, 5 % derate | at least 0 ns | 0.282, 0.417 ns | 1.08 V, 125 C | OpenROAD flow |
-| flow_setup_fast, flow_hold_fast | setup and hold slack, kit fast Liberty, 5 % derate | at least 0 ns | 0.120, 0.168 ns | 1.32 V, -40 C | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | setup and hold slack, kit slow Liberty, 5 % derate | at least 0 ns | 0.287, 0.429 ns | 1.08 V, 125 C | OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | setup and hold slack, kit fast Liberty, 5 % derate | at least 0 ns | 0.123, 0.180 ns | 1.32 V, -40 C | OpenROAD flow |
 | rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 536.2 mV | ss_cold | extracted array |
 | decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | schematic |
 | function_inverse | read-back errors, inverse written and read, one-bit change | 0 | 0 | all five | extracted array |
-| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 144.8 ns | ss_cold | extracted array |
-| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.917 pJ | tt | extracted array |
+| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 144.9 ns | ss_cold | extracted array |
+| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.958 pJ | tt | extracted array |
 | march_errors | read-back errors, word unique by row and column | 0 | 0 | tt | extracted array |
 | write_order, write_order_inverse | WL falling to the next BL change | at least 0 ns | 96.3 ns | ff_hot | extracted array |
 | read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 91.4 ns | ss_cold | extracted cell |
@@ -104,10 +100,11 @@ over the corners that the row names. The layout rows are measured by kabrbl/kitr
 and kabrbl/wirecap.py, and the kit's KLayout deck finds no DRC error in the array or the
 lone cell, whose LVS matches (2,560 and 10 devices).
 
-At ff_hot the standby current splits into 1.095 nA a bit for the cells, 0.108 for the
-decoder, 0.043 for the columns, 0.014 for the sense stages and 0.163 for the logic. With
-CLK parked high after a read it is 3.72 nA a bit, because the RBLs stay discharged, so
-park CLK low. One RBL of the macro is 118.7 fF at tt and 125.7 fF at ss_cold.
+At ff_hot the standby current splits into 1.095 nA a bit for the cells, 0.112 for the
+decoder slice of the tile last accessed, 0.043 for the columns, 0.014 for the sense stages
+and 0.170 for the logic. With CLK parked high after a read it is 3.73 nA a bit, because
+the RBLs stay discharged, so park CLK low. One RBL of the macro is 118.7 fF at tt and
+125.7 fF at ss_cold.
 
 The write margin misses its limit. The write bench writes one row as the macro does,
 from the real control cells and the slice's NAND3 to a WL driver on a supply dv below
@@ -121,17 +118,20 @@ fourth, a negative bit line timed by each column's own bit line, met the row at 
 condition in a clean-clone run of its own (62.1 mV at ss_cold and 0 C, commit bddeae8),
 but the inverse half of the macro bench stopped with "timestep too small" at some corner
 in both clean-clone runs of it and ran about a quarter longer, so it was reverted on main
-(its commits bddeae8 and 24c7f91 stay in the history) and main's circuit is unchanged. A
+(its commits bddeae8 and 24c7f91 stay in the history) and main's write path is unchanged. A
 fifth, one negative bit line shared by the 16 columns and fired by a replica bit line,
 about 20 devices in place of about 390, was tried only as a prototype on hand-edited
 write decks: 79.1 mV at ss_cold and 0 C and at least 108.1 mV at the other nine
 conditions (doc/design_notes.rst, Attempt 5). It is not built, and the macro decks have
-not run it. The row stands in signoff/pending with that record. Two
+not run it. The row stands in signoff/pending with that record. Three
 other rows have little room: the read time under mismatch is 91.4 ns of 95, and the
-heavier RWL of the drawn row costs 2.7 ns of it, and read access is 144.7 ns of 150.
+heavier RWL of the drawn row costs 2.7 ns of it, read access is 144.8 ns of 150, and the
+read energy is 0.979 pJ of 1. The worst read is the last of the checkerboard half, whose
+cycle also moves the address from tile 0 to tile 1 (0.958 pJ for the worst read within
+the tile).
 
 The four planted faults are each caught by their row in the same run: a decoder NAND3 on
-the wrong predecode line (decoder_one_hot), a missing tie column in the drawn array
+the wrong predecoded line (decoder_one_hot), a missing tie column in the drawn array
 (latchup_tie_distance, 29.7 um), the sense stage's pull-up drawn at L 30 um in place of
 3 um (model_read_time, 260.4 ns, while model_agreement stays met because the model follows
 the transistors), and WE registered from WEN without MEN (logic_bench, 3,192 failed
@@ -249,8 +249,9 @@ Every bench is a plain ngspice deck in benches/. Figures that Python takes from 
 (kabrbl/readback.py, rbl.py, decoder.py and butterfly.py) and from the layout
 (kabrbl/kitrules.py and wirecap.py) are product code with tests in tests/.
 
-Each time below is the wall time of single-threaded runs in the run named under Results,
-held to two cores (`taskset -c 0,1 bash .ci/run`), from the times of each run's files. The
+Each time below is the wall time of single-threaded runs in the clean-clone run of
+8f7fc5c of 2026-12-26, held to two cores (`taskset -c 0,1 bash .ci/run`), from the times of
+each run's files, before the tile select and the whole address load. The
 same run of commit b76f026, the state before these savings, was made at the same time on
 two other cores of the same machine, and its times stand in brackets. The whole run of
 8f7fc5c took 120.5 minutes of wall time and 232.8 CPU minutes (user and system time of
@@ -302,7 +303,16 @@ minutes and 279.1 and 277.7 CPU minutes, a fifth more than the two-core run of 8
 with the same circuits, most likely from that load. 07a684e's shorter first step of the
 write search (8 % less CPU time for that bench at ss_cold) stopped one of the row's 500
 runs and was reverted (doc/design_notes.rst, Later tries at the two-core time).
-Every device is a PSP103 instance, the macro holds 4,768 of them, and the levers tried
+The tile select, the whole address load and the tile change add 158 devices to each macro
+deck (24 in tile 0's predecoder, 26 in the control logic, 96 for tile 1's predecoder and
+the gates of its row NAND3s, 12 for the gates of the six idle slices) and 8 % to its time
+points at tt (3,768 against 3,476), and no saving was found to pay for them. The
+clean-clone run of 8914f18 named under Results, on all eight cores with no other run of
+this project on the machine, took 61.5 minutes and 404 CPU minutes: each macro run took 21
+to 24 minutes, each macro_inverse run 25 to 28 and the march 26, and the write runs, whose
+deck did not change, 7.1 s each against 4.1 s in the two-core run, so most of that rise is
+the machine's load. No two-core run of the tile select was made.
+Every device is a PSP103 instance, the macro holds 4,926 of them, and the levers tried
 are in doc/design_notes.rst (CPU time of the sign-off run, Two-core run). The macro and
 march decks converge with trtol 20 only with the Newton test's voltage tolerance at
 0.1 mV, for a cause not yet known, so a change to those decks should be run at every
