@@ -126,16 +126,21 @@ def deck(name):
     return "\n".join(lines) + "\n"
 
 
+def predecoded_net(prefix, net):
+    """A slice's predecoded line PL[v] or PH[v] as a deck net, prefix_plv."""
+    return f"{prefix}_{net[:2].lower()}{net[3]}"
+
+
 def predecoded_nets(prefix):
-    return " ".join(f"{prefix}_{net[:2].lower()}{net[3]}" for net in reversed(PREDECODED[:4])) + " " + \
-        " ".join(f"{prefix}_{net[:2].lower()}{net[3]}" for net in reversed(PREDECODED[4:]))
+    """The predecoder's outputs in its port order, PL[3:0] then PH[3:0]."""
+    return " ".join(predecoded_net(prefix, net) for group in (PREDECODED[:4], PREDECODED[4:]) for net in reversed(group))
 
 
 def line_load(prefix, count):
-    """The gates of the row NAND3s on each predecoded line, eight a slice, and the line's wire."""
+    """The gates of the row NAND3s on each predecoded line, eight a slice."""
     lines = []
     for net in PREDECODED:
-        line = f"{prefix}_{net[:2].lower()}{net[3]}"
+        line = predecoded_net(prefix, net)
         lines += [mos(f"x{line}_load_p", "vdd", line, "vdd", "p", ROW_NAND["p"], count * ROWS // 2),
                   mos(f"x{line}_load_n", "0", line, "0", "n", ROW_NAND["n"], count * ROWS // 2)]
     return lines

@@ -24,10 +24,10 @@ PREDEC_NOTES = [
     "kabrbl predecoder: tile-gated address, 2-to-4 predecoders",
     "PL[3:0] decode A[1:0] and PH[3:0] decode A[3:2], gated by TSEL. Row r = 4 PH + PL.",
     "TSEL drives the NMOS next to each gate's output, so a slice of another tile holds\n"
-    "every complement high and every predecoded line low, and draws no charge while\n"
-    "A[3:0] toggles.",
-    "A[3:0] goes straight to the NAND3 gates for the true terms, so the true path\n"
-    "is no longer than before the gating.",
+    "every complement high and every predecoded line low, and none of its gate outputs\n"
+    "moves while A[3:0] toggles.",
+    "A[3:0] drives the NAND3 gates directly for the true terms, which keeps the true\n"
+    "path to two stages.",
 ]
 
 ROWDEC_NOTES = [
