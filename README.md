@@ -44,7 +44,9 @@ signoff/kabrbl_array.toml. signoff/pending holds the write margin, which the wri
 takes within the macro's own write and which misses its limit at two conditions, and
 three rows of the project's own: the CPU time of the whole run, above its budget, a
 limit of the sign-off tool on extracted capacitors, and the stretch row of read access.
-Later commits change only documents and the time-out of the macro decks.
+Later commits change only documents, the time-out of the macro decks, a helper of the
+bench generator and the text notes of the predecoder's schematic, so the netlists and decks
+are those of that run.
 
 Against the run of commit 8f7fc5c that the previous figures came from, the macro decks
 now carry the whole macro's load on A[3:0] and cross a tile change in the last read of
