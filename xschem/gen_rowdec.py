@@ -4,6 +4,10 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from gen_array import pins  # noqa: E402
+
 ROWS = 16
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -124,10 +128,11 @@ class Sheet:
         self.label(x, y - 30, net)
         self.label(x, y + 30, "VSS")
 
-    def block(self, symbol, name, x, y, pins):
+    def block(self, symbol, name, x, y, nets):
+        """A symbol with a label on each pin, at the pin positions the symbol gives."""
         self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}}}")
-        for pin_x, pin_y, net, left in pins:
-            self.label(x + pin_x, y + pin_y, net, left)
+        for pin, (pin_x, pin_y) in pins(symbol).items():
+            self.label(f"{x + pin_x:g}", f"{y + pin_y:g}", nets[pin], left=pin_x < 0)
 
     def ports(self, pins):
         for index, (kind, net) in enumerate(pins):
@@ -183,9 +188,8 @@ def rowdec():
                  ("opin", "RWL[15:0]"), ("iopin", "VDDC[15:0]"), ("iopin", "VDD"), ("iopin", "VSS")])
 
     # Predecoder
-    sheet.block("kabrbl_predec.sym", "XPREDEC", -200, -200, [
-        (-80, -40, "A[3:0]", True), (-80, -20, "TSEL", True), (80, -40, "PL[3:0]", False),
-        (80, -20, "PH[3:0]", False), (-80, 20, "VDD", True), (-80, 40, "VSS", True)])
+    sheet.block("kabrbl_predec.sym", "XPREDEC", -200, -200, {
+        "A[3:0]": "A[3:0]", "TSEL": "TSEL", "PL[3:0]": "PL[3:0]", "PH[3:0]": "PH[3:0]", "VDD": "VDD", "VSS": "VSS"})
 
     # Rows: NAND3 and driver for WL and RWL, and the row header
     for row in range(ROWS):
@@ -195,9 +199,8 @@ def rowdec():
         sheet.gate(inverter(f"WL{row}_DRV", WL_DRIVER, f"WL[{row}]", f"WLB{row}"), 500, y)
         sheet.gate(nand(f"RWL{row}_NAND", ROW_NAND, f"RWLB{row}", ["RWLEN", high, low]), 800, y)
         sheet.gate(inverter(f"RWL{row}_DRV", RWL_DRIVER, f"RWL[{row}]", f"RWLB{row}"), 1300, y)
-        sheet.block("kabrbl_header.sym", f"XHDR{row}", 1700, y + 100, [
-            (-80, -40, f"WL[{row}]", True), (80, -40, f"VDDC[{row}]", False), (-80, 20, "VDD", True),
-            (-80, 40, "VSS", True)])
+        sheet.block("kabrbl_header.sym", f"XHDR{row}", 1700, y + 100, {
+            "WL": f"WL[{row}]", "VDDC": f"VDDC[{row}]", "VDD": "VDD", "VSS": "VSS"})
 
     return sheet.out()
 
