@@ -57,6 +57,22 @@ Registers held in reset at ss_cold
   because its inner PMOS sees a gate drive of about 0.15 V. The benches now start the tie
   cell's inner nodes and output settled, like the registers and latches.
 
+Data registers loading in every cycle
+  The macro sequences changed DIN only in writes and held it through the reads, and their
+  one read after a write carried a one-bit address change, so no run read right after a
+  write with DIN moved. Each half now reads every row in row order, so that every read after
+  the first moves all 16 DOUT bits, and five of its reads follow a write: before one of them
+  DIN moves to 0, before another to the inverse of the word just written, and the last one,
+  right after the write of row 15, carries the address to row 0 of tile 1. Two reads that
+  follow reads move DIN too. The worst read after a write, read_energy_after_write, is held
+  to the read energy limit. At tt the checkerboard half took 1.243 pJ in the read of row 7
+  right after the write of row 8, with DIN moved to the inverse of the written word
+  (signoff sim at tt). The data registers took DIN on every rising edge, and D drives each
+  column's DB inverter and the gates of both driver stacks; in a read after a write D
+  arrives before WE has fallen, so the drivers pull BL and BLB, each with 128 cells, toward
+  the new word. The inverse half stopped at tt with "timestep too small" at the CLK input
+  buffer 6.33 us in, and at 3.33 us with 1 aF from each node to ground.
+
 Decoder slice
 -------------
 

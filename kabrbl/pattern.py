@@ -23,6 +23,11 @@ class Cycle:
     op: str  # "write" or "read"
     row: int
     word: int
+    din: int | None = None  # DIN from the falling edge before the cycle; a write's word, None to hold
+
+    @property
+    def data_in(self):
+        return self.word if self.op == "write" else self.din
 
 
 def rise_ns(index):
@@ -43,8 +48,24 @@ def is_checkerboard(word):
 
 
 def write_and_read(inverse):
-    cycles = [Cycle("write", row, checkerboard(row, inverse)) for row in range(ROWS)]
-    return cycles + [Cycle("read", row, checkerboard(row, inverse)) for row in range(ROWS)]
+    """Every row written and read once, the reads in row order, so each read moves all 16 DOUT bits.
+
+    Five reads follow a write: before two of them DIN moves, to 0 and to the inverse of the word
+    just written, and the last one moves the address to row 0 of tile 1 as the macro parks. Two
+    reads that follow reads move DIN as well. A write takes DIN at its own word.
+    """
+    def write(row):
+        return Cycle("write", row, checkerboard(row, inverse))
+
+    def read(row, din=None):
+        return Cycle("read", row, checkerboard(row, inverse), din)
+
+    cycles = [write(row) for row in range(7)]
+    cycles += [read(0), read(1), read(2, din=0x0000), read(3, din=checkerboard(0, inverse)), read(4), read(5)]
+    cycles += [write(7), read(6, din=0x0000)]
+    cycles += [write(8), read(7, din=checkerboard(8, inverse) ^ 0xFFFF)]
+    cycles += [write(row) for row in range(9, 15)] + [read(row) for row in range(8, 15)]
+    return cycles + [write(15), read(15)]
 
 
 def macro():

@@ -141,8 +141,9 @@ def access_ns(data, cycles, vdd):
     return worst
 
 
-def read_energy_pj(data, cycles, vdd):
-    """Largest energy from the macro supply in one checkerboard read, rising edge to rising edge.
+def read_energy_pj(data, cycles, vdd, after_write=False):
+    """Largest energy from the macro supply in one checkerboard read, rising edge to rising edge;
+    with after_write, over the reads that follow a write only.
 
     The bench integrates the supply current into the capacitor CHARGE_FARADS (node qmacro),
     so the charge follows the simulator's own integration. A trapezoid over the saved
@@ -153,14 +154,21 @@ def read_energy_pj(data, cycles, vdd):
     for index, cycle in enumerate(cycles):
         if cycle.op != "read" or not pattern.is_checkerboard(cycle.word):
             continue
+        if after_write and (index == 0 or cycles[index - 1].op != "write"):
+            continue
         drawn = np.interp(rises[index + 1], time, charge) - np.interp(rises[index], time, charge)
         energy = -vdd * drawn
         if energy <= 0:
             raise MeasureError(f"the macro supply gives {energy:.3g} J in the read at {rises[index] * 1e9:g} ns")
         energies.append(energy)
     if not energies:
-        raise MeasureError("the sequence has no checkerboard read")
+        raise MeasureError(f"the sequence has no checkerboard read{' after a write' if after_write else ''}")
     return max(energies) * 1e12
+
+
+def energy_after_write_pj(data, cycles, vdd):
+    """Largest energy of a checkerboard read that follows a write."""
+    return read_energy_pj(data, cycles, vdd, after_write=True)
 
 
 def wl_to_bl_ns(data, cycles, vdd):
@@ -190,7 +198,7 @@ def main(argv=None):
     parser.add_argument("sequence", choices=sorted(pattern.SEQUENCES))
     parser.add_argument("--data", default=None, help="wrdata file (default: $SIGNOFF_DIR/SEQUENCE.dat)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    parser.add_argument("--figures", default="errors,access_ns,energy_pj,wl_to_bl_ns")
+    parser.add_argument("--figures", default="errors,access_ns,energy_pj,energy_after_write_pj,wl_to_bl_ns")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -199,7 +207,8 @@ def main(argv=None):
         print(f"readback: no supply or data file given ({error})", file=sys.stderr)
         return 2
     cycles = pattern.sequence(args.sequence)
-    measures = {"errors": read_errors, "access_ns": access_ns, "energy_pj": read_energy_pj, "wl_to_bl_ns": wl_to_bl_ns}
+    measures = {"errors": read_errors, "access_ns": access_ns, "energy_pj": read_energy_pj,
+                "energy_after_write_pj": energy_after_write_pj, "wl_to_bl_ns": wl_to_bl_ns}
     print(f"readback: {args.sequence}, {len(cycles)} cycles, from {path}", file=sys.stderr)
     try:
         data = load(path)

@@ -38,9 +38,9 @@ def levels(cycles):
         set_level("wen", change, int(cycle.op == "write"))
         for bit in range(ADDRESS_BITS):
             set_level(f"addr{bit}", change, cycle.row >> bit & 1)
-        if cycle.op == "write":
+        if cycle.data_in is not None:
             for bit in range(pattern.WORD_BITS):
-                set_level(f"din{bit}", change, cycle.word >> bit & 1)
+                set_level(f"din{bit}", change, cycle.data_in >> bit & 1)
         set_level("clk", pattern.rise_ns(index), 1)
         set_level("clk", pattern.fall_ns(index), 0)
 

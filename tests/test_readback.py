@@ -117,6 +117,18 @@ def test_read_energy_skips_other_words():
         readback.read_energy_pj(waves(SEQUENCE), SEQUENCE, VDD)
 
 
+def test_energy_after_write_takes_only_reads_that_follow_a_write():
+    print("read energy after a write, a larger read that follows a read")
+    cycles = CHECKERBOARD_READS + [Cycle("read", 0, 0x5555)]
+    data = waves(cycles, read_power_ua=[2.0, 3.0, 9.0])
+    period = pattern.PERIOD_NS * 1e-9
+    assert readback.energy_after_write_pj(data, cycles, VDD) == pytest.approx(VDD * 3.0e-6 * period * 1e12, rel=0.01)
+    assert readback.read_energy_pj(data, cycles, VDD) == pytest.approx(VDD * 9.0e-6 * period * 1e12, rel=0.01)
+    reads = [Cycle("read", 0, 0x5555), Cycle("read", 1, 0xAAAA)]
+    with pytest.raises(readback.MeasureError, match="after a write"):
+        readback.energy_after_write_pj(waves(reads, read_power_ua=[2.0, 2.0]), reads, VDD)
+
+
 def test_read_energy_needs_the_supply_charge():
     print("read energy without the integrated supply charge")
     data = waves(CHECKERBOARD_READS, read_power_ua=[2.0])

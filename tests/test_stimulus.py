@@ -20,9 +20,34 @@ def test_macro_halves_write_both_checkerboards_and_a_one_bit_change():
     writes = [cycle for cycle in first + second if cycle.op == "write"]
     assert [cycle.word for cycle in writes[:2]] == [0x5555, 0xAAAA]
     assert [cycle.word for cycle in writes[16:18]] == [0xAAAA, 0x5555]
-    assert [cycle.op for cycle in first[15:17]] == ["write", "read"]
+    assert sorted(cycle.row for cycle in first if cycle.op == "write") == list(range(pattern.ROWS))
+    assert [cycle.row for cycle in first if cycle.op == "read"] == list(range(pattern.ROWS))
     flipped = writes[-1].word ^ pattern.checkerboard(writes[-1].row, inverse=True)
     assert bin(flipped).count("1") == 1
+
+
+def test_reads_after_writes_move_din_and_the_last_changes_tile():
+    print("reads right after a write")
+    for inverse, cycles in ((False, pattern.macro()), (True, pattern.macro_inverse())):
+        after = [(before, cycle) for before, cycle in zip(cycles, cycles[1:]) if (before.op, cycle.op) == ("write", "read")]
+        moved = {cycle.din for before, cycle in after if cycle.din is not None}
+        assert 0x0000 in moved
+        assert any(cycle.din == before.word ^ 0xFFFF for before, cycle in after)
+        last = pattern.write_and_read(inverse)[-2:]
+        assert [cycle.op for cycle in last] == ["write", "read"] and last[1].row == pattern.ROWS - 1
+        assert any(cycle.din is not None for before, cycle in zip(cycles, cycles[1:]) if before.op == cycle.op == "read")
+        # Every read after the first moves all 16 DOUT bits
+        reads = [cycle.word for cycle in cycles if cycle.op == "read"][:pattern.ROWS]
+        assert all(first ^ second == 0xFFFF for first, second in zip(reads, reads[1:]))
+
+
+def test_din_moves_in_a_read_only_where_the_sequence_says():
+    print("DIN in reads")
+    cycles = [Cycle("write", 3, 0x0001), Cycle("read", 3, 0x0001), Cycle("read", 3, 0x0001, din=0x0002)]
+    waves = stimulus.levels(cycles)
+    change = pattern.rise_ns(2) - (pattern.PERIOD_NS - pattern.HIGH_NS)
+    assert waves["din0"][-1] == (change, 0) and waves["din1"][-1] == (change, 1)
+    assert len(waves["din0"]) == 3
 
 
 def test_second_half_starts_from_what_the_first_leaves():
