@@ -111,11 +111,11 @@ def deck(name):
               "* energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with 10 uV, stopped runs with",
               "* \"timestep too small\" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.",
               ".option klu rshunt=1e12 trtol=20 vntol=1e-4"]
-    if name == "march":
-        lines += ["* The march stopped at tt with \"timestep too small\" at the CLK input buffer 4.73 us in, once",
-                  "* the whole address load was on A[3:0]. 1 aF from each node to ground lets it through, as did",
-                  "* vntol 50 uV or trtol 18 in place of the settings above.",
-                  ".option cshunt=1e-18"]
+    lines += ["* The march stopped at tt with \"timestep too small\" at the CLK input buffer 4.73 us in, once",
+              "* the whole address load was on A[3:0], and so did the checkerboard half at ss_cold 0.88 us in,",
+              "* as A[3:0] moved, once the data registers took their own clock. 1 aF from each node to ground",
+              "* lets both through, as did vntol 50 uV; trtol 18 let the march through but not the macro.",
+              ".option cshunt=1e-18"]
     lines += [".tran 1n {tstop} 0 25n uic", "", ".control", "set num_threads=1", "run"]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(vectors)} qmacro"]
     if name == "macro":
@@ -380,13 +380,14 @@ def write():
              "vclk clk_src 0 pwl(0 0 {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0)",
              "xin_clk clk clk_src vdd 0 sg13g2_buf_1",
              "",
-             "* Control logic cells of the write path, as synthesised: clock buffer, WE and data registers,",
-             "* and tile 0's write enable NAND2 and inverter. The data changed at the falling edge before.",
+             "* Control logic cells of the write path, as synthesised: clock buffer, WE register, the data",
+             "* registers on the data clock (typed at the end), and tile 0's write enable NAND2 and inverter.",
+             "* The data changed at the falling edge before.",
              "xclock_buffer clk_buffered clk vdd 0 sg13g2_buf_4",
              "xwrite_gate wlen_n clk vdd vdd 0 sg13g2_nand2_2",
              "xwrite_driver wlen wlen_n vdd 0 sg13g2_inv_4",
              "xreg_we we clk_buffered vdd vdd vdd 0 sg13g2_dfrbpq_1"]
-    lines += [f"xreg_d{bit} d{bit} clk_buffered din{bit} vdd vdd 0 sg13g2_dfrbpq_1" for bit in (0, 1)]
+    lines += [f"xreg_d{bit} d{bit} data_clock din{bit} vdd vdd 0 sg13g2_dfrbpq_1" for bit in (0, 1)]
     lines += [f"vdin{bit} din{bit}_src 0 {{vdd*{written[bit]}}}" for bit in (0, 1)]
     lines += [f"xin_din{bit} din{bit} din{bit}_src vdd 0 sg13g2_buf_1" for bit in (0, 1)]
     lines += ["",
@@ -394,9 +395,9 @@ def write():
               mos("xclk_load_p", "vdd", "clk", "vdd", "p", (1.12, 0.13), 16),
               mos("xclk_load_n", "clk_load_d", "clk", "clk_load_s", "n", (0.84, 0.13), 16),
               "",
-              "* The other loads on clk_buffered: the first two stages of 14 data registers, and the nine",
-              "* latch gate inverters with their latches' first stage (kit sizes)",
-              *inverter(("xregs_n1", "xregs_p1"), "regs_clkneg", "clk_buffered", (0.74, 0.13), (1.12, 0.13), others),
+              "* The other loads on the data registers' clock, the first two stages of 14 data registers, and",
+              "* on clk_buffered, the nine latch gate inverters with their latches' first stage (kit sizes)",
+              *inverter(("xregs_n1", "xregs_p1"), "regs_clkneg", "data_clock", (0.74, 0.13), (1.12, 0.13), others),
               *inverter(("xregs_n2", "xregs_p2"), "regs_clkpos", "regs_clkneg", (0.74, 0.13), (1.12, 0.13), others),
               *inverter(("xlatches_n1", "xlatches_p1"), "latches_gate", "clk_buffered", (0.74, 0.13), (1.12, 0.13), 9),
               *inverter(("xlatches_n2", "xlatches_p2"), "latches_gate_b", "latches_gate", (0.74, 0.13), (0.84, 0.13), 9),
@@ -460,8 +461,14 @@ def write():
                   mos(f"xtile_pgr{bit}", f"blb{bit}", "0", "0", "n", CELL_PG, ROWS - 1),
                   f"xtile_bl{bit} bl{bit} 0 cparasitic C={(ROWS - 1) * BL_WIRE_FF:.3g}f",
                   f"xtile_blb{bit} blb{bit} 0 cparasitic C={(ROWS - 1) * BLB_WIRE_FF:.3g}f"]
+    lines += ["",
+              "* The data registers' clock: CLK through the gate and inverter of the control logic, which pass it",
+              "* in a write. Typed after every other device, so that each of those keeps the mismatch draw that",
+              "* it had before this gate was added.",
+              "xdata_gate data_clock_n clk vdd vdd 0 sg13g2_nand2_2",
+              "xdata_driver data_clock data_clock_n vdd 0 sg13g2_inv_4"]
     # Start every node of the write path settled at the end of the low phase, a read cycle
-    state = {"clk": 0, "clk_buffered": 0, "wlen_n": 1, "wlen": 0, "wlb": 1, "wl": 0, "vddc": 1, "pre_n": 0,
+    state = {"clk": 0, "clk_buffered": 0, "data_clock_n": 1, "data_clock": 0, "wlen_n": 1, "wlen": 0, "wlb": 1, "wl": 0, "vddc": 1, "pre_n": 0,
              "others_low": 0, "others_high": 1, "others_web": 1, "others_high_p": 1,
              "held_high": 1, "held_low": 0, "regs_clkneg": 1, "regs_clkpos": 0, "latches_gate": 1, "latches_gate_b": 0,
              "xin_clk.net1": 1, "xclock_buffer.net1": 1, "xin_pre.net1": 1}

@@ -392,6 +392,11 @@ iprobe 0 rbl0 dc 0 ac 1
 * energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with 10 uV, stopped runs with
 * "timestep too small" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.
 .option klu rshunt=1e12 trtol=20 vntol=1e-4
+* The march stopped at tt with "timestep too small" at the CLK input buffer 4.73 us in, once
+* the whole address load was on A[3:0], and so did the checkerboard half at ss_cold 0.88 us in,
+* as A[3:0] moved, once the data registers took their own clock. 1 aF from each node to ground
+* lets both through, as did vntol 50 uV; trtol 18 let the march through but not the macro.
+.option cshunt=1e-18
 .tran 1n {tstop} 0 25n uic
 
 .control

@@ -14,14 +14,15 @@ vwordline wl_high 0 {vdd}
 vclk clk_src 0 pwl(0 0 {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0)
 xin_clk clk clk_src vdd 0 sg13g2_buf_1
 
-* Control logic cells of the write path, as synthesised: clock buffer, WE and data registers,
-* and tile 0's write enable NAND2 and inverter. The data changed at the falling edge before.
+* Control logic cells of the write path, as synthesised: clock buffer, WE register, the data
+* registers on the data clock (typed at the end), and tile 0's write enable NAND2 and inverter.
+* The data changed at the falling edge before.
 xclock_buffer clk_buffered clk vdd 0 sg13g2_buf_4
 xwrite_gate wlen_n clk vdd vdd 0 sg13g2_nand2_2
 xwrite_driver wlen wlen_n vdd 0 sg13g2_inv_4
 xreg_we we clk_buffered vdd vdd vdd 0 sg13g2_dfrbpq_1
-xreg_d0 d0 clk_buffered din0 vdd vdd 0 sg13g2_dfrbpq_1
-xreg_d1 d1 clk_buffered din1 vdd vdd 0 sg13g2_dfrbpq_1
+xreg_d0 d0 data_clock din0 vdd vdd 0 sg13g2_dfrbpq_1
+xreg_d1 d1 data_clock din1 vdd vdd 0 sg13g2_dfrbpq_1
 vdin0 din0_src 0 {vdd*0}
 vdin1 din1_src 0 {vdd*1}
 xin_din0 din0 din0_src vdd 0 sg13g2_buf_1
@@ -31,10 +32,10 @@ xin_din1 din1 din1_src vdd 0 sg13g2_buf_1
 xclk_load_p vdd clk vdd vdd sg13_lv_pmos w=1.12u l=0.13u m=16
 xclk_load_n clk_load_d clk clk_load_s 0 sg13_lv_nmos w=0.84u l=0.13u m=16
 
-* The other loads on clk_buffered: the first two stages of 14 data registers, and the nine
-* latch gate inverters with their latches' first stage (kit sizes)
-xregs_n1 regs_clkneg clk_buffered 0 0 sg13_lv_nmos w=0.74u l=0.13u m=14
-xregs_p1 regs_clkneg clk_buffered vdd vdd sg13_lv_pmos w=1.12u l=0.13u m=14
+* The other loads on the data registers' clock, the first two stages of 14 data registers, and
+* on clk_buffered, the nine latch gate inverters with their latches' first stage (kit sizes)
+xregs_n1 regs_clkneg data_clock 0 0 sg13_lv_nmos w=0.74u l=0.13u m=14
+xregs_p1 regs_clkneg data_clock vdd vdd sg13_lv_pmos w=1.12u l=0.13u m=14
 xregs_n2 regs_clkpos regs_clkneg 0 0 sg13_lv_nmos w=0.74u l=0.13u m=14
 xregs_p2 regs_clkpos regs_clkneg vdd vdd sg13_lv_pmos w=1.12u l=0.13u m=14
 xlatches_n1 latches_gate clk_buffered 0 0 sg13_lv_nmos w=0.74u l=0.13u m=9
@@ -107,22 +108,28 @@ xtile_pgr1 blb1 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=15
 xtile_bl1 bl1 0 cparasitic C=9.3f
 xtile_blb1 blb1 0 cparasitic C=8.1f
 
+* The data registers' clock: CLK through the gate and inverter of the control logic, which pass it
+* in a write. Typed after every other device, so that each of those keeps the mismatch draw that
+* it had before this gate was added.
+xdata_gate data_clock_n clk vdd vdd 0 sg13g2_nand2_2
+xdata_driver data_clock data_clock_n vdd 0 sg13g2_inv_4
+
 * Start from the end of the low phase after a read: the cells hold the old data, the bit lines
 * float where the last write left them, and every other node has settled
-.ic v(clk)={vdd*0} v(clk_buffered)={vdd*0} v(wlen_n)={vdd*1} v(wlen)={vdd*0} v(wlb)={vdd*1} v(wl)={vdd*0}
-.ic v(vddc)={vdd*1} v(pre_n)={vdd*0} v(others_low)={vdd*0} v(others_high)={vdd*1} v(others_web)={vdd*1} v(others_high_p)={vdd*1}
-.ic v(held_high)={vdd*1} v(held_low)={vdd*0} v(regs_clkneg)={vdd*1} v(regs_clkpos)={vdd*0} v(latches_gate)={vdd*1} v(latches_gate_b)={vdd*0}
-.ic v(xin_clk.net1)={vdd*1} v(xclock_buffer.net1)={vdd*1} v(xin_pre.net1)={vdd*1} v(we)={vdd*0} v(xreg_we.net5)={vdd*0} v(xreg_we.net3)={vdd*0}
-.ic v(xreg_we.net12)={vdd*0} v(xreg_we.net2)={vdd*1} v(xreg_we.net1)={vdd*1} v(xreg_we.db)={vdd*0} v(xreg_we.net6)={vdd*0} v(xreg_we.net7)={vdd*0}
-.ic v(xreg_we.net4)={vdd*1} v(xreg_we.clkneg)={vdd*1} v(xreg_we.clkpos)={vdd*0} v(d0)={vdd*1} v(xreg_d0.net5)={vdd*1} v(xreg_d0.net3)={vdd*1}
-.ic v(xreg_d0.net12)={vdd*1} v(xreg_d0.net2)={vdd*0} v(xreg_d0.net1)={vdd*0} v(xreg_d0.db)={vdd*1} v(xreg_d0.net6)={vdd*1} v(xreg_d0.net7)={vdd*1}
-.ic v(xreg_d0.net4)={vdd*0} v(xreg_d0.clkneg)={vdd*1} v(xreg_d0.clkpos)={vdd*0} v(d1)={vdd*0} v(xreg_d1.net5)={vdd*0} v(xreg_d1.net3)={vdd*0}
-.ic v(xreg_d1.net12)={vdd*0} v(xreg_d1.net2)={vdd*1} v(xreg_d1.net1)={vdd*1} v(xreg_d1.db)={vdd*0} v(xreg_d1.net6)={vdd*0} v(xreg_d1.net7)={vdd*0}
-.ic v(xreg_d1.net4)={vdd*1} v(xreg_d1.clkneg)={vdd*1} v(xreg_d1.clkpos)={vdd*0} v(din0)={vdd*0} v(xin_din0.net1)={vdd*1} v(rbl0)={vdd*1}
-.ic v(bl0)={vdd*1} v(blb0)={vdd*0} v(xcell0.q)={vdd*1} v(xcell0.qb)={vdd*0} v(xcell0.a)={vdd*1} v(xcol0.web)={vdd*1}
-.ic v(xcol0.db)={vdd*0} v(xcol0.bl_p)={vdd*1} v(xcol0.blb_p)={vdd*0} v(din1)={vdd*1} v(xin_din1.net1)={vdd*0} v(rbl1)={vdd*1}
-.ic v(bl1)={vdd*0} v(blb1)={vdd*1} v(xcell1.q)={vdd*0} v(xcell1.qb)={vdd*1} v(xcell1.a)={vdd*1} v(xcol1.web)={vdd*1}
-.ic v(xcol1.db)={vdd*1} v(xcol1.bl_p)={vdd*0} v(xcol1.blb_p)={vdd*1}
+.ic v(clk)={vdd*0} v(clk_buffered)={vdd*0} v(data_clock_n)={vdd*1} v(data_clock)={vdd*0} v(wlen_n)={vdd*1} v(wlen)={vdd*0}
+.ic v(wlb)={vdd*1} v(wl)={vdd*0} v(vddc)={vdd*1} v(pre_n)={vdd*0} v(others_low)={vdd*0} v(others_high)={vdd*1}
+.ic v(others_web)={vdd*1} v(others_high_p)={vdd*1} v(held_high)={vdd*1} v(held_low)={vdd*0} v(regs_clkneg)={vdd*1} v(regs_clkpos)={vdd*0}
+.ic v(latches_gate)={vdd*1} v(latches_gate_b)={vdd*0} v(xin_clk.net1)={vdd*1} v(xclock_buffer.net1)={vdd*1} v(xin_pre.net1)={vdd*1} v(we)={vdd*0}
+.ic v(xreg_we.net5)={vdd*0} v(xreg_we.net3)={vdd*0} v(xreg_we.net12)={vdd*0} v(xreg_we.net2)={vdd*1} v(xreg_we.net1)={vdd*1} v(xreg_we.db)={vdd*0}
+.ic v(xreg_we.net6)={vdd*0} v(xreg_we.net7)={vdd*0} v(xreg_we.net4)={vdd*1} v(xreg_we.clkneg)={vdd*1} v(xreg_we.clkpos)={vdd*0} v(d0)={vdd*1}
+.ic v(xreg_d0.net5)={vdd*1} v(xreg_d0.net3)={vdd*1} v(xreg_d0.net12)={vdd*1} v(xreg_d0.net2)={vdd*0} v(xreg_d0.net1)={vdd*0} v(xreg_d0.db)={vdd*1}
+.ic v(xreg_d0.net6)={vdd*1} v(xreg_d0.net7)={vdd*1} v(xreg_d0.net4)={vdd*0} v(xreg_d0.clkneg)={vdd*1} v(xreg_d0.clkpos)={vdd*0} v(d1)={vdd*0}
+.ic v(xreg_d1.net5)={vdd*0} v(xreg_d1.net3)={vdd*0} v(xreg_d1.net12)={vdd*0} v(xreg_d1.net2)={vdd*1} v(xreg_d1.net1)={vdd*1} v(xreg_d1.db)={vdd*0}
+.ic v(xreg_d1.net6)={vdd*0} v(xreg_d1.net7)={vdd*0} v(xreg_d1.net4)={vdd*1} v(xreg_d1.clkneg)={vdd*1} v(xreg_d1.clkpos)={vdd*0} v(din0)={vdd*0}
+.ic v(xin_din0.net1)={vdd*1} v(rbl0)={vdd*1} v(bl0)={vdd*1} v(blb0)={vdd*0} v(xcell0.q)={vdd*1} v(xcell0.qb)={vdd*0}
+.ic v(xcell0.a)={vdd*1} v(xcol0.web)={vdd*1} v(xcol0.db)={vdd*0} v(xcol0.bl_p)={vdd*1} v(xcol0.blb_p)={vdd*0} v(din1)={vdd*1}
+.ic v(xin_din1.net1)={vdd*0} v(rbl1)={vdd*1} v(bl1)={vdd*0} v(blb1)={vdd*1} v(xcell1.q)={vdd*0} v(xcell1.qb)={vdd*1}
+.ic v(xcell1.a)={vdd*1} v(xcol1.web)={vdd*1} v(xcol1.db)={vdd*1} v(xcol1.bl_p)={vdd*0} v(xcol1.blb_p)={vdd*1}
 
 * reltol 1e-3, trtol 20 and vntol 0.1 mV take 40 % off each probe and leave the nominal margin
 * within 1 mV at ss_cold. trtol 40 stopped 2 of the 500 runs at a CLK edge.

@@ -79,7 +79,8 @@ Ports
      - word address, latched while CLK is low; ADDR[6:4] selects the tile
    * - DIN[15:0]
      - in
-     - write data, registered on the rising edge of CLK
+     - write data, registered on the rising edge of CLK in a write or an idle cycle, not in a
+       read
    * - DOUT[15:0]
      - out
      - read data; changes once a read, after CLK falls, and holds until the next read
@@ -101,7 +102,8 @@ Operation
    * - rising edge, high phase
      - 1
      - 0
-     - read ADDR; DOUT takes the word after CLK falls
+     - read ADDR; DOUT takes the word after CLK falls; DIN is not registered, so the bit
+       lines hold still
    * - rising edge, high phase
      - 1
      - 1
@@ -200,8 +202,8 @@ D and WE inside the control logic are registers whose reset input is held inacti
 kit tie cell. Until the tie cell's output has risen, the registers are held in reset, so WE
 stays low and a write drives no bit line. At ss_cold that output rises slowly after the
 supply, about 600 ns from 0 V, because the tie cell's inner PMOS has a gate drive of only
-about 0.15 V there. After that the registers are unknown until the next rising edge of
-CLK. Apply this sequence before the first access:
+about 0.15 V there. After that WE is unknown until the next rising edge of CLK, and D until
+the next rising edge that is not a read. Apply this sequence before the first access:
 
 1. Ramp VDD with CLK and MEN low, and hold WEN, ADDR[6:0] and DIN[15:0] at valid levels.
 2. Hold CLK low for at least 600 ns after VDD has settled, so that the tie cell has

@@ -73,6 +73,40 @@ Data registers loading in every cycle
   the new word. The inverse half stopped at tt with "timestep too small" at the CLK input
   buffer 6.33 us in, and at 3.33 us with 1 aF from each node to ground.
 
+  The data registers now take their clock from CLK through a NAND2 and an inverter of the
+  kit, as WLEN, RWLEN and SCLK do, gated by the latched command in every cycle but a read
+  (data_gate, data_driver). In a read D holds, so neither the column drivers nor the bit
+  lines move, and the 16 registers' clock stages stay still as well. The gate is fed from
+  the CLK pin, not from clk_buffered, so that D does not come later than before and the
+  datasheet's DIN hold still stands: in a deck of the clock path alone at ss_cold (kit buffer
+  on CLK, 16 registers with 10 fF each), D rose 34.1 ns after CLK, against 35.4 ns with the
+  registers on clk_buffered, 43.8 to 54.7 ns with a kit sg13g2_lgcp_1 clock gate on
+  clk_buffered driving 16, 8 or 4 registers, and 38.1 to 47.0 ns with one to four gates on
+  the CLK pin; the pin's extra NAND2 input delays CLK there by 0.5 ns. With the gate closed,
+  that deck drew 154 fC less a cycle at tt, about 0.09 pJ. Idle cycles still load D, so the
+  power-up cycle of the datasheet defines it.
+
+  At tt the worst read after a write then took 0.911 pJ, the read of row 6 with DIN moved
+  to 0 (0.905 pJ for the tile change after the write of row 15, 0.82 to 0.89 pJ for the
+  reads after reads), and the inverse half ran through at tt with its settings unchanged,
+  0.912 pJ (signoff sim at tt). The write bench types the gate and inverter after every
+  other device, so that the other devices keep their mismatch draws: the write margin went
+  from 1.90 to 3.54 mV at ss_cold and 0 C and from 49.80 to 50.25 mV at sf_cold and 0 C,
+  against the bench before the gate run beside it on the same draws. With the gate typed
+  before the registers, which gives every later device another draw, ss_cold and 0 C gave
+  -9.0 mV (mean 45.2 mV, sigma 18.1 mV, against 44.5 and 14.2 mV) and sf_cold and 0 C
+  35.3 mV, and one probe of one run stopped with "timestep too small" at the CLK input
+  buffer. Without mismatch the margin at ss_cold and 0 C is 54.9 mV with the gate and
+  53.0 mV without it, so the lower figures come from the other draw, not from the circuit,
+  and show how far one set of 50 samples can move the row.
+
+  With the gate, the checkerboard half stopped at ss_cold with "timestep too small" at the
+  CLK input buffer 0.88 us in, while A[3:0] moved and the steps had grown to 6 to 9 ns; the
+  other three corners and every corner of the inverse half ran through. trtol 18 stopped it
+  at 0.86 us. 1 aF from each node to ground let it through, as did vntol 50 uV, with access
+  145.48 and 145.46 ns, 0.704 pJ for both, and 3,261 and 3,259 time points. The macro decks
+  now take the 1 aF that the march deck already had.
+
 Decoder slice
 -------------
 

@@ -402,3 +402,9 @@ CI budget, and *minor* where a margin or a figure was at risk.
        07a684e side by side on 2026-12-27, with other runs on four more cores for their
        first hour, 143.3 and 142.9 minutes. The goal of 90 minutes is not met, and
        cpu_budget stays in signoff/pending.
+   * - 49
+     - Data registers took DIN every cycle, so a read after a write moved the bit lines:
+       1.243 pJ at tt.
+     - serious
+     - D clocked through a CLK NAND2 and inverter, closed in reads.
+     - read_energy_after_write at tt; logic_bench.

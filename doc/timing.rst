@@ -3,10 +3,11 @@ Input timing
 
 The macro samples its inputs at the rising edge of CLK. ADDR[6:0], MEN and WEN pass through
 latches that are transparent while CLK is low and close once the buffered clock inside the
-control logic has risen. DIN[15:0] and WE (MEN and WEN together) are registered on the same
-buffered clock. Every WLEN and RWLEN is gated by CLK itself in one NAND2 and an inverter, so
-the address must have settled through its latch and the decoder's predecoders before CLK
-rises, or the old or a wrong row sees a pulse.
+control logic has risen. WE (MEN and WEN together) is registered on the same buffered clock.
+Every WLEN and RWLEN is gated by CLK itself in one NAND2 and an inverter, so the address must
+have settled through its latch and the decoder's predecoders before CLK rises, or the old or
+a wrong row sees a pulse. DIN[15:0] is registered on CLK gated the same way by the latched
+command, in every cycle but a read, so D holds through a read.
 
 In normal use the inputs change at the falling edge of CLK. They then have 95 ns of setup
 and 105 ns of hold, far more than the times below.

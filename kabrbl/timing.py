@@ -130,13 +130,16 @@ def tests(kind):
         if opener is None:
             raise TimingError(f"{test.name}: no address test left to preset WE = {need['we']}")
         address.remove(opener)
-        opener = replace(opener, start=replace(opener.start, din=need["d0"]), end=replace(opener.end, din=need["d0"]))
+        if need["d0"] is not None:
+            opener = replace(opener, start=replace(opener.start, din=need["d0"]), end=replace(opener.end, din=need["d0"]))
         order += [Test(kind, opener), test]
     return order + [Test(kind, transition) for transition in address]
 
 
 def expected(state):
-    """Outcome of a cycle: the row line that fires (or None), SCLK, and the registered WE and D[0]."""
+    """Outcome of a cycle: the row line that fires (or None), SCLK, and the registered WE and D[0].
+
+    D takes DIN in every cycle but a read, and holds through a read (None)."""
     line = None
     if state.men:
         tile, row = state.addr >> 4, state.addr % ROWS
@@ -144,7 +147,7 @@ def expected(state):
             raise TimingError(f"address {state.addr} lies in a tile that is not simulated")
         line = f"{'wl' if state.wen else 'rwl'}{row}_t{tile}"
     return {"line": line, "sclk": int(state.men and not state.wen),
-            "we": int(state.men and state.wen), "d0": state.din}
+            "we": int(state.men and state.wen), "d0": None if state.men and not state.wen else state.din}
 
 
 def pin_levels(state):
@@ -437,8 +440,9 @@ def judge(waves, test_list, offsets, references=None):
         # Registers: one clean change to the new value, or none
         for name in REGISTERS:
             value = waves[name]
-            old, new = int(np.interp(start, time, value) > half), after[name]
-            if name in affected(test.pin) and old != preset[name]:
+            old = int(np.interp(start, time, value) > half)
+            new = old if after[name] is None else after[name]
+            if name in affected(test.pin) and preset[name] is not None and old != preset[name]:
                 raise TimingError(f"{test.name}: {name} is {old} before the timed edge, {preset[name]} expected")
             if old == new:
                 swing = np.max(value[window], initial=0.0) if new == 0 else vdd - np.min(value[window], initial=vdd)

@@ -29,8 +29,11 @@ module kabrbl_ctrl (
     logic [7:0] wlen_n;
     logic       sclk_n;
     logic       precharge_mid;
+    logic       data_load;
+    logic       data_clock_n;
+    logic       data_clock;
 
-    // Buffer CLK for the latches and registers, so the enable gates alone load the pin
+    // Buffer CLK for the latches and the WE register, so the enable gates alone load the pin
     (* keep *) sg13g2_buf_4 clock_buffer (.A(CLK), .X(clk_buffered));
 
     // Latch the command while CLK is low
@@ -42,10 +45,15 @@ module kabrbl_ctrl (
         end
     end
 
-    // Register data and write enable on the rising edge
+    // Register the write enable on every rising edge
     always_ff @(posedge clk_buffered) begin
-        D  <= DIN;
         WE <= MEN & WEN;
+    end
+
+    // Register data on the rising edge of every cycle but a read, so that in a read D, the
+    // column drivers and the bit lines hold still, even while WE of a write before still falls
+    always_ff @(posedge data_clock) begin
+        D <= DIN;
     end
 
     // Decode the tile
@@ -74,6 +82,12 @@ module kabrbl_ctrl (
         (* keep *) sg13g2_nand2_2 write_gate (.A(CLK), .B(write_select[tile]), .Y(wlen_n[tile]));
         (* keep *) sg13g2_inv_4 write_driver (.A(wlen_n[tile]), .Y(WLEN[tile]));
     end
+
+    // Clock the data registers from the CLK pin through a NAND2 and an inverter, as the
+    // enables are, so that their edge comes no later than that of clk_buffered would
+    assign data_load = ~read_armed;
+    (* keep *) sg13g2_nand2_2 data_gate (.A(CLK), .B(data_load), .Y(data_clock_n));
+    (* keep *) sg13g2_inv_4 data_driver (.A(data_clock_n), .Y(data_clock));
 
     // Drive the sense clock, and end the precharge only while a read evaluates
     (* keep *) sg13g2_nand2_2 sclk_gate (.A(CLK), .B(read_armed), .Y(sclk_n));

@@ -35,6 +35,7 @@ module kabrbl_ctrl_tb;
     logic        command_wen;
     logic [6:0]  command_addr;
     logic        registered;
+    logic        data_registered;
     logic        expected_we;
     logic [15:0] expected_d;
 
@@ -78,8 +79,9 @@ module kabrbl_ctrl_tb;
         check("PRE_N", high, 16'(PRE_N), 16'(read));
         if (registered) begin
             check("WE", high, 16'(WE), 16'(expected_we));
-            check("D", high, D, expected_d);
         end
+        if (data_registered)
+            check("D", high, D, expected_d);
     endtask
 
     // Run one clock cycle, from the falling edge, with the command applied at that edge
@@ -107,7 +109,11 @@ module kabrbl_ctrl_tb;
         CLK = 1'b1;
         registered = 1'b1;
         expected_we = command_men & command_wen;
-        expected_d = DIN;
+        // D takes DIN in every cycle but a read, and holds through a read
+        if (!(command_men && !command_wen)) begin
+            data_registered = 1'b1;
+            expected_d = DIN;
+        end
         #20 check_outputs(1'b1);
 
         // Move every input while CLK is high, which the latches must ignore
@@ -146,6 +152,7 @@ module kabrbl_ctrl_tb;
         cycle_count = 0;
         idles = 0;
         registered = 1'b0;
+        data_registered = 1'b0;
         seed = 1;
         for (int row = 0; row < 128; row++) begin
             reads[row] = 0;

@@ -76,7 +76,7 @@ def model(test_list, offsets, setup=12.3, hold=-4.1, late=None):
         at, level = [0.0], [0.0]
         for when, value in steps:
             at += [when - 0.5, when + 0.5]
-            level += [level[-1], value * VDD]
+            level += [level[-1], level[-1] if value is None else value * VDD]
         waves[name] = np.interp(time_ns, at, level)
     return waves
 
@@ -146,15 +146,23 @@ def test_glitch_above_a_quarter_of_the_supply_fails():
 
 
 def test_register_tests_follow_a_preset_of_their_data():
-    print("each MEN, WEN and DIN test follows an address test that loads its old WE and D")
+    print("each MEN, WEN and DIN test follows an address test that loads the old WE or D that it judges")
     for kind in ("setup", "hold"):
         test_list = timing.tests(kind)
         assert sorted(test.transition.name for test in test_list) == sorted(t.name for t in timing.transitions())
         for before, test in zip(test_list, test_list[1:]):
             if not test.pin.startswith("addr"):
                 assert before.pin.startswith("addr")
-                for name in timing.REGISTERS:
+                for name in set(timing.REGISTERS) & timing.affected(test.pin):
+                    assert timing.expected(test.preset())[name] is not None
                     assert timing.expected(before.captured())[name] == timing.expected(test.preset())[name]
+
+
+def test_d_holds_through_a_read():
+    print("D takes DIN in writes and idle cycles, and holds in a read")
+    assert timing.expected(timing.State(men=1, wen=0, din=1))["d0"] is None
+    assert timing.expected(timing.State(men=1, wen=1, din=1))["d0"] == 1
+    assert timing.expected(timing.State(men=0, wen=0, din=1))["d0"] == 1
 
 
 def test_every_level_lasts_long_enough_at_both_ends():

@@ -193,7 +193,7 @@ sign-off. `make timing` runs the setup and hold benches of doc/timing.rst, and
 | MEN | in | macro enable, latched while CLK is low |
 | WEN | in | write enable, latched while CLK is low |
 | ADDR[6:0] | in | word address; ADDR[6:4] picks the tile |
-| DIN[15:0] | in | write data, registered on the rising edge |
+| DIN[15:0] | in | write data, registered on the rising edge of a write or an idle cycle |
 | DOUT[15:0] | out | read data, changes once per read after CLK falls and holds until the next read |
 | VDD, VSS | supply | 0.55 V to 0.66 V |
 
