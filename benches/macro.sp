@@ -388,15 +388,14 @@ iprobe 0 rbl0 dc 0 ac 1
 * Solve with KLU, a sixth faster than the default solver with the same waveforms. At sf_cold a run
 * stopped with "timestep too small" at the CLK input buffer, and passed with 1 pS from each node to ground.
 * Loosen the truncation-error test (trtol 20 in place of 7) and the absolute voltage tolerance of the
-* Newton test (vntol 0.1 mV in place of 1 uV), which saves a quarter to a third of the time with access and
-* energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with 10 uV, stopped runs with
-* "timestep too small" as sense latches switched. A looser reltol stopped runs at ss_cold and sf_cold.
-.option klu rshunt=1e12 trtol=20 vntol=1e-4
-* The march stopped at tt with "timestep too small" at the CLK input buffer 4.73 us in, once
-* the whole address load was on A[3:0], and so did the checkerboard half at ss_cold 0.88 us in,
-* as A[3:0] moved, once the data registers took their own clock. 1 aF from each node to ground
-* lets both through, as did vntol 50 uV; trtol 18 let the march through but not the macro.
-.option cshunt=1e-18
+* Newton test (vntol 50 uV in place of 1 uV); with vntol 0.1 mV this saved a quarter to a third of the
+* time with access and energy within 0.2%. trtol 20 or 12 with the default vntol, and trtol 20 with
+* 10 uV, stopped runs with "timestep too small" as sense latches switched. A looser reltol stopped
+* runs at ss_cold and sf_cold.
+* vntol 0.1 mV stopped runs at the CLK input buffer while A[3:0] moved: the march at tt with the whole
+* address load, the checkerboard half at ss_cold once the data registers took their own clock. 1 aF
+* from each node to ground let those through but stopped the inverse half at ss_cold.
+.option klu rshunt=1e12 trtol=20 vntol=5e-5
 .tran 1n {tstop} 0 25n uic
 
 .control

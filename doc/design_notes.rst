@@ -104,8 +104,19 @@ Data registers loading in every cycle
   CLK input buffer 0.88 us in, while A[3:0] moved and the steps had grown to 6 to 9 ns; the
   other three corners and every corner of the inverse half ran through. trtol 18 stopped it
   at 0.86 us. 1 aF from each node to ground let it through, as did vntol 50 uV, with access
-  145.48 and 145.46 ns, 0.704 pJ for both, and 3,261 and 3,259 time points. The macro decks
-  now take the 1 aF that the march deck already had.
+  145.48 and 145.46 ns, 0.704 pJ for both, and 3,261 and 3,259 time points. Commit e06085e
+  gave the macro decks the 1 aF that the march deck had, and in its clean-clone run the
+  inverse half then stopped at ss_cold 0.66 us in, at the same buffer, though it had run
+  through without it. In short runs of that corner's first 1.2 us, a 10 ns step cap did not
+  help (the checkerboard half stopped at 1.03 us without the 1 aF, the inverse half at
+  0.63 us with it), while vntol 50 uV without the 1 aF ran both through. The macro, inverse
+  and march decks therefore take vntol 50 uV in place of 0.1 mV, and no 1 aF.
+
+  With a kit sg13g2_dfrbpq_1 D input and 10 fF of wire on each DOUT in place of one
+  sg13g2_buf_1 input, the worst read at tt took 0.939 pJ against 0.911 pJ (one run of a
+  variant of the macro deck on the circuit of commit e06085e, both with vntol 0.1 mV and no
+  1 aF; the variant with the 1 aF stopped at tt with "timestep too small" 2.13 us in). The datasheet asks
+  for the buffer that takes DOUT at the pin.
 
 Decoder slice
 -------------

@@ -26,14 +26,14 @@ and a hold time how long after.
      - Setup
      - Hold
    * - ADDR[6:0]
-     - 60 ns
-     - 35 ns
+     - 65 ns
+     - 30 ns
    * - MEN
      - 45 ns
-     - 35 ns
+     - 30 ns
    * - WEN
      - 45 ns
-     - 35 ns
+     - 30 ns
    * - DIN[15:0]
      - 15 ns
      - 35 ns
@@ -135,13 +135,13 @@ ADDR[0], rows 0 and 1 of tile 0:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 41.3 ns
-     - 3.8 ns
+     - 41.1 ns
+     - 3.2 ns
      - row 0 to row 1, read
    * - Hold
-     - 21.6 ns
-     - 1.2 ns
-     - row 1 captured, row 0 late, read
+     - 18.9 ns
+     - 1.1 ns
+     - row 1 captured, row 0 late, write
 
 ADDR[4], row 0 of tiles 0 and 1:
 
@@ -153,13 +153,13 @@ ADDR[4], row 0 of tiles 0 and 1:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 49.4 ns
+     - 50.7 ns
      - 3.3 ns
-     - tile 0 to tile 1, read
+     - tile 1 to tile 0, read
    * - Hold
-     - 21.6 ns
-     - 1.2 ns
-     - tile 1 captured, tile 0 late, read
+     - 18.9 ns
+     - 1.1 ns
+     - tile 1 captured, tile 0 late, write
 
 MEN:
 
@@ -171,12 +171,12 @@ MEN:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 34.0 ns
+     - 33.3 ns
      - 2.0 ns
      - idle to write
    * - Hold
-     - 20.7 ns
-     - 1.2 ns
+     - 18.5 ns
+     - 1.1 ns
      - read captured, idle late
 
 WEN:
@@ -189,11 +189,11 @@ WEN:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - 34.8 ns
+     - 33.5 ns
      - 2.0 ns
      - read to write
    * - Hold
-     - 20.8 ns
+     - 18.1 ns
      - 1.2 ns
      - write captured, read late
 
@@ -207,12 +207,12 @@ DIN[0]:
      - ff_hot
      - Worst change at ss_cold
    * - Setup
-     - -4.4 ns
+     - -4.5 ns
      - 0.1 ns
      - 0 to 1
    * - Hold
-     - 22.1 ns
-     - 1.2 ns
+     - 21.1 ns
+     - 1.1 ns
      - 1 captured, 0 late
 
 At ss_cold the setup of ADDR, MEN and WEN is set by the push-out of the new row line,
@@ -220,9 +220,10 @@ which must wait for the address or the command to pass the latch and the predeco
 longest is that of ADDR[4], because a change of tile must pass the latch, the tile decode
 and the new tile's TSEL line before its predecoder can raise a line. Their
 hold is set by the latch, which passes a late change through to the row lines for about
-20 ns after CLK rises at ss_cold. A late change of MEN from idle to write, for example,
-writes the addressed row in a cycle that should be idle. DIN is registered on the same
-buffered clock, so its setup is negative at ss_cold and its hold is as long as
+19 ns after CLK rises at ss_cold. A late change of MEN from idle to write, for example,
+writes the addressed row in a cycle that should be idle. DIN is registered on CLK through
+the data registers' own NAND2 and inverter, whose edge comes about as early as that of the
+buffered clock, so its setup is negative at ss_cold and its hold is a little longer than
 that of the latches. Both DIN figures at ss_cold are set by the push-out of D. At ff_hot
 every hold lies between 0.5 and 1.2 ns, within one step of the search, so the worst change
 there is not told apart.
@@ -249,11 +250,14 @@ CI runs every configuration there.
 Record
 ------
 
-Both benches were run on 2026-12-27 on the circuits of commit aa0da0e, with the two
-corners side by side, by the commands above, while up to eight other simulations shared
-the machine's eight cores. input_setup took 85.6 CPU minutes and input_hold 87.1, and each
-of the 40 ngspice runs took 3.3 to 5.3 CPU minutes: the testbench holds about 1,900 PSP103
-instances, and a run of 17 cycles takes about 2,000 time points. On a quiet machine the
-same benches took 91 CPU minutes in all on the circuits before the tile select (commit
-a004060, 2026-12-26). Every run folder under build/timing/ keeps its decks, logs and
+Both benches were run on 2026-12-28 on the circuits of commit e06085e, with the two
+corners side by side, by the commands above, while up to fourteen other simulations shared
+the machine's eight cores. input_setup took 69.7 CPU minutes and input_hold 66.0, and each
+of the 40 ngspice runs took 2.6 to 4.0 CPU minutes: the testbench holds about 1,900 PSP103
+instances, and a run of 17 cycles takes about 2,000 time points. On the circuits of
+commit aa0da0e, before the data registers took their own clock, the setup of ADDR[4] at
+ss_cold was 49.4 ns and the holds of ADDR, MEN and WEN 20.7 to 21.6 ns. The buffered
+clock now drives 16 registers fewer, the latches close earlier, and those holds fell by 2.2
+to 2.7 ns while the tile change's setup rose by 1.3 ns, so the datasheet's ADDR setup rose
+from 60 to 65 ns and those holds fell from 35 to 30 ns. Every run folder under build/timing/ keeps its decks, logs and
 waveforms.
