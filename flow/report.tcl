@@ -8,8 +8,8 @@ set_propagated_clock [all_clocks]
 
 # Stop if the enable gates, and so their checks, are gone
 set gates [llength [get_cells -hierarchical *_gate]]
-if {$gates != 17} {
-    error "found $gates enable gates, 17 expected"
+if {$gates != 18} {
+    error "found $gates enable gates, 18 expected"
 }
 
 # Report the worst paths of each kind
