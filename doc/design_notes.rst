@@ -531,6 +531,15 @@ High phase lost after global routing
   defines CLK again without its 105 ns high phase. flow/restore_clock.tcl reads the
   project's SDC back in at that step.
 
+The data registers' clock gate
+  The flow's timing script counts the enable gates and stopped at 18 once data_gate was
+  added; it now expects 18. Then hold at both corners was -199.3 and -199.7 ns: data_gate
+  drives register clocks, so OpenSTA checks it as a clock gate itself, to CLK rising and
+  to CLK falling, and the SDC's multicycle settings for the enable gates moved its hold
+  check a whole period. The SDC now leaves data_gate to OpenSTA's own check, whose hold
+  slack is 1.27 ns at the slow corner, and make flow gives 0.548 and 0.472 ns (slow) and
+  0.234 and 0.195 ns (fast).
+
 Hand-placed cells rebuilt
   The clock tree removes the buffer on CLK that feeds the latches and registers, and
   repair replaces the buffer pair on PRE_N by a tree on the SCLK gate's output. The

@@ -36,8 +36,14 @@ set_output_delay 0 -min -clock CLK -clock_fall $latched
 # The command at B must settle before CLK rises at A and hold until CLK has fallen there,
 # or a row enable glitches. OpenSTA takes data checks as zero-cycle checks, so the
 # multicycle settings move setup to the next rising edge and hold onto the same falling edge.
+# The data registers' gate drives register clocks, so OpenSTA checks it as a clock gate of
+# its own, setup to CLK rising and hold to CLK falling, and the multicycle settings would
+# move that hold check a whole period.
 foreach gate [get_cells -hierarchical *_gate] {
     set name [get_full_name $gate]
+    if {$name eq "data_gate"} {
+        continue
+    }
     set_data_check -rise_from [get_pins $name/A] -to [get_pins $name/B] -setup 0
     set_data_check -fall_from [get_pins $name/A] -to [get_pins $name/B] -hold 0
     set_multicycle_path 1 -setup -to [get_pins $name/B]
