@@ -16,9 +16,12 @@ Every figure in this datasheet is tagged with its source:
   same corner.
 
 No figure is trimmed. Unless a row says otherwise, the figures come from the run of
-``bash .ci/run`` on a clean clone of commit 8914f18 on 2026-12-27 (signoff run on
+``bash .ci/run`` on a clean clone of commit 225ddbb on 2026-12-28 (signoff run on
 signoff/kabrbl.toml and signoff/kabrbl_array.toml), whose reports are build/signoff/kabrbl
-and build/signoff/kabrbl_array.
+and build/signoff/kabrbl_array. In that run the flow's timing script stopped, because it
+still expected 17 enable gates where the data registers' clock gate makes 18. Commits
+e39ab5f and 4178c5a mend the script and the flow's constraints on that gate, and the
+flow's figures below come from ``make flow`` on 4178c5a.
 
 Organisation
 ------------
@@ -157,7 +160,7 @@ latches open, but no bench has run one.
      - every corner
    * - read access, CLK rising to DOUT at VDD/2, at most, with CLK driven by a kit
        sg13g2_buf_1 at the pin and each DOUT loaded by one sg13g2_buf_1 input
-     - 144.9 ns
+     - 145.5 ns
      - extracted
      - ss_cold (limit 150 ns)
    * - setup and hold of ADDR, MEN, WEN and DIN
@@ -172,27 +175,27 @@ latches open, but no bench has run one.
      - Setup before CLK rising
      - Hold after CLK rising
    * - ADDR[6:0]
-     - 60 ns
-     - 35 ns
+     - 65 ns
+     - 30 ns
    * - MEN
      - 45 ns
-     - 35 ns
+     - 30 ns
    * - WEN
      - 45 ns
-     - 35 ns
+     - 30 ns
    * - DIN[15:0]
      - 15 ns
      - 35 ns
 
 Each value is the worse of ss_cold and ff_hot plus 10 ns, rounded up to 5 ns. The slow
-corner sets every one of them: the simulated setup is 34.0 to 49.4 ns there and the hold
-20.7 to 22.1 ns. The setup is set by the delay that a late address adds to the new row
-line, and the longest is that of a change of tile, which must also pass the tile decode
-and the new tile's TSEL line. The hold is long because the address latch closes only once
-the buffered clock inside the control logic has risen, about 20 ns after CLK at ss_cold.
+corner sets every one but the DIN setup: the simulated setup of ADDR, MEN and WEN is 33.3
+to 50.7 ns there and the hold 18.1 to 21.1 ns. The setup is set by the delay that a late
+address adds to the new row line, and the longest is that of a change of tile, which must
+also pass the tile decode and the new tile's TSEL line. The hold is long because the address latch closes only once
+the buffered clock inside the control logic has risen, about 19 ns after CLK at ss_cold.
 The 10 ns covers mismatch, the address bus's wire and slower input edges, which the runs
 leave out. doc/timing.rst gives the criterion, the simulated bits and the run (``make
-timing``, 2026-12-27). Inputs that change at the falling edge, as in normal use, have 95 ns
+timing``, 2026-12-28). Inputs that change at the falling edge, as in normal use, have 95 ns
 of setup and 105 ns of hold.
 
 Power-up
@@ -239,7 +242,7 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
    * - Read access, CLK rising to DOUT at VDD/2, CLK driven by a kit sg13g2_buf_1 at the
        pin, each DOUT loaded by one sg13g2_buf_1 input
      - at most 150 ns
-     - 144.8 ns
+     - 145.5 ns
      - ss_cold
      - extracted
    * - RBL difference, read 1 against read 0 at the sense time, 128 cells
@@ -255,17 +258,17 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
    * - Write margin on WL within a write as the macro makes it, mean minus 3 sigma of 50
        samples
      - at least 55 mV
-     - 1.9 mV, missed
+     - 3.5 mV, missed
      - ss_cold, 0.55 V, 0 C
      - extracted (cell)
    * - Standby leakage a bit, CLK parked low, MEN low
      - at most 1.5 nA
-     - 1.434 nA
+     - 1.438 nA
      - ff_hot
      - extracted
-   * - Energy of a 16-bit checkerboard read
+   * - Energy of a 16-bit checkerboard read, each DOUT loaded by one sg13g2_buf_1 input
      - at most 1 pJ
-     - 0.979 pJ
+     - 0.912 pJ
      - tt
      - extracted
    * - Model RBL margin against transistors
@@ -280,24 +283,30 @@ and 70 C, sf_cold 0.55 V and 0 C, fs_hot 0.55 V and 70 C), except where a row na
      - model
    * - Read access (stretch)
      - at most 100 ns
-     - 144.8 ns, missed
+     - 145.5 ns, missed
      - ss_cold
      - extracted
 
 The access figure holds with CLK driven by a kit sg13g2_buf_1 at the pin and each DOUT
 loaded by one sg13g2_buf_1 input, as the macro bench drives and loads them. A slower CLK
-edge or a heavier DOUT load lengthens it, and at ss_cold the figure has only 5.1 ns of
+edge or a heavier DOUT load lengthens it, and at ss_cold the figure has only 4.5 ns of
 room. Simulate your own clock driver, CLK wire and DOUT load at ss_cold against the 150 ns
-limit before you rely on it.
+limit before you rely on it. Wire or a heavier load on DOUT raises the read energy as well
+as the access: a kit register's D input with 10 fF of wire on each DOUT was seen to raise
+the worst read at tt by 0.027 pJ (design notes), so place the buffer that takes DOUT at the
+pin.
 
 The 100 ns stretch row is out of reach with this sense stage: the access time holds the
 whole 105 ns high phase, the SCLK delay and the capture.
 
 Read path and power at each corner, on the macro bench (extracted array, the other
-blocks schematic). The read energy row binds at tt only, and at ff_hot a checkerboard read
-takes 1.54 pJ. Each half's worst read is its last, whose cycle also carries the address
-from row 15 of tile 0 to row 0 of tile 1 (0.958 pJ at tt for the worst read within the
-tile).
+blocks schematic), CLK driven by a kit sg13g2_buf_1 and each DOUT loaded by one
+sg13g2_buf_1 input. The read energy row binds at tt only, and at ff_hot a checkerboard read
+takes 1.47 pJ. D holds through a read, so DIN may move at any falling edge. Each half's
+worst read follows a write: at tt the read of row 6 right after the write of row 7, with
+DIN moved to 0 before it, 0.911 pJ (0.912 pJ in the inverse half), and the read of row 15
+after the write of row 15, whose cycle carries the address to row 0 of tile 1, 0.905 pJ.
+No read that follows a read takes more than 0.883 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -310,23 +319,23 @@ tile).
      - sf_cold
      - fs_hot
    * - Read access, checkerboard and inverse (ns)
-     - 111.6
-     - 144.9
+     - 111.7
+     - 145.5
      - 107.2
-     - 124.4
+     - 124.8
      - 111.7
    * - Read energy, checkerboard (pJ)
-     - 0.979
-     - 0.740
-     - 1.540
-     - 0.823
-     - 0.825
+     - 0.911
+     - 0.704
+     - 1.468
+     - 0.764
+     - 0.776
    * - Read energy, inverse (pJ)
-     - 0.958
-     - 0.736
-     - 1.507
-     - 0.804
-     - 0.808
+     - 0.912
+     - 0.704
+     - 1.468
+     - 0.765
+     - 0.776
    * - RBL capacitance (fF)
      - 118.7
      - 125.7
@@ -334,11 +343,11 @@ tile).
      - 119.2
      - 118.6
    * - WL falling to the next BL change (ns)
-     - 98.9
-     - 119.6
-     - 96.3
-     - 98.6
-     - 101.7
+     - 98.4
+     - 117.1
+     - 96.2
+     - 98.1
+     - 101.2
    * - Read-back errors, both halves and the march
      - 0
      - 0
@@ -374,17 +383,17 @@ extracted cell. Every corner is run at 0.55 V, at 0 C and at 70 C.
      - 197.2
      - 173.5
    * - Write margin at 0 C (mV)
-     - 94.9
-     - 1.9
-     - 160.8
-     - 49.8
+     - 95.2
+     - 3.5
+     - 161.5
+     - 50.2
      - 119.1
    * - Write margin at 70 C (mV)
-     - 148.5
-     - 70.0
+     - 148.6
+     - 71.0
      - 197.6
-     - 104.9
-     - 175.7
+     - 105.8
+     - 175.8
 
 The write margin is the largest drop of WL below VDD that still writes one row as the
 macro does: CLK through the control logic's cells, the decoder slice's NAND3 and a WL
@@ -416,8 +425,8 @@ Standby leakage at ff_hot (extracted array), a bit of a 2,048-bit macro:
      - 0.112 nA
      - 0.043 nA
      - 0.014 nA
-     - 0.170 nA
-     - 1.434 nA
+     - 0.174 nA
+     - 1.438 nA
    * - CLK parked high after a read
      -
      -
@@ -556,17 +565,18 @@ simulated one.
    * - Routing violations (router DRC, unrouted nets, antenna)
      - 0
    * - Setup slack, slow corner (1.08 V, 125 C)
-     - 0.287 ns
+     - 0.548 ns
    * - Hold slack, slow corner
-     - 0.429 ns
+     - 0.472 ns
    * - Setup slack, fast corner (1.32 V, -40 C)
-     - 0.123 ns
+     - 0.234 ns
    * - Hold slack, fast corner
-     - 0.180 ns
+     - 0.195 ns
 
 The worst setup paths are MEN and WEN reaching their latches just before the latches open
 at the falling edge. A later arrival borrows time through the open latch, so these paths
 are not tight. The worst hold paths are the checks that the SDC puts on each enable gate,
-which the flow met with delay cells. The self-checking testbench (row logic_bench) runs
+which the flow met with delay cells; the gate of the data registers' clock is checked by
+OpenSTA as a clock gate of its own, to CLK rising and falling. The self-checking testbench (row logic_bench) runs
 directed and random read, write and idle cycles over every tile and row on the RTL and on
 the synthesised netlist with no failed check.

@@ -36,26 +36,31 @@ low while the address changes.
 
 ## Results
 
-All figures below come from one run of both sign-off configurations on 2026-12-27, on a
-clean clone of commit 8914f18 (`bash .ci/run` with an empty HOME and Debian's standard
-PATH, on all eight cores, reports in build/signoff/kabrbl and build/signoff/kabrbl_array).
-The verdicts were SIGNOFF OPEN for signoff/kabrbl.toml and SIGNOFF PASS for
-signoff/kabrbl_array.toml. signoff/pending holds the write margin, which the write bench
-takes within the macro's own write and which misses its limit at two conditions, and
-three rows of the project's own: the CPU time of the whole run, above its budget, a
-limit of the sign-off tool on extracted capacitors, and the stretch row of read access.
-Later commits change only documents, the time-out of the macro decks, a helper of the
-bench generator and the text notes of the predecoder's schematic, so the netlists and decks
-are those of that run.
+All figures below come from one run of both sign-off configurations on 2026-12-28, on a
+clean clone of commit 225ddbb (`bash .ci/run` with an empty HOME and Debian's standard
+PATH, on all eight cores, reports in build/signoff/kabrbl and build/signoff/kabrbl_array),
+except the flow's. The verdicts were SIGNOFF FAIL for signoff/kabrbl.toml and SIGNOFF PASS
+for signoff/kabrbl_array.toml. signoff/kabrbl.toml failed on the flow alone, whose
+timing script still expected 17 enable gates where the data registers' clock gate makes
+18, and on write_margin, which signoff/pending holds. Commits e39ab5f and 4178c5a mend the
+script and the flow's constraints on that gate, and the flow's figures come from
+`make flow` on 4178c5a. No whole clean-clone run of 4178c5a or later has been seen to
+finish.
+signoff/pending holds the write margin, which the write bench takes within the macro's own
+write and which misses its limit at two conditions, and three rows of the project's own:
+the CPU time of the whole run, above its budget, a limit of the sign-off tool on extracted
+capacitors, and the stretch row of read access.
 
-Against the run of commit 8f7fc5c that the previous figures came from, the macro decks
-now carry the whole macro's load on A[3:0] and cross a tile change in the last read of
-each half, and the decoder slices are gated by the control logic's tile select (TSEL).
-Read energy moved from 0.903 to 0.979 pJ at tt (0.917 to 0.958 pJ in the inverse half),
-read access at ss_cold from 144.7 to 144.8 ns (144.8 to 144.9 ns), standby at ff_hot from
-1.424 to 1.434 nA a bit, and the flow's slacks by at most 0.012 ns. The write, hold, rbl,
-array_rbl and model benches are unchanged, and their figures are the same to the digits
-printed.
+Against the run of commit 8914f18 that the previous figures came from, each macro half
+now reads every row in row order, five of its reads right after a write and some with DIN
+moved before them, and the data registers take their clock only in cycles that are not
+reads, so D and the bit lines hold still through a read. The worst read, one right after
+a write, takes 0.911 pJ at tt (0.912 pJ in the inverse half), against 1.243 pJ on the
+same sequence before the change and 0.979 pJ for the old sequence. Read access at ss_cold
+moved from 144.8 to 145.5 ns, standby at ff_hot from 1.434 to 1.438 nA a bit, and the write
+margin at ss_cold and 0 C from 1.9 to 3.5 mV (49.8 to 50.2 mV at sf_cold). The hold, rbl,
+array_rbl, decoder and model benches and their netlists are unchanged, and their figures
+are those of the run of 8914f18.
 
 The 16 x 16 array is drawn in Magic and every bench that holds it simulates its
 extraction (capacitance only): the macro, march and leak benches hold kabrbl_array, and
@@ -68,27 +73,28 @@ parameters the model bench takes from block simulations at the same corner.
 |---|---|---|---|---|---|
 | function_typical | read-back errors, checkerboard written and read | 0 | 0 | tt | extracted array |
 | function | the same at every corner | 0 | 0 | all five | extracted array |
-| read_access | CLK to DOUT | at most 150 ns | 144.8 ns | ss_cold | extracted array |
+| read_access | CLK to DOUT | at most 150 ns | 145.5 ns | ss_cold | extracted array |
 | rbl_difference | RBL, read 1 against read 0, at the capture | at least 100 mV | 655.4 mV | ff_hot | extracted cell |
 | hold_snm | hold SNM, mean minus 3 sigma, 50 samples | at least 40 mV | 173.5 mV | fs_hot, 70 C | extracted cell |
-| write_margin | write margin on WL within the macro's write, mean minus 3 sigma, 50 samples | at least 55 mV | 1.9 mV, missed (49.8 mV at sf_cold, 0 C) | ss_cold, 0 C | extracted cell |
-| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.434 nA | ff_hot | extracted array |
-| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.979 pJ | tt | extracted array |
+| write_margin | write margin on WL within the macro's write, mean minus 3 sigma, 50 samples | at least 55 mV | 3.5 mV, missed (50.2 mV at sf_cold, 0 C) | ss_cold, 0 C | extracted cell |
+| standby_leakage | standby current a bit, worst data state | at most 1.5 nA | 1.438 nA | ff_hot | extracted array |
+| read_energy | energy of a 16-bit checkerboard read | at most 1 pJ | 0.911 pJ | tt | extracted array |
 | model_agreement | model RBL margin against a 128-cell transistor column | at most 15 % | 1.09 % | ss_cold | model against extracted cell |
 | margin_256 (stretch) | RBL margin, 256 cells | at least 50 mV | 347.4 mV | ss_cold | model |
-| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 144.8 ns, missed | ss_cold | extracted array |
+| read_access_fast (stretch) | CLK to DOUT | at most 100 ns | 145.5 ns, missed | ss_cold | extracted array |
 | logic_bench | failed checks of the control logic's testbench, RTL and netlist | 0 | 0 | | RTL and Yosys netlist in Icarus |
 | logic_reset | outputs unknown after the power-up sequence | 0 | 0 | | RTL and Yosys netlist in Icarus |
 | flow_routing | routing violations of the control logic | 0 | 0 | | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | setup and hold slack, kit slow Liberty, 5 % derate | at least 0 ns | 0.287, 0.429 ns | 1.08 V, 125 C | OpenROAD flow |
-| flow_setup_fast, flow_hold_fast | setup and hold slack, kit fast Liberty, 5 % derate | at least 0 ns | 0.123, 0.180 ns | 1.32 V, -40 C | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | setup and hold slack, kit slow Liberty, 5 % derate | at least 0 ns | 0.548, 0.472 ns | 1.08 V, 125 C | OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | setup and hold slack, kit fast Liberty, 5 % derate | at least 0 ns | 0.234, 0.195 ns | 1.32 V, -40 C | OpenROAD flow |
 | rbl_difference_drawn | RBL difference, one column of the drawn array read 1, 0, 1 | at least 100 mV | 536.2 mV | ss_cold | extracted array |
 | decoder_one_hot | decoder cycles that are not one-hot | 0 | 0 | all five | schematic |
 | function_inverse | read-back errors, inverse written and read, one-bit change | 0 | 0 | all five | extracted array |
-| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 144.9 ns | ss_cold | extracted array |
-| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.958 pJ | tt | extracted array |
+| read_access_inverse | CLK to DOUT, second half | at most 150 ns | 145.5 ns | ss_cold | extracted array |
+| read_energy_inverse | energy of a checkerboard read, second half | at most 1 pJ | 0.912 pJ | tt | extracted array |
+| read_energy_after_write | energy of a checkerboard read right after a write | at most 1 pJ | 0.911 pJ | tt | extracted array |
 | march_errors | read-back errors, word unique by row and column | 0 | 0 | tt | extracted array |
-| write_order, write_order_inverse | WL falling to the next BL change | at least 0 ns | 96.3 ns | ff_hot | extracted array |
+| write_order, write_order_inverse | WL falling to the next BL change | at least 0 ns | 96.2 ns | ff_hot | extracted array |
 | read_time_mismatch | CLK to sense trip, mean plus 3 sigma, 50 samples | at most 95 ns | 91.4 ns | ss_cold | extracted cell |
 | rbl_wire | extracted RBL wire a row, worst column | at most 0.8 fF | 0.602 fF | | extracted array |
 | latchup_tie_distance | N+ outside an NWell to a substrate tie (LU.b) | at most 20 um | 14.9 um | | drawn array |
@@ -104,7 +110,7 @@ lone cell, whose LVS matches (2,560 and 10 devices).
 
 At ff_hot the standby current splits into 1.095 nA a bit for the cells, 0.112 for the
 decoder slice of the tile last accessed, 0.043 for the columns, 0.014 for the sense stages
-and 0.170 for the logic. With CLK parked high after a read it is 3.73 nA a bit, because
+and 0.174 for the logic. With CLK parked high after a read it is 3.73 nA a bit, because
 the RBLs stay discharged, so park CLK low. One RBL of the macro is 118.7 fF at tt and
 125.7 fF at ss_cold.
 
@@ -112,7 +118,7 @@ The write margin misses its limit. The write bench writes one row as the macro d
 from the real control cells and the slice's NAND3 to a WL driver on a supply dv below
 VDD, and judges the cells 50 ns after WL has fallen. At ss_cold and 0 C the bit lines
 have about 68 ns with WL high, the PG works below threshold, and the nominal margin is
-53 mV, so mean minus 3 sigma is 1.9 mV (49.8 mV at sf_cold and 0 C). The ramp bench
+54.9 mV, so mean minus 3 sigma is 3.5 mV (50.2 mV at sf_cold and 0 C). The ramp bench
 that it replaces gave 58.8 mV. Three attempts at a mend, a full-swing collapse of the row
 supply, a stronger PG and a negative bit line from a delay line, reached 24.0 mV at best
 or broke the standby limit (doc/design_notes.rst, Write within the macro's timing). A
@@ -127,17 +133,17 @@ write decks: 79.1 mV at ss_cold and 0 C and at least 108.1 mV at the other nine
 conditions (doc/design_notes.rst, Attempt 5). It is not built, and the macro decks have
 not run it. The row stands in signoff/pending with that record. Three
 other rows have little room: the read time under mismatch is 91.4 ns of 95, and the
-heavier RWL of the drawn row costs 2.7 ns of it, read access is 144.8 ns of 150, and the
-read energy is 0.979 pJ of 1. The worst read is the last of the checkerboard half, whose
-cycle also moves the address from tile 0 to tile 1 (0.958 pJ for the worst read within
-the tile).
+heavier RWL of the drawn row costs 2.7 ns of it, read access is 145.5 ns of 150, and the
+read energy is 0.912 pJ of 1. The worst read at tt follows a write, with DIN moved before
+it; the tile-change read after a write takes 0.905 pJ, and no read after a read more than
+0.883 pJ.
 
-The four planted faults are each caught by their row in the same run: a decoder NAND3 on
+The five planted faults are each caught by their row in the same run: a decoder NAND3 on
 the wrong predecoded line (decoder_one_hot), a missing tie column in the drawn array
-(latchup_tie_distance, 29.7 um), the sense stage's pull-up drawn at L 30 um in place of
-3 um (model_read_time, 260.4 ns, while model_agreement stays met because the model follows
-the transistors), and WE registered from WEN without MEN (logic_bench, 3,192 failed
-checks).
+(latchup_tie_distance), the sense stage's pull-up drawn at L 30 um in place of 3 um
+(model_read_time, while model_agreement stays met because the model follows the
+transistors), WE registered from WEN without MEN (logic_bench), and the data registers
+clocked in every cycle, reads included (logic_bench).
 
 The control logic is timed by the OpenROAD flow at the kit's Liberty corners only, which
 start at 1.08 V. Its timing at 0.55 V is shown by the macro bench on transistors. The
@@ -198,8 +204,9 @@ sign-off. `make timing` runs the setup and hold benches of doc/timing.rst, and
 | VDD, VSS | supply | 0.55 V to 0.66 V |
 
 Standby is CLK parked low with MEN low. Read access time runs from CLK rising to the DOUT
-crossing at VDD/2, so it holds the whole high phase, the SCLK delay and the capture. It
-holds for the clock drive and DOUT load that the datasheet names beside it (Timing).
+crossing at VDD/2, so it holds the whole high phase, the SCLK delay and the capture. The
+access and the read energy hold for the clock drive and DOUT load that the datasheet names
+beside them (Timing, Electrical characteristics).
 
 ## Blocks
 
@@ -313,11 +320,14 @@ clean-clone run of 8914f18 named under Results, on all eight cores with no other
 this project on the machine, took 61.5 minutes and 404 CPU minutes: each macro run took 21
 to 24 minutes, each macro_inverse run 25 to 28 and the march 26, and the write runs, whose
 deck did not change, 7.1 s each against 4.1 s in the two-core run, so most of that rise is
-the machine's load. No two-core run of the tile select was made.
+the machine's load. No two-core run of the tile select was made. The data registers'
+clock gate adds a NAND2 and an inverter to the control logic; the clean-clone run of 225ddbb on eight
+cores took 63.2 minutes and 324 CPU minutes, with the macro deck at 3,807 time points at tt.
+No two-core run of it was made.
 Every device is a PSP103 instance, the macro holds 4,926 of them, and the levers tried
 are in doc/design_notes.rst (CPU time of the sign-off run, Two-core run). The macro and
 march decks converge with trtol 20 only with the Newton test's voltage tolerance at
-0.1 mV, for a cause not yet known, so a change to those decks should be run at every
+50 uV, for a cause not yet known, so a change to those decks should be run at every
 corner before it lands.
 
 ## Documents
