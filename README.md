@@ -44,8 +44,10 @@ for signoff/kabrbl_array.toml. signoff/kabrbl.toml failed on the flow alone, who
 timing script still expected 17 enable gates where the data registers' clock gate makes
 18, and on write_margin, which signoff/pending holds. Commits e39ab5f and 4178c5a mend the
 script and the flow's constraints on that gate, and the flow's figures come from
-`make flow` on 4178c5a. No whole clean-clone run of 4178c5a or later has been seen to
-finish.
+`make flow` on 4178c5a. A clean-clone run of 351f54b, made the same way, exited 0 with
+SIGNOFF OPEN for signoff/kabrbl.toml (write_margin alone fails, and it is pending), SIGNOFF
+PASS for signoff/kabrbl_array.toml and the same flow figures, in 45.4 minutes and 290 CPU
+minutes.
 signoff/pending holds the write margin, which the write bench takes within the macro's own
 write and which misses its limit at two conditions, and three rows of the project's own:
 the CPU time of the whole run, above its budget, a limit of the sign-off tool on extracted
